@@ -1,0 +1,141 @@
+import argparse
+import json
+import os
+import re
+import sys
+import tomllib
+from dataclasses import asdict
+from pathlib import Path
+
+from . import brute, netlist, rules
+from .draw import draw, write_gds
+from .frame import Frame, FrameError
+from .place import Placed, place_slice
+from .route import route
+from .solve import Log, SolveError
+from .template import Template, TemplateError
+from .views import environment, um, write_lef, write_verilog
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+
+
+class BuildError(Exception):
+    pass
+
+
+def read_options(path):
+    try:
+        with open(path, "rb") as handle:
+            options = tomllib.load(handle)
+    except OSError as error:
+        raise BuildError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"{path}: {error}") from None
+    for key in ("supplies", "function", "solver", "slice", "sizes", "nearest"):
+        if key not in options:
+            raise BuildError(f"{path}: no '{key}'")
+    return options
+
+
+def kit_width(name, pdk_root=None):
+    path = Path(pdk_root or os.environ["PDK_ROOT"]) / rules.KIT / KIT_LEF
+    text = path.read_text()
+    match = re.search(rf"MACRO {re.escape(name)}\n.*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)
+    if not match:
+        raise BuildError(f"no {name} in {path}")
+    return float(match.group(1)), float(match.group(2))
+
+
+def slices_of(options, devices, where):
+    by_parent = {}
+    for device in devices:
+        by_parent.setdefault(device.parent, []).append(device)
+    seen = set()
+    result = []
+    for entry in options["slice"]:
+        group = []
+        for name in entry["devices"]:
+            if name not in by_parent:
+                raise BuildError(f"{where}: slice {entry['name']} names unknown device {name}")
+            if name in seen:
+                raise BuildError(f"{where}: device {name} is in two slices")
+            seen.add(name)
+            group.extend(by_parent[name])
+        result.append((entry["name"], group))
+    missing = sorted(set(by_parent) - seen)
+    if missing:
+        raise BuildError(f"{where}: devices in no slice: {', '.join(missing)}")
+    return result
+
+
+def build_cell(name, out, template=None, cells=ROOT / "cells"):
+    folder = Path(cells) / name
+    template = template or Template.load()
+    options = read_options(folder / f"{name}.toml")
+    schematic = netlist.read(folder / f"{name}.cdl", name)
+    supplies = tuple(options["supplies"])
+    for device in schematic.devices:
+        if device.name not in options["sizes"]:
+            raise BuildError(f"{folder}/{name}.toml: no reason given for the size of {device.name}")
+    solver = options["solver"]
+    log = Log()
+
+    devices = netlist.fold(schematic.devices, template.n_max(), template.p_max())
+    placed, offset, slice_rows = [], 0, []
+    for slice_name, group in slices_of(options, devices, f"{folder}/{name}.toml"):
+        result = place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log)
+        enumerated = brute.enumerate_slice(group) if len(group) <= brute.LIMIT else None
+        slice_rows.append({"name": slice_name, "devices": len(group), "breaks": result.breaks,
+                           "brute": enumerated[0] if enumerated else None, "slots": result.slots})
+        placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
+        offset += result.slots + 1
+    frame = Frame(template, placed, offset - 1, schematic.ports, supplies)
+    routing = route(frame, name, solver["route_limit"], log, solver["access_cap"], solver["extra_sites"])
+    drawing = draw(frame, routing, name, schematic.ports)
+
+    out = Path(out)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    views = out / "views" / name
+    views.mkdir(parents=True, exist_ok=True)
+    write_gds(drawing, out / "gds" / f"{name}.gds")
+    write_lef(drawing, schematic, supplies, "CoreSite", views / f"{name}.lef")
+    write_verilog(name, schematic, supplies, options["function"], views / f"{name}.v")
+
+    kit = options["nearest"]
+    kit_w, kit_h = kit_width(kit)
+    metal2 = sum(len(nodes) for nodes in routing.metal2.values())
+    report = environment().get_template("cell.md.j2").render(
+        name=name, options=options, schematic=schematic, devices=devices,
+        width=um(routing.width), height=um(frame.height),
+        area=f"{routing.width * frame.height / 1e6:.2f}",
+        kit=kit, kit_width=f"{kit_w:g}", kit_area=f"{kit_w * kit_h:.2f}",
+        slices=slice_rows, stages=log.records, access=routing.access,
+        metal2=metal2, vias=sum(len(v) for v in routing.vias.values()), um=um)
+    (views / f"{name}.md").write_text(report)
+    (out / "solve").mkdir(parents=True, exist_ok=True)
+    (out / "solve" / f"{name}.json").write_text(json.dumps(
+        {"cell": name, "slices": slice_rows, "stages": [asdict(r) for r in log.records],
+         "width_um": routing.width / 1000}, indent=1))
+    return routing, log
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Generate one cell's layout and views.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+    try:
+        template = Template.load()
+        for name in args.cells:
+            build_cell(name, args.out, template)
+            print(f"{name}: built")
+    except (BuildError, netlist.NetlistError, rules.RuleError, TemplateError, FrameError,
+            SolveError, ValueError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+import klayout.db as kdb
+
+from .geometry import Box
+from .route import GAP_TRACK
+from .template import LAYERS
+
+
+class Drawing:
+    """Shapes of one cell by layer, and Metal1 and Metal2 by net, in nm."""
+
+    def __init__(self, name, width, height):
+        self.name = name
+        self.width = width
+        self.height = height
+        self.shapes = {}
+        self.nets = {}          # (layer, net) -> [Box]
+        self.labels = []        # (layer, text, x, y)
+
+    def add(self, layer, box, net=None):
+        self.shapes.setdefault(layer, []).append(box)
+        if net is not None:
+            self.nets.setdefault((layer, net), []).append(box)
+
+    def region(self, layer, net=None):
+        boxes = self.shapes.get(layer, []) if net is None else self.nets.get((layer, net), [])
+        region = kdb.Region()
+        for b in boxes:
+            region.insert(kdb.Box(b.x1, b.y1, b.x2, b.y2))
+        return region.merged()
+
+
+def draw(frame, routing, name, pins):
+    f, t, rule = frame, frame.t, frame.rule
+    width, height = routing.width, f.height
+    d = Drawing(name, width, height)
+    pitch = f.pitch
+
+    def x(column):
+        return routing.origin + column * pitch
+
+    # ROWS, TIES AND WELLS
+    d.add("prBoundary", Box(0, 0, width, height))
+    for net, box in f.rails(width).items():
+        d.add("Metal1", box, net)
+    tie = t["tie_half"]
+    d.add("Activ", Box(0, -tie, width, tie))
+    d.add("Activ", Box(0, height - tie, width, height + tie))
+    d.add("pSD", Box(-t["psd_overhang"], -t["tie_psd_half"], width + t["psd_overhang"], t["tie_psd_half"]))
+    d.add("pSD", Box(-t["psd_overhang"], t["psd_p_bottom"], width + t["psd_overhang"], t["psd_p_top"]))
+    d.add("NWell", Box(-t["nwell_overhang"], t["nwell_bottom"], width + t["nwell_overhang"], t["nwell_top"]))
+    size, enclosure = rule["Cnt_a"], rule["Cnt_c"]
+    half_site = f.site_width // 2
+    cx = half_site
+    while cx + size // 2 + enclosure <= width:
+        for y in (0, height):
+            d.add("Cont", Box.around(cx, y, size // 2, size // 2))
+        cx += f.site_width
+
+    # DIFFUSION
+    for p in f.placed:
+        bottom, top = f.activ_range(p.device.kind, frame_width(p.device))
+        left, right = x(2 * p.slot), x(2 * p.slot + 2)
+        d.add("Activ", Box(left - t["act_half"], bottom, right + t["act_half"], top))
+
+    # GATES
+    gap = f.tracks[GAP_TRACK]
+    pad = t["pad_half"]
+    for column, gate in f.gates.items():
+        low = t["n_bottom"] - t["gate_end"] if "n" in gate.rows else gap - pad
+        high = (t["p_bottom"] + gate.rows["p"] + t["gate_end"]) if "p" in gate.rows else gap + pad
+        d.add("GatPoly", Box(x(column) - t["gate_half"], low, x(column) + t["gate_half"], high))
+    for column, net in routing.bridges.items():
+        left = x(column - 1) if column - 1 in f.gates else x(column) - pad
+        right = x(column + 1) if column + 1 in f.gates else x(column) + pad
+        d.add("GatPoly", Box(left, gap - pad, right, gap + pad))
+    for column, net in routing.contacts.items():
+        d.add("GatPoly", Box.around(x(column), gap, pad, pad))
+        d.add("Cont", Box.around(x(column), gap, size // 2, size // 2))
+
+    # DIFFUSION CONTACTS AND STRAPS
+    for key, site in sorted(f.sites.items()):
+        if not site.contacted:
+            continue
+        variant = routing.variant[key]
+        for y in f.contact_rows(site, variant):
+            d.add("Cont", Box(x(site.column) - size // 2, y, x(site.column) + size // 2, y + size))
+        d.add("Metal1", f.strap(site, x(site.column), variant), site.net)
+
+    # ROUTES
+    hx, hy = t["node_hx"], t["node_hy"]
+    for net, nodes in routing.metal1.items():
+        for (c, k) in nodes:
+            d.add("Metal1", Box.around(x(c), f.tracks[k], hx, hy), net)
+            if (c, k + 1) in nodes:
+                d.add("Metal1", Box(x(c) - hx, f.tracks[k], x(c) + hx, f.tracks[k + 1]), net)
+    m2x, m2y = t["m2_hx"], t["m2_hy"]
+    for net, nodes in routing.metal2.items():
+        for (c, k) in nodes:
+            d.add("Metal2", Box.around(x(c), f.tracks[k], m2x, m2y), net)
+            if (c, k + 1) in nodes:
+                d.add("Metal2", Box(x(c) - m2x, f.tracks[k], x(c) + m2x, f.tracks[k + 1]), net)
+    for net, nodes in routing.vias.items():
+        for (c, k) in nodes:
+            d.add("Via1", Box.around(x(c), f.tracks[k], t["via_half"], t["via_half"]))
+
+    # PINS
+    for port in pins:
+        region = d.region("Metal1", port)
+        if region.is_empty():
+            continue
+        for polygon in region.each():
+            for b in polygon_boxes(polygon):
+                d.add("Metal1.pin", b, port)
+        if port in f.supplies:
+            rail = f.rails(width)[port]
+            d.labels.append(("Metal1.text", port, width // 2, (rail.y1 + rail.y2) // 2))
+        else:
+            points = routing.access.get(port) or []
+            if points:
+                lx, ly = points[0]
+            else:
+                first = next(region.each()).bbox().center()
+                lx, ly = first.x, first.y
+            d.labels.append(("Metal1.text", port, lx, ly))
+    return d
+
+
+def frame_width(device):
+    return int(round(device.width * 1000))
+
+
+def polygon_boxes(polygon):
+    """Decompose a Manhattan polygon into boxes."""
+    region = kdb.Region(polygon)
+    return [Box(b.left, b.bottom, b.right, b.top)
+            for b in (p.bbox() for p in region.decompose_trapezoids_to_region().each())]
+
+
+def write_gds(drawing, path):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(drawing.name)
+    for layer, boxes in drawing.shapes.items():
+        number, datatype = LAYERS[layer]
+        index = layout.layer(number, datatype)
+        region = kdb.Region()
+        for b in boxes:
+            region.insert(kdb.Box(b.x1, b.y1, b.x2, b.y2))
+        if layer not in ("Cont", "Via1"):
+            region.merge()
+        cell.shapes(index).insert(region)
+    for layer, text, lx, ly in drawing.labels:
+        number, datatype = LAYERS[layer]
+        cell.shapes(layout.layer(number, datatype)).insert(kdb.Text(text, kdb.Trans(lx, ly)))
+    options = kdb.SaveLayoutOptions()
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)

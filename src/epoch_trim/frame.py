@@ -1,0 +1,137 @@
+from dataclasses import dataclass, field
+
+from .geometry import Box, nm
+
+
+class FrameError(Exception):
+    pass
+
+
+@dataclass
+class Site:
+    """One diffusion column of one row."""
+    column: int
+    row: str
+    net: str
+    width: int          # Activ height, nm
+    contacted: bool = False
+
+
+@dataclass
+class Gate:
+    column: int
+    net: str
+    rows: dict = field(default_factory=dict)   # row -> Activ height, nm
+
+
+class Frame:
+    """Device columns of a placed cell on the half-slot lattice, in nm."""
+
+    def __init__(self, template, placed, slots, ports, supplies):
+        self.t = {key: nm(value) for key, value in template.values.items()}
+        self.rule = {key: nm(value) for key, value in template.r.items()}
+        self.height = nm(template.row_height)
+        self.site_width = nm(template.site_width)
+        self.tracks = [nm(y) for y in template.tracks_y]
+        self.track_grid = {layer: tuple(nm(v) for v in values)
+                           for layer, values in template.tracks.items()}
+        self.placed = placed
+        self.slots = slots
+        self.ports = list(ports)
+        self.power, self.ground = supplies
+        self.supplies = {self.power, self.ground}
+        self.pitch = self.t["column"]
+        self.sites = {}
+        self.gates = {}
+        self._collect()
+
+    # DEVICES ON COLUMNS
+    def _collect(self):
+        for p in self.placed:
+            device = p.device
+            if abs(device.length - 0.13) > 1e-9:
+                raise FrameError(f"{device.name}: only l=0.13u is drawn")
+            width = nm(device.width)
+            gate_column = 2 * p.slot + 1
+            for column, net in ((2 * p.slot, p.left), (2 * p.slot + 2, p.right)):
+                key = (column, device.kind)
+                if key in self.sites:
+                    site = self.sites[key]
+                    if site.net != net or site.width != width:
+                        raise FrameError(f"{device.name}: diffusion at column {column} is shared wrongly")
+                else:
+                    self.sites[key] = Site(column, device.kind, net, width)
+            gate = self.gates.setdefault(gate_column, Gate(gate_column, device.gate))
+            if gate.net != device.gate:
+                raise FrameError(f"column {gate_column} holds gates of {gate.net} and {device.gate}")
+            if device.kind in gate.rows:
+                raise FrameError(f"column {gate_column} holds two {device.kind} devices")
+            gate.rows[device.kind] = width
+
+        counts = {}
+        for site in self.sites.values():
+            counts.setdefault(site.net, set()).add(("site", site.column, site.row))
+        for gate in self.gates.values():
+            counts.setdefault(gate.net, set()).add(("gate", gate.column))
+        for gate in self.gates.values():
+            if gate.net in self.supplies:
+                raise FrameError(f"gate tied to {gate.net} at column {gate.column} is not drawn yet")
+        self.routed = sorted(net for net, where in counts.items()
+                             if net not in self.supplies and (len(where) > 1 or net in self.ports))
+        for port in self.ports:
+            if port not in counts and port not in self.supplies:
+                raise FrameError(f"port {port} touches no device")
+        for site in self.sites.values():
+            site.contacted = site.net in self.supplies or site.net in self.routed
+
+    @property
+    def device_columns(self):
+        return 2 * self.slots
+
+    # FIXED SHAPES, in device-relative columns; x comes from the lattice
+    def activ_range(self, row, width):
+        if row == "n":
+            bottom = self.t["n_bottom"]
+        else:
+            bottom = self.t["p_bottom"]
+        return bottom, bottom + width
+
+    def contact_rows(self, site, variant="full"):
+        """y of the lower edge of each diffusion contact of a site."""
+        bottom, top = self.activ_range(site.row, site.width)
+        size, space, enclosure = self.rule["Cnt_a"], self.rule["Cnt_b"], self.rule["Cnt_c"]
+        pitch = size + space
+        count = (top - bottom - 2 * enclosure - size) // pitch + 1
+        if count < 1:
+            raise FrameError(f"diffusion at column {site.column} is too narrow for a contact")
+        from_top = site.row == "p" and site.net in self.supplies
+        if from_top:
+            rows = [top - enclosure - size - k * pitch for k in range(count)]
+        else:
+            rows = [bottom + enclosure + k * pitch for k in range(count)]
+        if variant == "short":
+            rows = rows[:1]
+        return sorted(rows)
+
+    def variants(self, site):
+        if not site.contacted:
+            return []
+        if site.net in self.supplies and len(self.contact_rows(site)) > 1:
+            return ["short", "full"]
+        return ["full"]
+
+    def strap(self, site, x, variant):
+        rows = self.contact_rows(site, variant)
+        end = self.rule["M1_c1"]
+        y1 = rows[0] - end
+        y2 = rows[-1] + self.rule["Cnt_a"] + end
+        if site.net == self.ground:
+            y1 = 0
+        elif site.net == self.power:
+            y2 = self.height
+        return Box(x - self.t["node_hx"], y1, x + self.t["node_hx"], y2)
+
+    def rails(self, width):
+        half = self.t["rail_half"]
+        return {self.ground: Box(0, -half, width, half),
+                self.power: Box(0, self.height - half, width, self.height + half)}

@@ -1,0 +1,65 @@
+import os
+import sys
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+SEED = 20261219
+
+
+class SolveError(Exception):
+    pass
+
+
+@dataclass
+class StageRecord:
+    cell: str
+    part: str       # slice name or "route"
+    stage: str
+    status: str
+    objective: float
+    deterministic: float
+    limit: float
+
+
+@dataclass
+class Log:
+    records: list = field(default_factory=list)
+
+    def add(self, record):
+        self.records.append(record)
+
+
+def solve_stage(model, cell, part, stage, limit, log, objective=None, sense="min", hint_from=None):
+    """Solve one proven stage. Anything but OPTIMAL stops the build."""
+    if objective is not None:
+        if sense == "min":
+            model.minimize(objective)
+        else:
+            model.maximize(objective)
+    else:
+        model.clear_objective()
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_deterministic_time = float(limit)
+    status = solver.solve(model)
+    name = solver.status_name(status)
+    used = solver.response_proto.deterministic_time
+    value = solver.objective_value if (objective is not None and status == cp_model.OPTIMAL) else 0.0
+    log.add(StageRecord(cell, part, stage, name, value, used, float(limit)))
+    if os.environ.get("EPOCH_TRIM_VERBOSE"):
+        print(f"{cell}: {part}: {stage} {name} {value:g} ({used:.3f})", file=sys.stderr)
+    if status != cp_model.OPTIMAL:
+        raise SolveError(f"{cell}: {part}: stage {stage} ended {name} "
+                         f"(deterministic time {used:.3f} of {limit})")
+    return solver
+
+
+def fix_and_hint(model, solver, variables, objective, value):
+    """Hold a proven objective value and start the next stage from the solution."""
+    model.add(objective == int(round(value)))
+    model.clear_hints()
+    for variable in variables:
+        model.add_hint(variable, solver.value(variable))

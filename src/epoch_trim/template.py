@@ -1,0 +1,198 @@
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import rules
+
+# KIT LAYERS (layer, datatype) as the kit's stream map names them
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+PLATFORM_LEF = Path("platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef")
+ROOT = Path(__file__).resolve().parents[2]
+TRACKS_FILE = ROOT / "block" / "flow" / "make_tracks.tcl"
+
+
+class TemplateError(Exception):
+    pass
+
+
+def snap_up(value, grid):
+    return math.ceil(round(value / grid, 6)) * grid
+
+
+def read_site(flow_home=None, name="CoreSite"):
+    """Width and height of a SITE in the flow platform's cell LEF for the kit.
+
+    The kit's own cell LEF uses CoreSite without declaring it.
+    """
+    root = flow_home or os.environ.get("FLOW_HOME")
+    if not root:
+        raise TemplateError("template: FLOW_HOME is not set")
+    path = Path(root) / PLATFORM_LEF
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TemplateError(f"template: cannot read {path}: {error.strerror}") from None
+    match = re.search(rf"SITE\s+{name}\b(.*?)END\s+{name}", text, re.S)
+    size = match and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
+    if not size:
+        raise TemplateError(f"template: no SITE {name} with a SIZE in {path}")
+    return float(size.group(1)), float(size.group(2))
+
+
+def read_tracks(path=TRACKS_FILE):
+    """{layer: (x_offset, x_pitch, y_offset, y_pitch)} from make_tracks.tcl."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TemplateError(f"template: cannot read {path}: {error.strerror}") from None
+    tracks = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = line.split()
+        if words[0] != "make_tracks" or len(words) != 10:
+            raise TemplateError(f"template: {path}:{number}: cannot read '{line}'")
+        options = dict(zip(words[2::2], words[3::2]))
+        try:
+            tracks[words[1]] = tuple(
+                float(options[key]) for key in ("-x_offset", "-x_pitch", "-y_offset", "-y_pitch")
+            )
+        except (KeyError, ValueError):
+            raise TemplateError(f"template: {path}:{number}: cannot read '{line}'") from None
+    for layer in ("Metal1", "Metal2"):
+        if layer not in tracks:
+            raise TemplateError(f"template: {path} has no tracks for {layer}")
+    return tracks
+
+
+@dataclass
+class Template:
+    """Single-height row template, every value derived from a kit rule or cell."""
+
+    r: dict
+    site_width: float
+    row_height: float
+    tracks: dict
+    values: dict = field(default_factory=dict)
+
+    @classmethod
+    def load(cls, pdk_root=None, tracks_file=TRACKS_FILE):
+        site_width, row_height = read_site()
+        template = cls(rules.load(pdk_root), site_width, row_height, read_tracks(tracks_file))
+        template.derive()
+        return template
+
+    def derive(self):
+        r = self.r
+        g = r["grid"]
+        v = self.values
+
+        # ROWS AND TIES, as the kit's cells draw them
+        v["rail_half"] = 0.22
+        v["tie_half"] = 0.15
+        v["tie_psd_half"] = 0.18
+        v["psd_p_bottom"] = 1.76
+        v["psd_p_top"] = self.row_height - v["tie_half"] - 0.03
+        v["psd_overhang"] = 0.07
+        v["nwell_bottom"] = 1.75
+        v["nwell_top"] = self.row_height + v["tie_half"] + r["NW_e"]
+        v["nwell_overhang"] = r["NW_e"]
+
+        # CONTACTED GATE PITCH
+        v["cont_half"] = r["Cnt_a"] / 2
+        v["gate_half"] = r["Gat_a"] / 2
+        v["column"] = v["cont_half"] + r["Cnt_f"] + v["gate_half"]
+        v["act_half"] = v["cont_half"] + r["Cnt_c"]
+        v["cont_pitch"] = r["Cnt_a"] + r["Cnt_b"]
+
+        # DEVICE ROWS
+        v["gap_y"] = self.track_y(2)
+        v["pad_half"] = v["cont_half"] + r["Cnt_d"]
+        v["n_bottom"] = 0.60
+        v["n_top_max"] = min(
+            v["nwell_bottom"] - r["NW_d"],
+            v["psd_p_bottom"] - r["pSD_j"],
+            v["gap_y"] - v["cont_half"] - r["Cnt_e"],
+            v["gap_y"] - v["pad_half"] - r["Gat_d"],
+        )
+        v["p_bottom"] = 2.16
+        v["p_top_max"] = v["psd_p_top"] - r["pSD_i"]
+        v["gate_end"] = r["Gat_c"]
+
+        # METAL1 GRID
+        v["node_hx"] = v["cont_half"] + r["M1_c1"]
+        v["node_hy"] = snap_up(r["V1_a"] / 2 + r["V1_c"], 0.01)
+        v["m2_hx"] = r["V1_a"] / 2 + r["V1_c1"]
+        v["m2_hy"] = snap_up(max(r["Mn_a"] / 2, r["V1_a"] / 2 + r["Mn_c"]), g)
+        v["via_half"] = r["V1_a"] / 2
+
+        # SIDE MARGINS, half a spacing rule so that any two cells abut
+        v["edge_m1"] = r["M1_b"] / 2
+        v["edge_act"] = snap_up(max(r["Act_b"] / 2, r["pSD_c"] - v["psd_overhang"]), g)
+        v["edge_m2"] = snap_up(r["Mn_b"] / 2, g)
+        v["first_column"] = v["edge_act"] + v["act_half"]
+        v["edge_node"] = v["edge_m1"] + v["node_hx"]
+
+        self.check()
+
+    def check(self):
+        """Stop when the kit's rules no longer fit the template."""
+        r = {key: round(value * 1000) for key, value in self.r.items()}
+        v = {key: round(value * 1000) for key, value in self.values.items()}
+        problems = []
+        if 2 * v["tie_psd_half"] < r["pSD_a"] or v["tie_psd_half"] - v["cont_half"] < r["Cnt_g2"]:
+            problems.append("substrate tie pSD")
+        if 420 - 2 * v["node_hy"] < r["M1_b"]:
+            problems.append("Metal1 tracks closer than M1_b")
+        if 2 * v["column"] - 2 * v["act_half"] < r["Act_b"]:
+            problems.append("a diffusion break is narrower than Act_b")
+        if 2 * v["column"] - 2 * v["pad_half"] < r["Gat_b"]:
+            problems.append("gate pads closer than Gat_b")
+        if 2 * v["column"] - 2 * v["node_hx"] < r["M1_b"]:
+            problems.append("Metal1 columns two apart closer than M1_b")
+        if 2 * v["column"] - 2 * v["m2_hx"] < r["Mn_b"]:
+            problems.append("Metal2 columns two apart closer than Mn_b")
+        if 2 * v["column"] - r["V1_a"] < r["V1_b"]:
+            problems.append("Via1 two columns apart closer than V1_b")
+        if 420 - 2 * v["m2_hy"] < r["Mn_b"]:
+            problems.append("Metal2 tracks closer than Mn_b")
+        if v["n_top_max"] - v["n_bottom"] < r["Cnt_a"] + 2 * r["Cnt_c"]:
+            problems.append("n row cannot hold a contact")
+        if problems:
+            raise TemplateError("template: " + "; ".join(problems))
+
+    # GRID
+    def track_y(self, index):
+        """Signal tracks 0 to 5 at 0.84 to 2.94 um."""
+        return round(0.84 + 0.42 * index, 6)
+
+    @property
+    def tracks_y(self):
+        return [self.track_y(index) for index in range(6)]
+
+    def n_max(self):
+        return round(self.values["n_top_max"] - self.values["n_bottom"], 6)
+
+    def p_max(self):
+        return round(self.values["p_top_max"] - self.values["p_bottom"], 6)
+
+    def width_for(self, right_edge):
+        return snap_up(right_edge, self.site_width)
