@@ -1,8 +1,7 @@
 import klayout.db as kdb
 
 from .geometry import Box
-from .route import GAP_TRACK
-from .template import LAYERS
+from .template import GAP_TRACK, LAYERS
 
 
 class Drawing:

@@ -6,8 +6,8 @@ from ortools.sat.python import cp_model
 
 from .geometry import Box
 from .solve import SolveError, fix_and_hint, solve_stage
+from .template import GAP_TRACK
 
-GAP_TRACK = 2
 
 
 @dataclass
@@ -101,6 +101,11 @@ class Router:
                     if not near:
                         continue
                     own = site.net in self.nets
+                    if v[0] == site.column and not box.overlaps(node):
+                        # keep-out beyond the strap's end, in its own column
+                        for n in self.nets:
+                            m.add(x1[n, v] == 0).only_enforce_if(literal)
+                        continue
                     if own and v[0] == site.column and box.overlaps(node):
                         m.add(x1[site.net, v] == 1).only_enforce_if(literal)
                         forced.setdefault(site.net, set()).add(v)
@@ -113,6 +118,8 @@ class Router:
                     for n in blocked:
                         m.add(x1[n, v] == 0).only_enforce_if(literal)
         self.forced = forced
+
+        # RAIL KEEP-OUT, which rules out the outer two tracks
         for box in f.rails(self.width).values():
             for v in nodes1:
                 if box.distance(boxes1[v]) < rule["M1_e"]:

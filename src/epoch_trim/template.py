@@ -25,6 +25,9 @@ LAYERS = {
 
 PLATFORM_LEF = Path("platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef")
 ROOT = Path(__file__).resolve().parents[2]
+TRACK_PITCH = 0.42
+TRACKS = 8
+GAP_TRACK = 3
 TRACKS_FILE = ROOT / "block" / "flow" / "make_tracks.tcl"
 
 
@@ -124,7 +127,7 @@ class Template:
         v["cont_pitch"] = r["Cnt_a"] + r["Cnt_b"]
 
         # DEVICE ROWS
-        v["gap_y"] = self.track_y(2)
+        v["gap_y"] = self.track_y(GAP_TRACK)
         v["pad_half"] = v["cont_half"] + r["Cnt_d"]
         v["n_bottom"] = 0.60
         v["n_top_max"] = min(
@@ -181,12 +184,12 @@ class Template:
 
     # GRID
     def track_y(self, index):
-        """Signal tracks 0 to 5 at 0.84 to 2.94 um."""
-        return round(0.84 + 0.42 * index, 6)
+        """Metal1 tracks 0 to 7 at 0.42 to 3.36 um; 0 and 7 lie inside the rails' keep-out."""
+        return round(TRACK_PITCH * (index + 1), 6)
 
     @property
     def tracks_y(self):
-        return [self.track_y(index) for index in range(6)]
+        return [self.track_y(index) for index in range(TRACKS)]
 
     def n_max(self):
         return round(self.values["n_top_max"] - self.values["n_bottom"], 6)

@@ -46,14 +46,14 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 | main | columns | OPTIMAL | 8 | 0.075 | 30 |
 | main | span | OPTIMAL | 13 | 0.032 | 30 |
 | route Metal1, w=4.80 x0=0.260 | legal | INFEASIBLE | 0 | 0.006 | 120 |
-| route Metal1, w=5.28 x0=0.260 | legal | INFEASIBLE | 0 | 0.098 | 120 |
+| route Metal1, w=5.28 x0=0.260 | legal | INFEASIBLE | 0 | 0.099 | 120 |
 | route Metal1, w=5.28 x0=0.515 | legal | INFEASIBLE | 0 | 0.008 | 120 |
 | route Metal1, w=5.28 x0=0.770 | legal | INFEASIBLE | 0 | 0.011 | 120 |
-| route Metal1, w=5.76 x0=0.260 | legal | INFEASIBLE | 0 | 0.190 | 120 |
-| route Metal1, w=5.76 x0=0.515 | legal | OPTIMAL | 0 | 0.208 | 120 |
-| route Metal1, w=5.76 x0=0.515 | access | OPTIMAL | 7 | 0.680 | 120 |
-| route Metal1, w=5.76 x0=0.515 | contacts | OPTIMAL | 3 | 0.754 | 120 |
-| route Metal1, w=5.76 x0=0.515 | metal1 | OPTIMAL | 56 | 0.983 | 120 |
+| route Metal1, w=5.76 x0=0.260 | legal | INFEASIBLE | 0 | 0.211 | 120 |
+| route Metal1, w=5.76 x0=0.515 | legal | OPTIMAL | 0 | 0.465 | 120 |
+| route Metal1, w=5.76 x0=0.515 | access | OPTIMAL | 7 | 0.781 | 120 |
+| route Metal1, w=5.76 x0=0.515 | contacts | OPTIMAL | 3 | 0.919 | 120 |
+| route Metal1, w=5.76 x0=0.515 | metal1 | OPTIMAL | 56 | 1.008 | 120 |
 
 ## Pin access
 

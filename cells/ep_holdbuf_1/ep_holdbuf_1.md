@@ -40,9 +40,9 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 | main | columns | OPTIMAL | 4 | 0.003 | 20 |
 | main | span | OPTIMAL | 5 | 0.001 | 20 |
 | route Metal1, w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.014 | 60 |
-| route Metal1, w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.019 | 60 |
+| route Metal1, w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.015 | 60 |
 | route Metal1, w=2.88 x0=0.260 | contacts | OPTIMAL | -0 | 0.007 | 60 |
-| route Metal1, w=2.88 x0=0.260 | metal1 | OPTIMAL | 32 | 0.008 | 60 |
+| route Metal1, w=2.88 x0=0.260 | metal1 | OPTIMAL | 32 | 0.007 | 60 |
 
 ## Pin access
 
