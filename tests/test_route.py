@@ -1,0 +1,85 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import CELLS
+from epoch_trim import build
+from epoch_trim.solve import SolveError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_every_stage_proven(clean_build):
+    _, results = clean_build
+    for name in CELLS:
+        _, log = results[name]
+        for record in log.records:
+            print(f"{name} {record.part} {record.stage} {record.status} "
+                  f"{record.deterministic:.3f} of {record.limit:g}")
+            assert record.deterministic <= record.limit
+            if record.stage == "legal" and record.status == "INFEASIBLE":
+                continue
+            assert record.status == "OPTIMAL", (name, record)
+
+
+def test_last_legal_stage_is_the_one_drawn(clean_build):
+    _, results = clean_build
+    for name in CELLS:
+        routing, log = results[name]
+        legal = [r for r in log.records if r.stage == "legal"]
+        assert legal[-1].status == "OPTIMAL"
+        assert all(r.status == "INFEASIBLE" for r in legal[:-1])
+        assert f"w={routing.width / 1000:.2f}" in legal[-1].part
+
+
+def test_two_access_points_a_pin(clean_build):
+    _, results = clean_build
+    for name in CELLS:
+        routing, _ = results[name]
+        for pin, points in routing.access.items():
+            assert len(points) >= 2, (name, pin, points)
+            assert len(set(points)) == len(points)
+
+
+def test_no_metal2_in_built_cells(clean_build):
+    _, results = clean_build
+    for name in CELLS:
+        routing, _ = results[name]
+        assert not any(routing.metal2.values())
+        assert not any(routing.vias.values())
+
+
+def copy_cell(tmp_path, name, edit):
+    folder = tmp_path / "cells" / name
+    shutil.copytree(ROOT / "cells" / name, folder)
+    options = folder / f"{name}.toml"
+    options.write_text(edit(options.read_text()))
+    return tmp_path / "cells"
+
+
+def test_tiny_route_limit_stops_the_build(tmp_path):
+    cells = copy_cell(tmp_path, "ep_holdbuf_1",
+                      lambda text: text.replace("route_limit = 60.0", "route_limit = 1e-9"))
+    with pytest.raises(SolveError) as caught:
+        build.build_cell("ep_holdbuf_1", tmp_path / "out", cells=cells)
+    message = str(caught.value)
+    assert "ep_holdbuf_1" in message and "route" in message and "legal" in message
+    assert "OPTIMAL" not in message and "INFEASIBLE" not in message
+
+
+def test_tiny_place_limit_stops_the_build(tmp_path):
+    cells = copy_cell(tmp_path, "ep_dly4_1",
+                      lambda text: text.replace("place_limit = 30.0", "place_limit = 1e-9"))
+    with pytest.raises(SolveError) as caught:
+        build.build_cell("ep_dly4_1", tmp_path / "out", cells=cells)
+    message = str(caught.value)
+    assert "ep_dly4_1: main: stage breaks ended" in message
+    assert "OPTIMAL" not in message
+
+
+def test_no_width_routes(tmp_path):
+    cells = copy_cell(tmp_path, "ep_dly4_1",
+                      lambda text: text.replace("extra_sites = 2", "extra_sites = 0"))
+    with pytest.raises(SolveError, match="proven infeasible at every width tried"):
+        build.build_cell("ep_dly4_1", tmp_path / "out", cells=cells)

@@ -1,0 +1,32 @@
+# Layout generator
+
+A cell is built from its schematic (cells/NAME/NAME.cdl) and its options (NAME.toml) by `python -m epoch_trim.build NAME`. The generator folds wide devices, places each slice with CP-SAT, routes the cell with a second CP-SAT model, draws the result with klayout.db and writes the GDS, LEF, Verilog and a report. Both models run with one worker, a fixed seed and a deterministic time limit from the options file, and every stage must end OPTIMAL. Any other status stops the build with the cell, the part, the stage and the status.
+
+## Placement
+
+The devices of a slice are placed in an n row and a p row of gate slots, 0.51 um apart. Each device takes a slot and an orientation. Two devices in neighbouring slots of a row share their diffusion, which needs the touching terminals on one net and equal widths, because a step in Activ at a shared diffusion would bring the narrower device's gate within Gat_d of the wider Activ. Otherwise at least one slot is left empty, which is a break. An n and a p device in one slot must have the same gate net, so that every gate column carries one poly line and one contact.
+
+The stages are fewest breaks, then fewest slots with the breaks held, then the least Metal1 span (the sum over signal nets of the column span of their terminals). The first stage carries Euler's bound as a cut: the devices of one width form a graph with nets as vertices, an island of shared diffusion is a trail, and a connected group with k odd vertices needs max(1, k/2) trails. This lets the solver prove the optimum at once instead of searching for a lower bound.
+
+Slices are placed on their own and set side by side with one empty slot between them, so the minimum is proven per slice. A brute force (epoch_trim.brute) tries every order and orientation of both rows for slices of up to six devices, and its break count must equal the solver's.
+
+## Routing
+
+Routing uses Metal1 grid places on eight tracks (y = 0.42 to 3.36 um) and on every diffusion and gate column (0.255 um apart), and, only when Metal1 cannot finish at any allowed width, Metal2 places on the same grid with Via1 between them. The fixed shapes are the diffusion straps, the rails and the gate pads. A supply strap either keeps all its contacts or only the one nearest its rail, which is a choice of the model.
+
+The constraints are:
+
+- each grid place holds at most one net, and places of different nets closer than M1_b (Mn_b on Metal2) are exclusive; on this grid that means neighbouring columns on one track,
+- places within M1_b of a strap's end, in the strap's column, are kept free; places within M1_e of a rail are kept free, which rules out the tracks at 0.42 and 3.36,
+- every gate column is contacted on the gap track (1.68 um) on its own column, or on a neighbouring diffusion column through a poly bridge where both neighbouring gates carry the same net, or through such a bridge at the next gate column of the same net; contacts on neighbouring columns are exclusive (Cnt_b),
+- each routed net is connected, by a single-commodity flow from a chosen root over its places,
+- every Metal1 place that is not part of a strap has a neighbour of its net, and every Metal2 place belongs to a piece of at least Mn_d, so that no piece is under the minimum area,
+- every signal pin has at least two access points on the block router's grid.
+
+The stages are a legal routing, then most access points (counted up to four a pin), then least Metal2 when Metal2 is allowed, then most supply contacts, then fewest Metal1 places.
+
+The router starts at the narrowest width the placement needs and the leftmost origin. When a stage-one proof shows a width and origin unroutable, it tries the next origin (one column to the right) and then the next width, up to the number of extra sites the options allow, first in Metal1 alone and only then with Metal2. In-cell Metal2 costs the block router a vertical track over the whole row, so one more site of width is the cheaper price.
+
+## Drawing and views
+
+klayout.db draws Activ, GatPoly, Cont, Metal1, Via1, Metal2, the ties, wells, implants, pins (Metal1 pin purpose and a label) and prBoundary, on a 5 nm grid. The LEF lists pins in the schematic's port order with SITE CoreSite; the supply pins carry their rails and straps, as the kit's cells do, and all other Metal1 and Metal2 is OBS. The report gives the area beside the kit's nearest cell, the slices, every solver stage with its deterministic time against the limit, and the access points of each pin.
