@@ -35,6 +35,16 @@ def read_options(path):
     for key in ("supplies", "function", "solver", "slice", "sizes", "nearest"):
         if key not in options:
             raise BuildError(f"{path}: no '{key}'")
+    for key in ("place_limit", "route_limit", "access_cap", "extra_sites"):
+        if key not in options["solver"]:
+            raise BuildError(f"{path}: no '{key}' in [solver]")
+    for number, entry in enumerate(options["slice"], 1):
+        for key in ("name", "devices"):
+            if key not in entry:
+                raise BuildError(f"{path}: slice {number} has no '{key}'")
+    for device, reason in options["sizes"].items():
+        if not isinstance(reason, str) or not reason.strip():
+            raise BuildError(f"{path}: no reason given for the size of {device}")
     return options
 
 

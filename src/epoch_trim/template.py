@@ -23,7 +23,7 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-PLATFORM_LEF = Path("platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef")
+CELL_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 ROOT = Path(__file__).resolve().parents[2]
 TRACK_PITCH = 0.42
 TRACKS = 8
@@ -39,20 +39,17 @@ def snap_up(value, grid):
     return math.ceil(round(value / grid, 6)) * grid
 
 
-def read_site(flow_home=None, name="CoreSite"):
-    """Width and height of a SITE in the flow platform's cell LEF for the kit.
-
-    The kit's own cell LEF uses CoreSite without declaring it.
-    """
-    root = flow_home or os.environ.get("FLOW_HOME")
+def read_site(pdk_root=None, name="CoreSite"):
+    """Width and height of a SITE in the kit's cell LEF."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
-        raise TemplateError("template: FLOW_HOME is not set")
-    path = Path(root) / PLATFORM_LEF
+        raise TemplateError("template: PDK_ROOT is not set")
+    path = Path(root) / rules.KIT / CELL_LEF
     try:
         text = path.read_text()
     except OSError as error:
         raise TemplateError(f"template: cannot read {path}: {error.strerror}") from None
-    match = re.search(rf"SITE\s+{name}\b(.*?)END\s+{name}", text, re.S)
+    match = re.search(rf"^SITE\s+{name}\b(.*?)^END\s+{name}", text, re.S | re.M)
     size = match and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
     if not size:
         raise TemplateError(f"template: no SITE {name} with a SIZE in {path}")
@@ -98,7 +95,7 @@ class Template:
 
     @classmethod
     def load(cls, pdk_root=None, tracks_file=TRACKS_FILE):
-        site_width, row_height = read_site()
+        site_width, row_height = read_site(pdk_root)
         template = cls(rules.load(pdk_root), site_width, row_height, read_tracks(tracks_file))
         template.derive()
         return template

@@ -1,0 +1,184 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from epoch_trim import build
+from epoch_trim.build import BuildError
+from epoch_trim.template import Template
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "cells"
+CASE = "two_stage_buffer"
+CELL = "ep_holdbuf_1"
+REASONS = {
+    "MN1": "first stage, one contact column",
+    "MP1": "about 1.5 times MN1",
+    "MN2": "output drive of sg13g2_buf_1",
+    "MP2": "output drive of sg13g2_buf_1",
+}
+ONE_SLICE = [("main", ["MN1", "MP1", "MN2", "MP2"])]
+
+
+@pytest.fixture(scope="module")
+def template():
+    return Template.load()
+
+
+def options_text(sizes=REASONS, slices=ONE_SLICE, drop=None):
+    parts = {
+        "summary": ['summary = "Two inverters in series."'],
+        "nearest": ['nearest = "sg13g2_buf_1"'],
+        "supplies": ['supplies = ["VDD", "VSS"]'],
+        "function": ["", "[function]", 'Y = "A"'],
+        "solver": ["", "[solver]", "place_limit = 20.0", "route_limit = 60.0", "access_cap = 4",
+                   "extra_sites = 2"],
+        "slice": [line for name, devices in slices for line in
+                  ("", "[[slice]]", f'name = "{name}"', f"devices = {json.dumps(devices)}")],
+        "sizes": ["", "[sizes]"] + [f"{device} = {json.dumps(reason)}" for device, reason in sizes.items()],
+    }
+    return "\n".join(line for key, lines in parts.items() if key != drop for line in lines) + "\n"
+
+
+def case_cells(tmp_path, options):
+    cells = tmp_path / "cells"
+    folder = cells / CASE
+    folder.mkdir(parents=True)
+    shutil.copyfile(CASES / f"{CASE}.cdl", folder / f"{CASE}.cdl")
+    if options is not None:
+        (folder / f"{CASE}.toml").write_text(options)
+    return cells
+
+
+def fails(match, tmp_path, template, options):
+    cells = case_cells(tmp_path, options)
+    with pytest.raises(BuildError, match=match) as caught:
+        build.build_cell(CASE, tmp_path / "out", template, cells=cells)
+    assert "\n" not in str(caught.value)
+    assert not (tmp_path / "out").exists()
+
+
+# OPTIONS THE CASE BUILDS WITH
+
+def test_case_builds(tmp_path, template):
+    cells = case_cells(tmp_path, options_text())
+
+    routing, _ = build.build_cell(CASE, tmp_path / "out", template, cells=cells)
+
+    assert routing.width > 0
+    assert (tmp_path / "out" / "gds" / f"{CASE}.gds").is_file()
+    for suffix in ("lef", "v", "md"):
+        assert (tmp_path / "out" / "views" / CASE / f"{CASE}.{suffix}").is_file(), suffix
+
+
+# SIZES
+
+def test_size_without_reason(tmp_path, template):
+    sizes = {device: reason for device, reason in REASONS.items() if device != "MP1"}
+
+    fails("no reason given for the size of MP1", tmp_path, template, options_text(sizes=sizes))
+
+
+@pytest.mark.parametrize("reason", ["", "  "], ids=["empty", "blank"])
+def test_size_with_blank_reason(tmp_path, template, reason):
+    sizes = {**REASONS, "MP1": reason}
+
+    fails("no reason given for the size of MP1", tmp_path, template, options_text(sizes=sizes))
+
+
+# SLICES
+
+def test_slice_names_unknown_device(tmp_path, template):
+    slices = [("main", ["MN1", "MP1", "MN2", "MP2", "MN9"])]
+
+    fails("slice main names unknown device MN9", tmp_path, template, options_text(slices=slices))
+
+
+def test_device_in_two_slices(tmp_path, template):
+    slices = [("first", ["MN1", "MP1", "MN2"]), ("second", ["MN2", "MP2"])]
+
+    fails("device MN2 is in two slices", tmp_path, template, options_text(slices=slices))
+
+
+def test_device_in_no_slice(tmp_path, template):
+    slices = [("first", ["MN1", "MP1"]), ("second", ["MN2"])]
+
+    fails("devices in no slice: MP2$", tmp_path, template, options_text(slices=slices))
+
+
+# OPTIONS FILE
+
+def test_options_file_missing(tmp_path, template):
+    fails(f"{CASE}.toml: No such file", tmp_path, template, None)
+
+
+@pytest.mark.parametrize("text", [
+    options_text().replace('Y = "A"', "Y = A"),
+    options_text().replace('Y = "A"', 'Y = "A'),
+    options_text().replace("[function]", "[function"),
+], ids=["bare value", "open string", "open table header"])
+def test_garbled_options(tmp_path, template, text):
+    fails(f"{CASE}.toml: ", tmp_path, template, text)
+
+
+@pytest.mark.parametrize("key", ["supplies", "function", "solver", "slice", "sizes", "nearest"])
+def test_options_without_key(tmp_path, template, key):
+    fails(f"{CASE}.toml: no '{key}'$", tmp_path, template, options_text(drop=key))
+
+
+@pytest.mark.parametrize("text", [
+    options_text().replace('name = "main"\n', ""),
+    options_text().replace('devices = ["MN1", "MP1", "MN2", "MP2"]\n', ""),
+    options_text().replace("place_limit = 20.0\n", ""),
+], ids=["slice without name", "slice without devices", "solver without place_limit"])
+def test_options_without_inner_key(tmp_path, template, text):
+    fails(f"{CASE}.toml: ", tmp_path, template, text)
+
+
+# MAIN
+
+def test_main_missing_cell(tmp_path, capsys):
+    status = build.main(["ep_absent_1", "--out", str(tmp_path / "out")])
+    captured = capsys.readouterr()
+
+    assert status == 1
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith("build: ") and "ep_absent_1.toml" in lines[0]
+    assert not (tmp_path / "out").exists()
+
+
+# DETERMINISM
+
+@pytest.fixture(scope="module")
+def two_builds(tmp_path_factory):
+    outs = [tmp_path_factory.mktemp("first"), tmp_path_factory.mktemp("second")]
+    for out in outs:
+        build.build_cell(CELL, out)
+    return outs
+
+
+GENERATED = [
+    Path("gds") / f"{CELL}.gds",
+    Path("views") / CELL / f"{CELL}.lef",
+    Path("views") / CELL / f"{CELL}.v",
+    Path("views") / CELL / f"{CELL}.md",
+    Path("solve") / f"{CELL}.json",
+]
+
+
+@pytest.mark.parametrize("path", GENERATED, ids=[path.name for path in GENERATED])
+def test_two_builds_identical(two_builds, path):
+    first, second = two_builds
+
+    assert (first / path).read_bytes() == (second / path).read_bytes()
+
+
+@pytest.mark.parametrize("suffix", ["lef", "v", "md"])
+def test_build_equals_committed(two_builds, suffix):
+    built = two_builds[0] / "views" / CELL / f"{CELL}.{suffix}"
+    committed = ROOT / "cells" / CELL / f"{CELL}.{suffix}"
+
+    assert built.read_bytes() == committed.read_bytes()

@@ -1,0 +1,243 @@
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from epoch_trim import build, netlist
+from epoch_trim.draw import Drawing
+from epoch_trim.geometry import Box
+from epoch_trim.template import LAYERS, read_site
+from epoch_trim.views import directions, write_lef, write_verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+DIRECTIONS_CASE = ROOT / "tests" / "cases" / "views" / "port_directions.cdl"
+BUFFER_CASE = ROOT / "tests" / "cases" / "cells" / "two_stage_buffer.cdl"
+CELL = "ep_holdbuf_1"
+SUPPLIES = ("VDD", "VSS")
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    routing, _ = build.build_cell(CELL, out)
+    return out, routing
+
+
+@pytest.fixture(scope="module")
+def schematic():
+    return netlist.read(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL)
+
+
+@pytest.fixture(scope="module")
+def lef_text(built):
+    out, _ = built
+    return (out / "views" / CELL / f"{CELL}.lef").read_text()
+
+
+@pytest.fixture(scope="module")
+def gds_cell(built):
+    out, _ = built
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / f"{CELL}.gds"))
+    return layout, layout.cell(CELL)
+
+
+# LEF READING
+
+def lef_pins(text):
+    pins = {}
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S):
+        shape = re.search(r"SHAPE (\S+) ;", body)
+        pins[name] = {
+            "direction": re.search(r"DIRECTION (\S+) ;", body).group(1),
+            "use": re.search(r"USE (\S+) ;", body).group(1),
+            "shape": shape.group(1) if shape else None,
+            "layers": re.findall(r"LAYER (\S+) ;", body),
+            "rects": rects_of(body),
+        }
+    return pins
+
+
+def lef_obstructions(text):
+    match = re.search(r"^  OBS\n(.*?)^  END$", text, re.M | re.S)
+    if not match:
+        return {}
+    blocks = re.split(r"^    LAYER (\S+) ;\n", match.group(1), flags=re.M)[1:]
+    return {layer: rects_of(body) for layer, body in zip(blocks[::2], blocks[1::2])}
+
+
+def rects_of(body):
+    return [tuple(nm(float(word)) for word in found)
+            for found in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body)]
+
+
+def region_of(rects):
+    region = kdb.Region()
+    for x1, y1, x2, y2 in rects:
+        region.insert(kdb.Box(x1, y1, x2, y2))
+    return region.merged()
+
+
+def gds_region(layout, cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def same(first, second):
+    return (first ^ second).is_empty()
+
+
+# DIRECTIONS
+
+def test_directions_by_terminal():
+    case = netlist.read(DIRECTIONS_CASE)
+
+    assert directions(case, SUPPLIES) == {
+        "A": "INPUT", "B": "INPUT", "Y": "OUTPUT", "F": "OUTPUT", "Z": "OUTPUT",
+        "VDD": "INOUT", "VSS": "INOUT",
+    }
+
+
+# LEF OF EP_HOLDBUF_1
+
+def test_lef_pins_in_port_order(lef_text, schematic):
+    assert list(lef_pins(lef_text)) == schematic.ports == ["A", "Y", "VDD", "VSS"]
+
+
+def test_lef_site_and_size(lef_text, built, gds_cell):
+    _, routing = built
+    layout, cell = gds_cell
+    site_width, site_height = read_site()
+    boundary = gds_region(layout, cell, "prBoundary").bbox()
+    size = re.search(r"^  SIZE (\S+) BY (\S+) ;$", lef_text, re.M)
+    width, height = nm(float(size.group(1))), nm(float(size.group(2)))
+
+    assert re.findall(r"^  SITE (\S+) ;$", lef_text, re.M) == ["CoreSite"]
+    assert width == routing.width == boundary.width()
+    assert height == nm(site_height) == boundary.height()
+    assert width % nm(site_width) == 0
+
+
+def test_lef_directions(lef_text, schematic):
+    kinds = directions(schematic, SUPPLIES)
+
+    for name, pin in lef_pins(lef_text).items():
+        assert pin["direction"] == kinds[name], name
+
+
+def test_lef_supply_pins(lef_text):
+    pins = lef_pins(lef_text)
+
+    assert (pins["VDD"]["use"], pins["VDD"]["shape"]) == ("POWER", "ABUTMENT")
+    assert (pins["VSS"]["use"], pins["VSS"]["shape"]) == ("GROUND", "ABUTMENT")
+    for name in ("A", "Y"):
+        assert (pins[name]["use"], pins[name]["shape"]) == ("SIGNAL", None), name
+
+
+def test_lef_shapes_match_gds(lef_text, gds_cell):
+    layout, cell = gds_cell
+    pins = lef_pins(lef_text)
+    obstructions = lef_obstructions(lef_text)
+    pinned = region_of([r for pin in pins.values() for r in pin["rects"]])
+
+    for name, pin in pins.items():
+        assert pin["layers"] == ["Metal1"], name
+    assert same(pinned, gds_region(layout, cell, "Metal1.pin"))
+    assert same(pinned + region_of(obstructions.get("Metal1", [])),
+                gds_region(layout, cell, "Metal1"))
+    assert (region_of(obstructions.get("Metal1", [])) & pinned).is_empty()
+    assert same(region_of(obstructions.get("Metal2", [])), gds_region(layout, cell, "Metal2"))
+
+
+# WRITE_LEF ON A DRAWN CASE
+
+def small_drawing(pins):
+    drawing = Drawing("two_stage_buffer", 960, 3780)
+    shapes = {
+        "VSS": Box(0, -220, 960, 220),
+        "VDD": Box(0, 3560, 960, 4000),
+        "A": Box(130, 1570, 390, 1790),
+        "Y": Box(570, 620, 830, 3120),
+        "x": Box(130, 2410, 390, 2630),
+    }
+    for net, box in shapes.items():
+        drawing.add("Metal1", box, net)
+        if net in pins:
+            drawing.add("Metal1.pin", box, net)
+    drawing.add("Metal2", Box(110, 1580, 410, 1780), "A")
+    return drawing
+
+
+def test_write_lef_obstructions(tmp_path):
+    case = netlist.read(BUFFER_CASE)
+    path = tmp_path / "case.lef"
+
+    write_lef(small_drawing({"A", "Y", "VDD", "VSS"}), case, SUPPLIES, "CoreSite", path)
+    text = path.read_text()
+
+    assert list(lef_pins(text)) == ["A", "Y", "VDD", "VSS"]
+    assert lef_pins(text)["A"]["rects"] == [(130, 1570, 390, 1790)]
+    assert lef_obstructions(text) == {"Metal1": [(130, 2410, 390, 2630)],
+                                      "Metal2": [(110, 1580, 410, 1780)]}
+    assert re.search(r"^  SIZE 0.96 BY 3.78 ;$", text, re.M)
+
+
+def test_write_lef_port_without_pin(tmp_path):
+    case = netlist.read(BUFFER_CASE)
+    path = tmp_path / "case.lef"
+
+    with pytest.raises(ValueError, match="port Y has no pin shape"):
+        write_lef(small_drawing({"A", "VDD", "VSS"}), case, SUPPLIES, "CoreSite", path)
+    assert not path.exists()
+
+
+# VERILOG
+
+def test_write_verilog_ports(tmp_path):
+    case = netlist.read(DIRECTIONS_CASE)
+    path = tmp_path / "case.v"
+
+    write_verilog("port_directions", case, SUPPLIES, {"Y": "~(A & B)", "F": "A & B", "Z": "~(A & B)"},
+                  path)
+    lines = [line.strip() for line in path.read_text().splitlines()]
+
+    assert "module port_directions (A, B, Y, F, Z);" in lines
+    assert [line for line in lines if line.startswith(("input", "output"))] == [
+        "input A;", "input B;", "output Y;", "output F;", "output Z;"]
+    assert [line for line in lines if line.startswith("assign")] == [
+        "assign Y = ~(A & B);", "assign F = A & B;", "assign Z = ~(A & B);"]
+
+
+@pytest.mark.parametrize("functions, missing", [
+    ({}, "Y, F, Z"),
+    ({"Y": "~(A & B)", "F": "A & B"}, "Z"),
+], ids=["none", "one missing"])
+def test_write_verilog_output_without_function(tmp_path, functions, missing):
+    case = netlist.read(DIRECTIONS_CASE)
+    path = tmp_path / "case.v"
+
+    with pytest.raises(ValueError, match=f"port_directions: no function for {missing}$"):
+        write_verilog("port_directions", case, SUPPLIES, functions, path)
+    assert not path.exists()
+
+
+# GENERATED HEADERS
+
+@pytest.mark.parametrize("suffix, opening, closing", [
+    ("lef", "# ", ""),
+    ("v", "// ", ""),
+    ("md", "<!-- ", " -->"),
+])
+def test_generated_header(built, suffix, opening, closing):
+    out, _ = built
+    first = (out / "views" / CELL / f"{CELL}.{suffix}").read_text().splitlines()[0]
+
+    assert first.startswith(opening + "Generated by epoch_trim.build from cells/ep_holdbuf_1/")
+    assert first.endswith("do not edit." + closing)

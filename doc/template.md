@@ -1,12 +1,12 @@
 # Row template
 
-Every cell is drawn on one template, held in src/epoch_trim/template.py. The rule values are read by name from the kit's DRC table (sg13g2_tech_default.json under PDK_ROOT) when a cell is built, and the derived values below follow from them. Where a value is the kit's own choice rather than a rule, it was read from the kit's cells (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1) or from the flow platform's LEF.
+Every cell is drawn on one template, held in src/epoch_trim/template.py. The rule values are read by name from the kit's DRC table (sg13g2_tech_default.json under PDK_ROOT) when a cell is built, and the derived values below follow from them. Where a value is the kit's own choice rather than a rule, it was read from the kit's cells (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1) or from the kit's cell LEF.
 
 ## Single-height row
 
 | item | value (um) | from |
 |---|---|---|
-| site | CoreSite, 0.48 x 3.78 | flow platform's sg13g2_stdcell.lef (the kit's cell LEF uses the site without declaring it) |
+| site | CoreSite, 0.48 x 3.78 | the kit's sg13g2_stdcell.lef |
 | cell width | a multiple of 0.48 | site |
 | VSS rail | Metal1, y -0.22 to 0.22, full width | kit cells |
 | VDD rail | Metal1, y 3.56 to 4.00, full width | kit cells |
