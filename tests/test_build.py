@@ -33,7 +33,7 @@ def options_text(sizes=REASONS, slices=ONE_SLICE, drop=None):
         "supplies": ['supplies = ["VDD", "VSS"]'],
         "function": ["", "[function]", 'Y = "A"'],
         "solver": ["", "[solver]", "place_limit = 20.0", "route_limit = 60.0", "access_cap = 4",
-                   "extra_sites = 2"],
+                   "extra_sites = 2", "place_tries = 4"],
         "slice": [line for name, devices in slices for line in
                   ("", "[[slice]]", f'name = "{name}"', f"devices = {json.dumps(devices)}")],
         "sizes": ["", "[sizes]"] + [f"{device} = {json.dumps(reason)}" for device, reason in sizes.items()],
@@ -182,3 +182,20 @@ def test_build_equals_committed(two_builds, suffix):
     committed = ROOT / "cells" / CELL / f"{CELL}.{suffix}"
 
     assert built.read_bytes() == committed.read_bytes()
+
+
+# BULK AND SUPPLIES
+
+def test_supplies_swapped(tmp_path, template):
+    text = options_text().replace('supplies = ["VDD", "VSS"]', 'supplies = ["VSS", "VDD"]')
+
+    fails("MN1 has its bulk on VSS, not on VDD", tmp_path, template, text)
+
+
+def test_bulk_off_the_supply(tmp_path, template):
+    cells = case_cells(tmp_path, options_text())
+    schematic = cells / CASE / f"{CASE}.cdl"
+    schematic.write_text(schematic.read_text().replace("MP1 x A VDD VDD", "MP1 x A VDD x"))
+
+    with pytest.raises(BuildError, match="MP1 has its bulk on x, not on VDD"):
+        build.build_cell(CASE, tmp_path / "out", template, cells=cells)

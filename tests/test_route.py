@@ -78,8 +78,21 @@ def test_tiny_place_limit_stops_the_build(tmp_path):
     assert "OPTIMAL" not in message
 
 
-def test_no_width_routes(tmp_path):
-    cells = copy_cell(tmp_path, "ep_dly4_1",
-                      lambda text: text.replace("extra_sites = 2", "extra_sites = 0"))
-    with pytest.raises(SolveError, match="proven infeasible at every width tried"):
-        build.build_cell("ep_dly4_1", tmp_path / "out", cells=cells)
+def test_unroutable_placements_stop_the_build(tmp_path, monkeypatch):
+    cells = copy_cell(tmp_path, "ep_holdbuf_1", lambda text: text.replace("place_tries = 12", "place_tries = 3"))
+    calls = []
+
+    def unroutable(frame, cell, limit, log, access_cap, extra_sites, metal2=False):
+        calls.append((tuple(sorted((p.device.name, p.slot, p.flip) for p in frame.placed)), metal2))
+        return None
+
+    monkeypatch.setattr(build, "route", unroutable)
+    with pytest.raises(SolveError, match="the first 3 placements are each proven unroutable"):
+        build.build_cell("ep_holdbuf_1", tmp_path / "out", cells=cells)
+    assert [metal2 for _, metal2 in calls] == [False] * 3 + [True] * 3
+    assert len({placement for placement, _ in calls}) == 3
+
+
+def test_and2_routes(tmp_path):
+    routing, _ = build.build_cell("and2_narrow_inverter", tmp_path / "out", cells=ROOT / "tests" / "cases" / "cells")
+    assert not any(routing.metal2.values())

@@ -5,18 +5,22 @@ from .place import shares
 LIMIT = 6
 
 
+GAPS = (1, 2, 3)
+
+
 def row_layouts(row):
-    """Every order and orientation of one row, as slots with one empty slot a break."""
+    """Every order and orientation of one row, as slots, with one to three empty slots a break."""
     for order in itertools.permutations(row):
         for flips in itertools.product((False, True), repeat=len(order)):
-            slots = []
-            breaks = 0
-            for index, (device, flip) in enumerate(zip(order, flips)):
-                if index and not shares(order[index - 1], device, flips[index - 1], flip):
-                    breaks += 1
-                    slots.append(None)
-                slots.append(device)
-            yield breaks, slots
+            breaks = [index for index in range(1, len(order))
+                      if not shares(order[index - 1], order[index], flips[index - 1], flips[index])]
+            for gaps in itertools.product(GAPS, repeat=len(breaks)):
+                width = dict(zip(breaks, gaps))
+                slots = []
+                for index, device in enumerate(order):
+                    slots.extend([None] * width.get(index, 0))
+                    slots.append(device)
+                yield len(breaks), slots
 
 
 def enumerate_slice(devices):

@@ -35,7 +35,7 @@ def read_options(path):
     for key in ("supplies", "function", "solver", "slice", "sizes", "nearest"):
         if key not in options:
             raise BuildError(f"{path}: no '{key}'")
-    for key in ("place_limit", "route_limit", "access_cap", "extra_sites"):
+    for key in ("place_limit", "route_limit", "access_cap", "extra_sites", "place_tries"):
         if key not in options["solver"]:
             raise BuildError(f"{path}: no '{key}' in [solver]")
     for number, entry in enumerate(options["slice"], 1):
@@ -79,6 +79,19 @@ def slices_of(options, devices, where):
     return result
 
 
+def slice_row(cell, slice_name, group, result):
+    """A slice's figures; the brute force must agree with the solver where it can run."""
+    row = {"name": slice_name, "devices": len(group), "breaks": result.breaks, "slots": result.slots,
+           "brute": None, "brute_slots": None}
+    if len(group) <= brute.LIMIT:
+        breaks, slots = brute.enumerate_slice(group)
+        row["brute"], row["brute_slots"] = breaks, slots
+        if breaks != result.breaks:
+            raise BuildError(f"{cell}: slice {slice_name}: the solver found {result.breaks} breaks "
+                             f"and the brute force {breaks}")
+    return row
+
+
 def build_cell(name, out, template=None, cells=ROOT / "cells"):
     folder = Path(cells) / name
     template = template or Template.load()
@@ -88,20 +101,42 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
     for device in schematic.devices:
         if device.name not in options["sizes"]:
             raise BuildError(f"{folder}/{name}.toml: no reason given for the size of {device.name}")
+    power, ground = supplies
+    for device in schematic.devices:
+        bulk = power if device.kind == "p" else ground
+        if device.bulk != bulk:
+            raise BuildError(f"{name}: {device.name} has its bulk on {device.bulk}, not on {bulk}; "
+                             f"every device sits in the row's own well or substrate")
     solver = options["solver"]
     log = Log()
 
     devices = netlist.fold(schematic.devices, template.n_max(), template.p_max())
-    placed, offset, slice_rows = [], 0, []
-    for slice_name, group in slices_of(options, devices, f"{folder}/{name}.toml"):
-        result = place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log)
-        enumerated = brute.enumerate_slice(group) if len(group) <= brute.LIMIT else None
-        slice_rows.append({"name": slice_name, "devices": len(group), "breaks": result.breaks,
-                           "brute": enumerated[0] if enumerated else None, "slots": result.slots})
-        placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
-        offset += result.slots + 1
-    frame = Frame(template, placed, offset - 1, schematic.ports, supplies)
-    routing = route(frame, name, solver["route_limit"], log, solver["access_cap"], solver["extra_sites"])
+    slices = slices_of(options, devices, f"{folder}/{name}.toml")
+    tried = {slice_name: [] for slice_name, _ in slices}
+    routing = None
+    attempts = []
+    for metal2 in (False, True):
+        for attempt in range(solver["place_tries"]):
+            placed, offset, slice_rows = [], 0, []
+            for slice_name, group in slices:
+                result = place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log,
+                                     excluded=tried[slice_name][:attempt])
+                if attempt == len(tried[slice_name]):
+                    tried[slice_name].append(result)
+                slice_rows.append(slice_row(name, slice_name, group, result))
+                placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
+                offset += result.slots + 1
+            frame = Frame(template, placed, offset - 1, schematic.ports, supplies)
+            routing = route(frame, name, solver["route_limit"], log, solver["access_cap"],
+                            solver["extra_sites"], metal2)
+            attempts.append(attempt + 1)
+            if routing is not None:
+                break
+        if routing is not None:
+            break
+    if routing is None:
+        raise SolveError(f"{name}: the first {solver['place_tries']} placements are each proven "
+                         f"unroutable at every width and origin tried, with and without Metal2")
     drawing = draw(frame, routing, name, schematic.ports)
 
     out = Path(out)
@@ -120,7 +155,7 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         width=um(routing.width), height=um(frame.height),
         area=f"{routing.width * frame.height / 1e6:.2f}",
         kit=kit, kit_width=f"{kit_w:g}", kit_area=f"{kit_w * kit_h:.2f}",
-        slices=slice_rows, stages=log.records, access=routing.access,
+        slices=slice_rows, stages=log.records, access=routing.access, attempts=attempts[-1],
         metal2=metal2, vias=sum(len(v) for v in routing.vias.values()), um=um)
     (views / f"{name}.md").write_text(report)
     (out / "solve").mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,7 @@
 import klayout.db as kdb
 
 from .geometry import Box
-from .template import GAP_TRACK, LAYERS
+from .template import LAYERS
 
 
 class Drawing:
@@ -61,20 +61,29 @@ def draw(frame, routing, name, pins):
         left, right = x(2 * p.slot), x(2 * p.slot + 2)
         d.add("Activ", Box(left - t["act_half"], bottom, right + t["act_half"], top))
 
-    # GATES
-    gap = f.tracks[GAP_TRACK]
+    # GATES, each line reaching the pads and bridges that meet it
     pad = t["pad_half"]
+    reach = {column: [] for column in f.gates}
+    for (column, track), net in routing.contacts.items():
+        if column in reach:
+            reach[column].append(f.tracks[track])
+    for (column, track), net in routing.bridges.items():
+        for side in (column - 1, column + 1):
+            if side in reach:
+                reach[side].append(f.tracks[track])
     for column, gate in f.gates.items():
-        low = t["n_bottom"] - t["gate_end"] if "n" in gate.rows else gap - pad
-        high = (t["p_bottom"] + gate.rows["p"] + t["gate_end"]) if "p" in gate.rows else gap + pad
-        d.add("GatPoly", Box(x(column) - t["gate_half"], low, x(column) + t["gate_half"], high))
-    for column, net in routing.bridges.items():
-        left = x(column - 1) if column - 1 in f.gates else x(column) - pad
-        right = x(column + 1) if column + 1 in f.gates else x(column) + pad
-        d.add("GatPoly", Box(left, gap - pad, right, gap + pad))
-    for column, net in routing.contacts.items():
-        d.add("GatPoly", Box.around(x(column), gap, pad, pad))
-        d.add("Cont", Box.around(x(column), gap, size // 2, size // 2))
+        ends = [y + sign * pad for y in reach[column] for sign in (-1, 1)]
+        if "n" in gate.rows:
+            ends.append(t["n_bottom"] - t["gate_end"])
+        if "p" in gate.rows:
+            ends.append(t["p_top_max"] + t["gate_end"])
+        d.add("GatPoly", Box(x(column) - t["gate_half"], min(ends), x(column) + t["gate_half"], max(ends)))
+    for (column, track), net in routing.bridges.items():
+        d.add("GatPoly", f.bridge_box(column, x, f.tracks[track]))
+    for (column, track), net in routing.contacts.items():
+        y = f.tracks[track]
+        d.add("GatPoly", Box.around(x(column), y, pad, pad))
+        d.add("Cont", Box.around(x(column), y, size // 2, size // 2))
 
     # DIFFUSION CONTACTS AND STRAPS
     for key, site in sorted(f.sites.items()):

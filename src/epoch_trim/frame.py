@@ -90,11 +90,25 @@ class Frame:
 
     # FIXED SHAPES, in device-relative columns; x comes from the lattice
     def activ_range(self, row, width):
+        """n devices stand on the n row's bottom, p devices hang from the p row's top."""
         if row == "n":
-            bottom = self.t["n_bottom"]
-        else:
-            bottom = self.t["p_bottom"]
-        return bottom, bottom + width
+            return self.t["n_bottom"], self.t["n_bottom"] + width
+        return self.t["p_top_max"] - width, self.t["p_top_max"]
+
+    def activ_boxes(self, x):
+        boxes = []
+        for p in self.placed:
+            bottom, top = self.activ_range(p.device.kind, int(round(p.device.width * 1000)))
+            boxes.append(Box(x(2 * p.slot) - self.t["act_half"], bottom,
+                             x(2 * p.slot + 2) + self.t["act_half"], top))
+        return boxes
+
+    def bridge_box(self, column, x, y):
+        """Poly at a diffusion column between the rows, joined to its gate neighbours."""
+        pad = self.t["pad_half"]
+        left = x(column - 1) if column - 1 in self.gates else x(column) - pad
+        right = x(column + 1) if column + 1 in self.gates else x(column) + pad
+        return Box(left, y - pad, right, y + pad)
 
     def contact_rows(self, site, variant="full"):
         """y of the lower edge of each diffusion contact of a site."""

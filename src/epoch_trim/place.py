@@ -74,8 +74,25 @@ def trail_bound(row):
     return sum(max(1, odd // 2) for odd in groups.values())
 
 
-def place_slice(cell, name, devices, supplies, limit, log):
-    """Place one slice in two rows, proving fewest breaks, then columns, then span."""
+def pattern(placement, mirror=False):
+    """What each slot of a placement holds, as nets and width, optionally mirrored."""
+    slots = {}
+    for p in placement.placed:
+        left, right = p.left, p.right
+        k = p.slot
+        if mirror:
+            left, right = right, left
+            k = placement.slots - 1 - p.slot
+        slots[p.device.kind, k] = (left, p.device.gate, right, p.device.width)
+    return placement.slots, slots
+
+
+def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
+    """Place one slice in two rows, proving fewest breaks, then columns, then span.
+
+    Placements in excluded, and their mirror images, are cut away by what
+    their slots hold, so the next call gives the next placement in that order.
+    """
     rows = {kind: [d for d in devices if d.kind == kind] for kind in ("n", "p")}
     slots = sum(max(0, 2 * len(row) - 1) for row in rows.values())
     slots = max(slots, 1)
@@ -164,6 +181,35 @@ def place_slice(cell, name, devices, supplies, limit, log):
             model.add(high >= column)
         spans.append(high - low)
     span = sum(spans) if spans else 0
+
+    # PLACEMENTS ALREADY TRIED
+    for index, old in enumerate(excluded):
+        for mirror in (False, True):
+            used, held = pattern(old, mirror)
+            differs = []
+            for kind, row in rows.items():
+                for k in range(slots):
+                    want = held.get((kind, k)) if k < used else None
+                    if want is None:
+                        differs.append(occupied[kind, k])
+                        continue
+                    same = model.new_bool_var("")
+                    ways = []
+                    for device in row:
+                        for f in (False, True):
+                            left = device.drain if f else device.source
+                            right = device.source if f else device.drain
+                            if (left, device.gate, right, device.width) != want:
+                                continue
+                            turned = flip[device.name] if f else flip[device.name].Not()
+                            both = model.new_bool_var("")
+                            model.add_bool_and([at[device.name, k], turned]).only_enforce_if(both)
+                            model.add_bool_or([at[device.name, k].Not(), turned.Not(), both])
+                            model.add_implication(both, same)
+                            ways.append(both)
+                    model.add_bool_or(ways + [same.Not()])
+                    differs.append(same.Not())
+            model.add_bool_or(differs)
 
     variables = list(at.values()) + list(flip.values())
     solver = solve_stage(model, cell, name, "breaks", limit, log, breaks)

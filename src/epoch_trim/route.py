@@ -6,7 +6,6 @@ from ortools.sat.python import cp_model
 
 from .geometry import Box
 from .solve import SolveError, fix_and_hint, solve_stage
-from .template import GAP_TRACK
 
 
 
@@ -19,8 +18,8 @@ class Routing:
     metal1: dict                # net -> set of (column, track)
     metal2: dict
     vias: dict                  # net -> set of (column, track)
-    bridges: dict               # column -> net, poly in the gap at a diffusion column
-    contacts: dict              # column -> net, gate contacts in the gap
+    bridges: dict               # (column, track) -> net, poly between the rows at a diffusion column
+    contacts: dict              # (column, track) -> net, gate contacts
     access: dict                # port -> [(x, y)]
     stages: list = field(default_factory=list)
 
@@ -81,7 +80,16 @@ class Router:
         for v in nodes2:
             m.add_at_most_one(x2[n, v] for n in self.nets)
 
-        # FIXED SHAPES: straps, each variant a choice, and rails
+        # RAIL KEEP-OUT, which rules out the outer two tracks
+        railside = set()
+        for box in f.rails(self.width).values():
+            for v in nodes1:
+                if box.distance(boxes1[v]) < rule["M1_e"]:
+                    railside.add(v)
+                    for n in self.nets:
+                        m.add(x1[n, v] == 0)
+
+        # STRAPS, each variant a choice
         self.variant = {}
         forced = {}
         for key, site in sorted(f.sites.items()):
@@ -95,6 +103,8 @@ class Router:
             self.variant[key] = literals
             for name, literal in literals.items():
                 box = f.strap(site, self.x(site.column), name)
+                landed = {v for v in nodes1 if v[0] == site.column and box.overlaps(boxes1[v])
+                          and v not in railside}
                 for v in nodes1:
                     node = boxes1[v]
                     near = box.overlaps(node) or box.distance(node) < rule["M1_b"]
@@ -102,29 +112,25 @@ class Router:
                         continue
                     own = site.net in self.nets
                     if v[0] == site.column and not box.overlaps(node):
-                        # keep-out beyond the strap's end, in its own column
-                        for n in self.nets:
+                        # keep-out beyond the strap's end, in its own column; the strap's
+                        # own net may use it, since the link to the next place fills the gap
+                        beside = (v[0], v[1] - 1) in landed or (v[0], v[1] + 1) in landed
+                        others = [n for n in self.nets if n != site.net or not beside]
+                        for n in others:
                             m.add(x1[n, v] == 0).only_enforce_if(literal)
                         continue
-                    if own and v[0] == site.column and box.overlaps(node):
+                    if own and v in landed:
                         m.add(x1[site.net, v] == 1).only_enforce_if(literal)
                         forced.setdefault(site.net, set()).add(v)
                         blocked = [n for n in self.nets if n != site.net]
-                    elif own and v[0] != site.column and box.y1 <= node.y1 and node.y2 <= box.y2:
-                        # a neighbour column merges cleanly along the strap
+                    elif own and v[0] != site.column and (site.column, v[1]) in landed:
+                        # a neighbour column merges cleanly with a place the strap lands on
                         blocked = [n for n in self.nets if n != site.net]
                     else:
                         blocked = self.nets
                     for n in blocked:
                         m.add(x1[n, v] == 0).only_enforce_if(literal)
         self.forced = forced
-
-        # RAIL KEEP-OUT, which rules out the outer two tracks
-        for box in f.rails(self.width).values():
-            for v in nodes1:
-                if box.distance(boxes1[v]) < rule["M1_e"]:
-                    for n in self.nets:
-                        m.add(x1[n, v] == 0)
 
         # SPACING between grid places of different nets
         for i, u in enumerate(nodes1):
@@ -144,41 +150,73 @@ class Router:
                     if others:
                         m.add(x2[n, u] + sum(others) <= 1)
 
-        # GATE CONTACTS, with poly bridges in the gap to a free side
+        # GATE CONTACTS on any track where the pad clears the diffusion
         gates = f.gates
+        activ = f.activ_boxes(self.x)
+        pad, cut = t["pad_half"], rule["Cnt_a"] // 2
+
+        def clear(poly, y=None, x=None):
+            if any(poly.overlaps(a) or poly.distance(a) < rule["Gat_d"] for a in activ):
+                return False
+            if x is None:
+                return True
+            hole = Box.around(x, y, cut, cut)
+            return all(hole.distance(a) >= rule["Cnt_e"] for a in activ)
+
+        tracks = range(1, self.ntracks - 1)
         self.bridge = {}
+        self.contact = {}
         for c in range(0, f.device_columns + 1, 2):
             left, right = gates.get(c - 1), gates.get(c + 1)
             candidates = {g.net for g in (left, right) if g is not None}
             if len(candidates) != 1:
                 continue
-            self.bridge[c] = (candidates.pop(), m.new_bool_var(f"bridge_{c}"))
-        self.contact = {}
+            net = candidates.pop()
+            for k in tracks:
+                y = f.tracks[k]
+                if not clear(f.bridge_box(c, self.x, y)):
+                    continue
+                bridge = m.new_bool_var(f"bridge_{c}_{k}")
+                self.bridge[c, k] = (net, bridge)
+                if clear(Box.around(self.x(c), y, pad, pad), y, self.x(c)):
+                    literal = m.new_bool_var(f"cont_{c}_{k}")
+                    m.add_implication(literal, bridge)
+                    self.contact[c, k] = (net, literal)
         for c, gate in gates.items():
-            self.contact[c] = (gate.net, m.new_bool_var(f"cont_{c}"))
-        for c, (net, bridge) in self.bridge.items():
-            literal = m.new_bool_var(f"cont_{c}")
-            m.add_implication(literal, bridge)
-            self.contact[c] = (net, literal)
-        for c, (net, literal) in self.contact.items():
-            if (c, GAP_TRACK) not in boxes1:
-                raise SolveError(f"gap place at column {c} is outside the grid")
-            m.add_implication(literal, x1[net, (c, GAP_TRACK)])
-        for c in self.contact:
-            if c + 1 in self.contact:
-                m.add_bool_or([self.contact[c][1].Not(), self.contact[c + 1][1].Not()])
+            for k in tracks:
+                y = f.tracks[k]
+                if clear(Box.around(self.x(c), y, pad, pad), y, self.x(c)):
+                    self.contact[c, k] = (gate.net, m.new_bool_var(f"cont_{c}_{k}"))
+        for (c, k), (net, literal) in self.contact.items():
+            m.add_implication(literal, x1[net, (c, k)])
+            if (c + 1, k) in self.contact:
+                m.add_bool_or([literal.Not(), self.contact[c + 1, k][1].Not()])
+
+        # one pad track for the poly that meets a gate column
+        for c in gates:
+            touching = [(k, lit) for (cc, k), (_, lit) in self.contact.items() if cc == c]
+            touching += [(k, lit) for (cc, k), (_, lit) in self.bridge.items() if abs(cc - c) == 1]
+            for i, (k, first) in enumerate(touching):
+                for k2, second in touching[i + 1:]:
+                    if k != k2:
+                        m.add_bool_or([first.Not(), second.Not()])
+
         for c, gate in gates.items():
-            ways = [self.contact[c][1]]
+            ways = [lit for (cc, _), (_, lit) in self.contact.items() if cc == c]
             for side in (-1, 1):
-                near = c + side
-                if near in self.bridge:
-                    ways.append(self.contact[near][1])
-                    far = c + 2 * side
-                    if far in gates:
-                        both = m.new_bool_var(f"via_bridge_{c}_{far}")
-                        m.add_implication(both, self.bridge[near][1])
-                        m.add_implication(both, self.contact[far][1])
+                near, far = c + side, c + 2 * side
+                for (cc, k), (_, bridge) in self.bridge.items():
+                    if cc != near:
+                        continue
+                    if (near, k) in self.contact:
+                        ways.append(self.contact[near, k][1])
+                    if far in gates and (far, k) in self.contact:
+                        both = m.new_bool_var("")
+                        m.add_implication(both, bridge)
+                        m.add_implication(both, self.contact[far, k][1])
                         ways.append(both)
+            if not ways:
+                raise SolveError(f"gate at column {c} has no place for a contact")
             m.add_bool_or(ways)
 
         # VIA1 between the layers, enclosed by Metal1 on two opposite sides
@@ -264,9 +302,16 @@ class Router:
                     m.add(flow <= big * second)
                     outflow[head].append(flow)
                     inflow[tail].append(flow)
+            total = sum(used.values())
+            if forced.get(n):
+                # a strap's place is always there, so it roots the net without a choice
+                root = min(forced[n])
+                for key, literal in used.items():
+                    supply = total if key == ("1", root) else 0
+                    m.add(supply + sum(inflow[key]) - sum(outflow[key]) == literal)
+                continue
             roots = {v: m.new_bool_var("") for v in nodes1}
             m.add_exactly_one(roots.values())
-            total = sum(used.values())
             for v, root in roots.items():
                 m.add_implication(root, x1[n, v])
             for key, literal in used.items():
@@ -401,27 +446,22 @@ class Router:
                        bridges, contacts, access)
 
 
-def route(frame, cell, limit, log, access_cap, extra_sites):
+def route(frame, cell, limit, log, access_cap, extra_sites, metal2=False):
     """Route at the narrowest width and leftmost origin that a proof does not rule out.
 
-    Every width is tried in Metal1 alone before any in-cell Metal2, because
-    a Metal2 shape costs the block router a track across the whole row.
+    Returns None when every width and origin is proven unroutable.
     """
     t = frame.t
     device_span = frame.device_columns * frame.pitch
     first = t["first_column"]
     minimum = first + device_span + t["act_half"] + t["edge_act"]
     width = -(-minimum // frame.site_width) * frame.site_width
-    tried = []
-    for metal2 in (False, True):
-        for extra in range(extra_sites + 1):
-            origin = first
-            while origin + device_span + t["act_half"] + t["edge_act"] <= width + extra * frame.site_width:
-                router = Router(frame, width + extra * frame.site_width, origin, access_cap, metal2)
-                router.build()
-                if router.feasible(cell, limit, log):
-                    return router.optimise(cell, limit, log)
-                tried.append((router.width, origin))
-                origin += frame.pitch
-    raise SolveError(f"{cell}: route proven infeasible at every width tried "
-                     f"({', '.join(f'{w / 1000:.2f}@{o / 1000:.3f}' for w, o in tried)})")
+    for extra in range(extra_sites + 1):
+        origin = first
+        while origin + device_span + t["act_half"] + t["edge_act"] <= width + extra * frame.site_width:
+            router = Router(frame, width + extra * frame.site_width, origin, access_cap, metal2)
+            router.build()
+            if router.feasible(cell, limit, log):
+                return router.optimise(cell, limit, log)
+            origin += frame.pitch
+    return None

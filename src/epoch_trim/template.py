@@ -133,7 +133,7 @@ class Template:
             v["gap_y"] - v["cont_half"] - r["Cnt_e"],
             v["gap_y"] - v["pad_half"] - r["Gat_d"],
         )
-        v["p_bottom"] = 2.16
+        v["p_bottom"] = 2.16   # lowest p Activ edge, NW_c inside the NWell
         v["p_top_max"] = v["psd_p_top"] - r["pSD_i"]
         v["gate_end"] = r["Gat_c"]
 

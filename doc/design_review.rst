@@ -1,0 +1,131 @@
+Design review
+=============
+
+Findings on the plan
+--------------------
+
+Three reviewers read only the requirements and the architecture, one hunting faults in ordinary operation, one at limits, errors and mode changes, one against the budgets. Each finding has its failing case, the fix taken into the plan, and the test or run that covers it now or the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - high
+     - ep_pdly4_2h (36 to 50 devices) and ep_pdly8_2h (about 90) cannot be proven minimal in one placement model within a count limit, and a two-row model cannot place a double-height cell.
+     - Placement per slice of about 20 devices, in proven stages (breaks, columns, Metal1 span); double-height cells stack two rows of slices; minimality is claimed per slice.
+     - tests/test_route.py::test_every_stage_proven for the two built cells, which are one slice each. Several slices and double height come with the double-height issue.
+   * - 2
+     - high
+     - Routing accepted FEASIBLE, which CP-SAT returns when the limit is reached.
+     - Every routing stage must end OPTIMAL; FEASIBLE and UNKNOWN stop the build with the cell, part, stage and status.
+     - tests/test_route.py::test_tiny_route_limit_stops_the_build and test_tiny_place_limit_stops_the_build.
+   * - 3
+     - high
+     - The matched delay tracks the carry path, so cutting one stage fails at every temperature or at none, and removing one inverting stage stalls the handshake.
+     - One match row per temperature; the cut removes a non-inverting pair; "125 C only" is listed as a miss if the ratio is flatter than one stage.
+     - The mdly_stage_cut fault, with ep_mdly_2h and the adder stage (not built yet, listed in signoff/pending).
+   * - 4
+     - medium
+     - The kit has no majority or full-adder cell, so synthesis maps the carry onto gates of its own choice.
+     - ep_maj3_1 and ep_xor3_1, instantiated by name; ep_mdly_2h replicates ep_maj3_1's carry path.
+     - The routed block's netlist (adder stage, not built yet).
+   * - 5
+     - medium
+     - Characterisation, the block flow and the benches overrun 60 minutes on 2 cores.
+     - Batched characterisation, one block flow run, stage times in build/times.txt.
+     - build/times.txt, printed by .ci/run; a CI run pinned to two cores is reported with each landing.
+   * - 6
+     - medium
+     - Nine Metal1 tracks were counted, but the tracks at 0.42 and 3.36 lie 0.12 um from the rails, and the platform's stock tracks differ from the grid that access points are counted on.
+     - Six signal tracks, vertical Metal1 at device columns, Metal2 as a last resort; block/flow/make_tracks.tcl sets 0.48 by 0.42 um tracks and the generator reads it.
+     - The rail keep-out in the router, the pin access table in each cell's report, and tests/test_route.py::test_two_access_points_a_pin.
+   * - 7
+     - medium
+     - On the plan's grid most spacing conflicts never bind, so a patch removing one may change no layout.
+     - The patch removes a class that binds: the rail keep-out, which the router needs to leave the tracks at 0.42 and 3.36 alone.
+     - tests/test_faults.py::test_solver_spacing_changes_a_solution and the solver_spacing fault, which drc catches (M1.b).
+   * - 8
+     - medium
+     - Removing a hold buffer without joining and rerouting the nets leaves D undriven or open.
+     - OpenROAD's buffer removal joins the nets, the joined net is ECO-routed, and the fault picks the endpoint with the least surplus.
+     - The hold_cell_removed fault (adder stage, not built yet).
+   * - 9
+     - medium
+     - Without a reset the C-element powers up at either rail or between them.
+     - A reset port; a kit nor2 of ack_in and reset drives the C-element's second input; every bench starts in reset.
+     - The lfsr and lis benches (adder stage, not built yet).
+   * - 10
+     - medium
+     - repair_timing -hold never inserts ep_holdbuf_2.
+     - ep_holdbuf_2 is instantiated in the RTL and kept from resizing.
+     - signoff's routed check (adder stage, not built yet).
+   * - 11
+     - low
+     - The make corners configuration had only typical corners.
+     - It judges the extra temperatures together with the typical and slow corners.
+     - make corners (not built yet).
+
+Findings on the generator
+-------------------------
+
+One reviewer read the requirements of the first issue, doc/generator.md and doc/template.md, and ran the generator on cases of its own. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 12
+     - high
+     - An AND2 (nand2 into an inverter with a narrower n device) was proven unroutable at every width, because the router never went back to placement.
+     - A placement proven unroutable at every width and origin is cut away with its mirror image and the slice is placed again, up to a counted number of tries, in Metal1 before Metal2. Besides, p devices now hang from the p row's top edge, gate contacts may sit on 1.26 or 2.10 um next to narrow devices, and a strap's own net may use the place just past the strap's end. With these the case routes in Metal1 at 3.84 um, and a trial signoff run (drc, lvs, lef, abutment; not part of CI) passed on it.
+     - tests/test_route.py::test_and2_routes (the case, in tests/cases/cells/) and test_unroutable_placements_stop_the_build.
+   * - 13
+     - medium
+     - A p device with its bulk on a signal net was drawn in the common NWell, and LVS failed with no error from the build.
+     - The build stops when a device's bulk is not its row's supply; this also catches supplies given in the wrong order.
+     - tests/test_build.py::test_bulk_off_the_supply and test_supplies_swapped.
+   * - 14
+     - low
+     - The brute force put exactly one empty slot at each break, so its slot count could exceed the solver's, and the build never compared the break counts.
+     - The brute force tries one to three empty slots at each break, and the build stops when its break count differs from the solver's.
+     - tests/test_brute.py, and every build of a slice of up to six devices.
+
+The reviewer also noted that Metal1 wide-metal spacing (M1_e) is applied only between the rails and the grid. No run has shown a violation of it inside a cell.
+
+Known misses
+~~~~~~~~~~~~
+
+- ep_celem2_1 was proven unroutable in Metal1 for each of its first twelve placements, and the Metal2 model did not end its first stage within its limit (UNKNOWN at 120), on the router as it stood before the last two changes of finding 12. It is listed in signoff/pending until it routes.
+
+Cases from a second review of the plan
+--------------------------------------
+
+These cases were found by reading the plan; none of the parts they concern is built yet. The rules are written into doc/adder_stage.md and the cases stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - case
+     - rule taken
+   * - 15
+     - With one clock on req_in, the operands' setup is checked against the next request, so hold padding can push them past the edge that captures them while timing still reports most of a period of slack.
+     - The operands' latest arrival is constrained against the req_in edge that captures them (setup multicycle 0 to the registers), and the lfsr deck applies operands only as req_in rises.
+   * - 16
+     - A hold multicycle of -1 with setup multicycle 0 puts the hold check on the same req_out edge as setup, which no path meets.
+     - The hold multicycle is left at 0, so hold is checked against the previous req_out edge.
+   * - 17
+     - Reset with req_in high leaves the C-element holding c high, so req_out stays asserted over cleared data.
+     - reset gates req_in too, so both C-element inputs are low in reset; a bench asserts reset with req_in and c high.

@@ -15,12 +15,12 @@ Every cell is drawn on one template, held in src/epoch_trim/template.py. The rul
 | tie contacts | 0.16 square at x = 0.24 + 0.48 k, under the rails | kit cells; Cnt_c |
 | NWell | y 1.75 to 4.17, 0.24 past each side | kit cells; NW_e over the well tie |
 | pSD over the p devices | y 1.76 to 3.60, 0.07 past each side | kit cells; pSD_d1 (0.03) below the well tie |
-| n device Activ | from y 0.60, at most 0.84 wide | top at 1.44: NW_d from the NWell, pSD_j from pSD, Cnt_e and Gat_d from the gate pad |
-| p device Activ | from y 2.16, at most 1.14 wide | top at 3.30: pSD_i inside pSD |
+| n device Activ | from y 0.60 up, at most 0.84 wide | top at 1.44: NW_d from the NWell, pSD_j from pSD, Cnt_e and Gat_d from a gate pad at 1.68 |
+| p device Activ | from y 3.30 down, at most 1.14 wide | top at 3.30: pSD_i inside pSD; bottom at least 2.16: NW_c inside the NWell |
 | contacted gate pitch | 0.51 | Cnt_a/2 + Cnt_f + Gat_a/2 = 0.255 from a gate to a diffusion column |
 | diffusion break | one empty gate slot | leaves Act_b (0.21) between Activ ending 0.15 past a contact (Cnt_c) |
 | gate end cap | 0.18 past Activ | Gat_c |
-| gate contact pad | GatPoly 0.30 square centred at y 1.68 | Cnt_a plus Cnt_d each side |
+| gate contact pad | GatPoly 0.30 square centred on a track, 1.68 always and 1.26 or 2.10 next to narrow devices | Cnt_a plus Cnt_d each side; Gat_d and Cnt_e from Activ |
 | Activ to the cell side | at least 0.11 | pSD_c (0.18) inside pSD that ends 0.07 past the side; half of Act_b to a neighbour |
 | Metal1 to the cell side | at least 0.09 | half of M1_b |
 | Metal2 to the cell side | at least 0.105 | half of Mn_b |
@@ -33,7 +33,7 @@ Wider devices are split into equal fingers (netlist.fold).
 |---|---|---|
 | Metal1 tracks | y = 0.42 k, k = 1 to 8 | 0.42 um pitch of the kit's Metal1 |
 | usable tracks | 0.84 to 2.94, six of them | the tracks at 0.42 and 3.36 lie 0.09 from a rail, under M1_b; the router keeps them out by that rule |
-| gap track | 1.68 | the only track between the n and p rows; gate contacts sit on it |
+| tracks between the rows | 1.68, and 1.26 or 2.10 where the devices below or above are narrow | gate contacts and n to p crossings share them |
 | Metal1 grid place | 0.26 x 0.22 | Cnt_a plus M1_c1 each side across; V1_a plus V1_c rounded up along, leaving 0.20 (at least M1_b) between tracks |
 | routing columns | every 0.255 on the diffusion and gate columns | contacted gate pitch |
 | Metal2 grid place | 0.29 x 0.20 | V1_a plus V1_c1 each side across, Mn_a along |

@@ -5,9 +5,9 @@ Delay cell, Y = A, four inverting stages. The two inner stages are two-high stac
 
 | | ep_dly4_1 | sg13g2_dlygate4sd1_1 |
 |---|---|---|
-| width (um) | 5.76 | 3.84 |
+| width (um) | 5.28 | 3.84 |
 | height (um) | 3.78 | 3.78 |
-| area (um²) | 21.77 | 14.52 |
+| area (um²) | 19.96 | 14.52 |
 
 The kit's figures are read from its LEF. Ours come from the generator run that wrote this file (`make views`, epoch_trim.build).
 
@@ -32,9 +32,11 @@ The kit's figures are read from its LEF. Ours come from the generator run that w
 
 Each slice is placed on its own, so the minimum is proven per slice. The brute force tries every order and orientation of both rows for slices of up to six devices.
 
-| slice | devices | breaks (solver) | breaks (brute force) | slots |
-|---|---|---|---|---|
-| main | 12 | 4 | not enumerated, over six devices | 8 |
+| slice | devices | breaks (solver) | breaks (brute force) | slots (solver) | slots (brute force) |
+|---|---|---|---|---|---|
+| main | 12 | 4 | over six devices | 8 | over six devices |
+
+The first placement routed.
 
 ## Solver stages
 
@@ -45,15 +47,11 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 | main | breaks | OPTIMAL | 4 | 0.035 | 30 |
 | main | columns | OPTIMAL | 8 | 0.075 | 30 |
 | main | span | OPTIMAL | 13 | 0.032 | 30 |
-| route Metal1, w=4.80 x0=0.260 | legal | INFEASIBLE | 0 | 0.006 | 120 |
-| route Metal1, w=5.28 x0=0.260 | legal | INFEASIBLE | 0 | 0.099 | 120 |
-| route Metal1, w=5.28 x0=0.515 | legal | INFEASIBLE | 0 | 0.008 | 120 |
-| route Metal1, w=5.28 x0=0.770 | legal | INFEASIBLE | 0 | 0.011 | 120 |
-| route Metal1, w=5.76 x0=0.260 | legal | INFEASIBLE | 0 | 0.211 | 120 |
-| route Metal1, w=5.76 x0=0.515 | legal | OPTIMAL | 0 | 0.465 | 120 |
-| route Metal1, w=5.76 x0=0.515 | access | OPTIMAL | 7 | 0.781 | 120 |
-| route Metal1, w=5.76 x0=0.515 | contacts | OPTIMAL | 3 | 0.919 | 120 |
-| route Metal1, w=5.76 x0=0.515 | metal1 | OPTIMAL | 56 | 1.008 | 120 |
+| route Metal1, w=4.80 x0=0.260 | legal | INFEASIBLE | 0 | 0.055 | 300 |
+| route Metal1, w=5.28 x0=0.260 | legal | OPTIMAL | 0 | 0.442 | 300 |
+| route Metal1, w=5.28 x0=0.260 | access | OPTIMAL | 8 | 4.334 | 300 |
+| route Metal1, w=5.28 x0=0.260 | contacts | OPTIMAL | 2 | 2.209 | 300 |
+| route Metal1, w=5.28 x0=0.260 | metal1 | OPTIMAL | 56 | 8.343 | 300 |
 
 ## Pin access
 
@@ -61,7 +59,7 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 3 | (4.32, 1.68), (4.8, 1.68), (3.84, 2.1) |
-| Y | 4 | (0.48, 0.84), (0.48, 1.68), (0.48, 2.52), (0.48, 2.94) |
+| A | 4 | (3.36, 1.26), (3.84, 1.26), (3.36, 1.68), (3.84, 1.68) |
+| Y | 4 | (0.48, 1.26), (0.96, 1.26), (0.48, 2.1), (0.48, 2.52) |
 
 In-cell Metal2: 0 grid places and 0 Via1.

@@ -26,9 +26,11 @@ The kit's figures are read from its LEF. Ours come from the generator run that w
 
 Each slice is placed on its own, so the minimum is proven per slice. The brute force tries every order and orientation of both rows for slices of up to six devices.
 
-| slice | devices | breaks (solver) | breaks (brute force) | slots |
-|---|---|---|---|---|
-| main | 6 | 2 | 2 | 4 |
+| slice | devices | breaks (solver) | breaks (brute force) | slots (solver) | slots (brute force) |
+|---|---|---|---|---|---|
+| main | 6 | 2 | 2 | 4 | 4 |
+
+The first placement routed.
 
 ## Solver stages
 
@@ -39,10 +41,10 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 | main | breaks | OPTIMAL | 2 | 0.002 | 20 |
 | main | columns | OPTIMAL | 4 | 0.003 | 20 |
 | main | span | OPTIMAL | 5 | 0.001 | 20 |
-| route Metal1, w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.014 | 60 |
-| route Metal1, w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.015 | 60 |
-| route Metal1, w=2.88 x0=0.260 | contacts | OPTIMAL | -0 | 0.007 | 60 |
-| route Metal1, w=2.88 x0=0.260 | metal1 | OPTIMAL | 32 | 0.007 | 60 |
+| route Metal1, w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.021 | 60 |
+| route Metal1, w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.022 | 60 |
+| route Metal1, w=2.88 x0=0.260 | contacts | OPTIMAL | 2 | 0.031 | 60 |
+| route Metal1, w=2.88 x0=0.260 | metal1 | OPTIMAL | 30 | 0.079 | 60 |
 
 ## Pin access
 
@@ -50,7 +52,7 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 4 | (0.48, 1.26), (0.48, 1.68), (0.96, 1.68), (0.48, 2.1) |
-| Y | 4 | (2.4, 0.84), (2.4, 1.68), (2.4, 2.52), (2.4, 2.94) |
+| A | 4 | (0.48, 1.26), (0.48, 1.68), (0.48, 2.1), (0.48, 2.52) |
+| Y | 4 | (2.4, 0.84), (2.4, 1.26), (2.4, 1.68), (2.4, 2.1) |
 
 In-cell Metal2: 0 grid places and 0 Via1.
