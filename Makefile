@@ -6,12 +6,14 @@ export PYTHONPATH := $(CURDIR)/src
 TIMED := $(PYTHON) -m epoch_trim.timed
 
 CELLS := ep_holdbuf_1 ep_dly4_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SOURCES := $(wildcard src/epoch_trim/*.py templates/*.j2) block/flow/make_tracks.tcl
+CHARACTERISER := src/epoch_trim/characterise.py signoff/epoch_trim.limits.toml
 
-.PHONY: all cells views check test signoff clean
+.PHONY: all cells extract characterise liberty views check test signoff clean
 .DELETE_ON_ERROR:
 
-all: cells
+all: cells liberty
 
 cells: $(CELLS:%=build/gds/%.gds)
 
@@ -19,18 +21,40 @@ cells: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.toml $(SOURCES)
 	$(TIMED) "cell $*" -- $(PYTHON) -m epoch_trim.build $* --out build
 
+# Characterise the netlist that signoff extracts, as signoff simulates it.
+extract: build/extracted/.done
+build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	$(TIMED) extract -- $(SIGNOFF) extract signoff/epoch_trim.toml $(CELLS)
+	touch $@
+
+characterise: build/char/.done
+build/char/.done: build/extracted/.done $(CHARACTERISER)
+	rm -rf build/char
+	$(PYTHON) -m epoch_trim.characterise $(CELLS) --out build/char
+	touch $@
+
+liberty: $(CORNERS:%=build/lib/epoch_trim_%.lib) $(foreach cell,$(CELLS),build/views/$(cell)/$(cell).v)
+
+build/lib/epoch_trim_%.lib: build/char/.done src/epoch_trim/liberty.py templates/library.lib.j2
+	$(TIMED) "liberty $*" -- $(PYTHON) -m epoch_trim.liberty $(CELLS) --corner $* --out build/lib \
+	    --cells-dir build/views
+
+build/views/%.v: build/char/.done src/epoch_trim/views.py templates/cell.v.j2
+	$(PYTHON) -m epoch_trim.views $(notdir $*) --out build/views
+
 # Copy the generated views over the committed ones, to be committed.
-views: cells
+views: cells liberty
 	for cell in $(CELLS); do cp build/views/$$cell/$$cell.lef build/views/$$cell/$$cell.v \
 	    build/views/$$cell/$$cell.md cells/$$cell/; done
+	mkdir -p lib && cp $(CORNERS:%=build/lib/epoch_trim_%.lib) lib/
 
 test:
 	$(TIMED) pytest -- $(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells liberty
 	$(TIMED) "signoff epoch_trim" -- $(SIGNOFF) run signoff/epoch_trim.toml
 
-check: cells
+check: cells liberty
 	status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -106,7 +106,7 @@ The reviewer also noted that Metal1 wide-metal spacing (M1_e) is applied only be
 Known misses
 ~~~~~~~~~~~~
 
-- ep_celem2_1 was proven unroutable in Metal1 for each of its first twelve placements, and the Metal2 model did not end its first stage within its limit (UNKNOWN at 120), on the router as it stood before the last two changes of finding 12. It is listed in signoff/pending until it routes.
+- ep_celem2_1 is proven unroutable in Metal1 for each of its first twelve placements, and the Metal2 model ends its access stage UNKNOWN at its limit (120). A fourth placement stage now minimises channel density before span; ep_celem2_1's best density is 4, and between the rows there are three tracks (1.26, 1.68 and 2.10 um) next to its narrow devices. The internal node x always lies inside the majority network's diffusion island, so its trunk to the output inverter crosses the whole cell. It is listed in signoff/pending until it routes.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -176,7 +176,7 @@ def test_two_builds_identical(two_builds, path):
     assert (first / path).read_bytes() == (second / path).read_bytes()
 
 
-@pytest.mark.parametrize("suffix", ["lef", "v", "md"])
+@pytest.mark.parametrize("suffix", ["lef", "md"])
 def test_build_equals_committed(two_builds, suffix):
     built = two_builds[0] / "views" / CELL / f"{CELL}.{suffix}"
     committed = ROOT / "cells" / CELL / f"{CELL}.{suffix}"
@@ -199,3 +199,12 @@ def test_bulk_off_the_supply(tmp_path, template):
 
     with pytest.raises(BuildError, match="MP1 has its bulk on x, not on VDD"):
         build.build_cell(CASE, tmp_path / "out", template, cells=cells)
+
+
+def test_committed_verilog_is_the_build_plus_delays(two_builds):
+    built = (two_builds[0] / "views" / CELL / f"{CELL}.v").read_text()
+    committed = (ROOT / "cells" / CELL / f"{CELL}.v").read_text()
+
+    assert "specify" not in built and "specify" in committed
+    body = lambda text: [line for line in text.splitlines()[1:] if line.strip()]
+    assert [line for line in body(committed) if "specify" not in line and "=>" not in line] == body(built)

@@ -88,7 +88,7 @@ def pattern(placement, mirror=False):
 
 
 def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
-    """Place one slice in two rows, proving fewest breaks, then columns, then span.
+    """Place one slice in two rows, proving fewest breaks, then slots, channel density and span.
 
     Placements in excluded, and their mirror images, are cut away by what
     their slots hold, so the next call gives the next placement in that order.
@@ -171,6 +171,7 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
         terminals.setdefault(device.drain, []).append(base + 2 - 2 * f)
         terminals.setdefault(device.gate, []).append(base + 1)
     spans = []
+    bounds = []
     for net, columns in terminals.items():
         if net in supplies or len(columns) < 2:
             continue
@@ -180,7 +181,23 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
             model.add(low <= column)
             model.add(high >= column)
         spans.append(high - low)
+        bounds.append((low, high))
     span = sum(spans) if spans else 0
+
+    # CHANNEL DENSITY, the most signal nets that span one column boundary
+    density = model.new_int_var(0, len(bounds), "density")
+    for j in range(2 * slots):
+        crossing = []
+        for low, high in bounds:
+            starts, ends = model.new_bool_var(""), model.new_bool_var("")
+            model.add(low <= j).only_enforce_if(starts)
+            model.add(low > j).only_enforce_if(starts.Not())
+            model.add(high >= j + 1).only_enforce_if(ends)
+            model.add(high < j + 1).only_enforce_if(ends.Not())
+            covered = model.new_bool_var("")
+            model.add_bool_or([starts.Not(), ends.Not(), covered])
+            crossing.append(covered)
+        model.add(density >= sum(crossing))
 
     # PLACEMENTS ALREADY TRIED
     for index, old in enumerate(excluded):
@@ -219,6 +236,8 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
     best_width = solver.objective_value
     fix_and_hint(model, solver, variables, width, best_width)
     if spans:
+        solver = solve_stage(model, cell, name, "density", limit, log, density)
+        fix_and_hint(model, solver, variables, density, solver.objective_value)
         solver = solve_stage(model, cell, name, "span", limit, log, span)
         best_span = int(round(solver.objective_value))
     else:

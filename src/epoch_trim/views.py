@@ -68,15 +68,68 @@ def write_lef(drawing, schematic, supplies, site, path):
     Path(path).write_text(text)
 
 
-def write_verilog(name, schematic, supplies, functions, path):
+def write_verilog(name, schematic, supplies, functions, path, delays=None, source=""):
+    """Functional model; with delays {(input, output): (rise, fall) in ns}, a specify block too."""
     kinds = directions(schematic, supplies)
     ports = [p for p in schematic.ports if p not in supplies]
     missing = [p for p in ports if kinds[p] == "OUTPUT" and p not in functions]
     if missing:
         raise ValueError(f"{name}: no function for {', '.join(missing)}")
     text = environment().get_template("cell.v.j2").render(
-        name=name, ports=ports,
+        name=name, ports=ports, generator="views" if delays else "build", source=source,
+        delays=sorted((key, (f"{rise:.4f}", f"{fall:.4f}")) for key, (rise, fall) in (delays or {}).items()),
         inputs=[p for p in ports if kinds[p] == "INPUT"],
         outputs=[p for p in ports if kinds[p] == "OUTPUT"],
         functions=[(p, functions[p]) for p in ports if kinds[p] == "OUTPUT"])
     Path(path).write_text(text)
+
+
+# SPECIFY DELAYS FROM THE TYPICAL CORNER
+TYPICAL = "typ_1p20V_25C"
+TRANSITION = 0.0966     # ns, the kit's grid point used in datasheets too
+LOAD = 0.0234           # pF
+
+
+def specify_delays(record):
+    """Delays at the kit's grid point, read from one characterisation record."""
+    row = record["transitions"].index(TRANSITION)
+    column = record["loads"].index(LOAD)
+    return {(arc["related"], arc["pin"]): (arc["cell_rise"][row][column], arc["cell_fall"][row][column])
+            for arc in record["arcs"]}
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+    import tomllib
+
+    from . import netlist
+
+    parser = argparse.ArgumentParser(description="Write each cell's Verilog with delays from the typical corner.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--char", default="build/char")
+    parser.add_argument("--out", default="build/views")
+    parser.add_argument("--cells-dir", default="cells")
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        folder = Path(args.cells_dir) / name
+        try:
+            record = json.loads((Path(args.char) / f"{name}.{TYPICAL}.json").read_text())
+            with open(folder / f"{name}.toml", "rb") as handle:
+                options = tomllib.load(handle)
+            schematic = netlist.read(folder / f"{name}.cdl", name)
+            delays = specify_delays(record)
+        except (OSError, ValueError, KeyError, netlist.NetlistError) as error:
+            print(f"views: {name}: {error}", file=sys.stderr)
+            return 1
+        out = Path(args.out) / name
+        out.mkdir(parents=True, exist_ok=True)
+        write_verilog(name, schematic, tuple(options["supplies"]), options["function"], out / f"{name}.v",
+                      delays, f" and the {TYPICAL} characterisation")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -2,16 +2,16 @@
 
 Timing cells for IHP SG13G2: delay cells whose delay tracks the logic over temperature, a C-element, programmable and asymmetric matched delays and hold-fix buffers, with the 4-bit bundled-data adder stage that proves them.
 
-Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. See doc/template.md for the row template.
+Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. The characteriser runs ngspice on the netlist that `signoff extract` writes, at the three locked corners, and the Liberty in lib/ and the Verilog's specify delays come from it. See doc/template.md for the row template and doc/generator.md for the solver models.
 
 ## Set-up
 
 ```
-make          # build every cell: GDS in build/gds, views in build/views
+make          # build every cell (GDS in build/gds, views in build/views) and its Liberty (build/lib)
 make check    # pytest, then signoff run signoff/epoch_trim.toml
 ```
 
-`make views` copies the generated LEF, Verilog and reports into cells/ for committing; signoff's rebuilt check compares them with a fresh build.
+`make views` copies the generated LEF, Verilog, reports and Liberty into cells/ and lib/ for committing; signoff's rebuilt check compares them with a fresh build.
 
 ## Tools needed
 

@@ -6,7 +6,7 @@ A cell is built from its schematic (cells/NAME/NAME.cdl) and its options (NAME.t
 
 The devices of a slice are placed in an n row and a p row of gate slots, 0.51 um apart. Each device takes a slot and an orientation. Two devices in neighbouring slots of a row share their diffusion, which needs the touching terminals on one net and equal widths, because a step in Activ at a shared diffusion would bring the narrower device's gate within Gat_d of the wider Activ. Otherwise at least one slot is left empty, which is a break. An n and a p device in one slot must have the same gate net, so that every gate column carries one poly line and one contact.
 
-The stages are fewest breaks, then fewest slots with the breaks held, then the least Metal1 span (the sum over signal nets of the column span of their terminals). The first stage carries Euler's bound as a cut: the devices of one width form a graph with nets as vertices, an island of shared diffusion is a trail, and a connected group with k odd vertices needs max(1, k/2) trails. This lets the solver prove the optimum at once instead of searching for a lower bound.
+The stages are fewest breaks, then fewest slots with the breaks held, then the least channel density (the most signal nets whose terminals span one column boundary, which bounds the tracks the router needs between the rows), then the least Metal1 span (the sum over signal nets of the column span of their terminals). The first stage carries Euler's bound as a cut: the devices of one width form a graph with nets as vertices, an island of shared diffusion is a trail, and a connected group with k odd vertices needs max(1, k/2) trails. This lets the solver prove the optimum at once instead of searching for a lower bound.
 
 Slices are placed on their own and set side by side with one empty slot between them, so the minimum is proven per slice. A brute force (epoch_trim.brute) tries every order and orientation of both rows, with one to three empty slots at each break, for slices of up to six devices. Its break count must equal the solver's, or the build stops.
 

@@ -44,14 +44,16 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 
 | part | stage | status | objective | deterministic time | limit |
 |---|---|---|---|---|---|
-| main | breaks | OPTIMAL | 4 | 0.035 | 30 |
-| main | columns | OPTIMAL | 8 | 0.075 | 30 |
-| main | span | OPTIMAL | 13 | 0.032 | 30 |
-| route Metal1, w=4.80 x0=0.260 | legal | INFEASIBLE | 0 | 0.055 | 300 |
-| route Metal1, w=5.28 x0=0.260 | legal | OPTIMAL | 0 | 0.442 | 300 |
-| route Metal1, w=5.28 x0=0.260 | access | OPTIMAL | 8 | 4.334 | 300 |
-| route Metal1, w=5.28 x0=0.260 | contacts | OPTIMAL | 2 | 2.209 | 300 |
-| route Metal1, w=5.28 x0=0.260 | metal1 | OPTIMAL | 56 | 8.343 | 300 |
+| main | breaks | OPTIMAL | 4 | 0.073 | 30 |
+| main | columns | OPTIMAL | 8 | 0.086 | 30 |
+| main | density | OPTIMAL | 1 | 0.055 | 30 |
+| main | span | OPTIMAL | 13 | 0.041 | 30 |
+| route Metal1, w=4.80 x0=0.260 | legal | INFEASIBLE | 0 | 0.048 | 300 |
+| route Metal1, w=5.28 x0=0.260 | legal | INFEASIBLE | 0 | 0.075 | 300 |
+| route Metal1, w=5.28 x0=0.515 | legal | OPTIMAL | 0 | 0.391 | 300 |
+| route Metal1, w=5.28 x0=0.515 | access | OPTIMAL | 8 | 1.000 | 300 |
+| route Metal1, w=5.28 x0=0.515 | contacts | OPTIMAL | 2 | 1.271 | 300 |
+| route Metal1, w=5.28 x0=0.515 | metal1 | OPTIMAL | 55 | 1.241 | 300 |
 
 ## Pin access
 
@@ -59,7 +61,7 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 4 | (3.36, 1.26), (3.84, 1.26), (3.36, 1.68), (3.84, 1.68) |
-| Y | 4 | (0.48, 1.26), (0.96, 1.26), (0.48, 2.1), (0.48, 2.52) |
+| A | 4 | (0.96, 1.26), (1.44, 1.26), (0.96, 1.68), (1.44, 1.68) |
+| Y | 4 | (4.32, 1.26), (4.8, 1.68), (4.32, 2.1), (4.32, 2.52) |
 
 In-cell Metal2: 0 grid places and 0 Via1.

@@ -38,13 +38,14 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 
 | part | stage | status | objective | deterministic time | limit |
 |---|---|---|---|---|---|
-| main | breaks | OPTIMAL | 2 | 0.002 | 20 |
-| main | columns | OPTIMAL | 4 | 0.003 | 20 |
-| main | span | OPTIMAL | 5 | 0.001 | 20 |
-| route Metal1, w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.021 | 60 |
-| route Metal1, w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.022 | 60 |
-| route Metal1, w=2.88 x0=0.260 | contacts | OPTIMAL | 2 | 0.031 | 60 |
-| route Metal1, w=2.88 x0=0.260 | metal1 | OPTIMAL | 30 | 0.079 | 60 |
+| main | breaks | OPTIMAL | 2 | 0.005 | 20 |
+| main | columns | OPTIMAL | 4 | 0.006 | 20 |
+| main | density | OPTIMAL | 1 | 0.004 | 20 |
+| main | span | OPTIMAL | 5 | 0.005 | 20 |
+| route Metal1, w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.020 | 60 |
+| route Metal1, w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.306 | 60 |
+| route Metal1, w=2.88 x0=0.260 | contacts | OPTIMAL | 1 | 0.193 | 60 |
+| route Metal1, w=2.88 x0=0.260 | metal1 | OPTIMAL | 33 | 0.248 | 60 |
 
 ## Pin access
 
@@ -52,7 +53,7 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 4 | (0.48, 1.26), (0.48, 1.68), (0.48, 2.1), (0.48, 2.52) |
-| Y | 4 | (2.4, 0.84), (2.4, 1.26), (2.4, 1.68), (2.4, 2.1) |
+| A | 4 | (2.4, 1.26), (2.4, 1.68), (1.92, 2.1), (2.4, 2.1) |
+| Y | 4 | (0.48, 1.26), (0.96, 1.26), (0.48, 2.1), (0.48, 2.52) |
 
 In-cell Metal2: 0 grid places and 0 Via1.
