@@ -33,7 +33,8 @@ build/char/.done: build/extracted/.done $(CHARACTERISER)
 	$(PYTHON) -m epoch_trim.characterise $(CELLS) --out build/char
 	touch $@
 
-liberty: $(CORNERS:%=build/lib/epoch_trim_%.lib) $(foreach cell,$(CELLS),build/views/$(cell)/$(cell).v)
+liberty: $(CORNERS:%=build/lib/epoch_trim_%.lib) $(foreach cell,$(CELLS),build/views/$(cell)/$(cell).v) \
+    build/views/.datasheets
 
 build/lib/epoch_trim_%.lib: build/char/.done src/epoch_trim/liberty.py templates/library.lib.j2
 	$(TIMED) "liberty $*" -- $(PYTHON) -m epoch_trim.liberty $(CELLS) --corner $* --out build/lib \
@@ -41,6 +42,10 @@ build/lib/epoch_trim_%.lib: build/char/.done src/epoch_trim/liberty.py templates
 
 build/views/%.v: build/char/.done src/epoch_trim/views.py templates/cell.v.j2
 	$(PYTHON) -m epoch_trim.views $(notdir $*) --out build/views
+
+build/views/.datasheets: build/char/.done src/epoch_trim/datasheet.py templates/datasheet.md.j2
+	$(TIMED) datasheets -- $(PYTHON) -m epoch_trim.datasheet $(CELLS)
+	touch $@
 
 # Copy the generated views over the committed ones, to be committed.
 views: cells liberty

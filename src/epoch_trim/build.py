@@ -159,6 +159,7 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         metal2=metal2, vias=sum(len(v) for v in routing.vias.values()), um=um)
     (views / f"{name}.md").write_text(report)
     (out / "solve").mkdir(parents=True, exist_ok=True)
+    (out / "solve" / f"{name}.md").write_text(report)
     (out / "solve" / f"{name}.json").write_text(json.dumps(
         {"cell": name, "slices": slice_rows, "stages": [asdict(r) for r in log.records],
          "width_um": routing.width / 1000}, indent=1))
