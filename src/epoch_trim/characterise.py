@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from .netlist import joined_lines
+
 KIT = "ihp-sg13g2"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
@@ -163,15 +165,8 @@ def read_ports(path, cell):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise CharacteriseError(f"{cell}: {path}: {error.strerror}") from None
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-
     order, gates, channels, inside = None, set(), set(), False
-    for line in joined:
+    for line in joined_lines(lines):
         words = line.split()
         if not words:
             continue

@@ -54,6 +54,17 @@ def parse_value(text, where):
     return value
 
 
+def joined_lines(lines):
+    """SPICE lines with their '+' continuations joined on."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
 def read(path, name=None):
     """Read one subcircuit of a CDL or SPICE file written with the kit's device names."""
     path = Path(path)
@@ -62,15 +73,8 @@ def read(path, name=None):
     except OSError as error:
         raise NetlistError(f"{path}: {error.strerror}") from None
 
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-
     schematic = None
-    for number, line in enumerate(joined, 1):
+    for number, line in enumerate(joined_lines(lines), 1):
         where = f"{path}:{number}"
         words = line.split()
         if not words or words[0].startswith("*"):
