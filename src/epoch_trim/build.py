@@ -156,6 +156,8 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         area=f"{routing.width * frame.height / 1e6:.2f}",
         kit=kit, kit_width=f"{kit_w:g}", kit_area=f"{kit_w * kit_h:.2f}",
         slices=slice_rows, stages=log.records, access=routing.access, attempts=attempts[-1],
+        metal2_pass=any(routing.metal2.values()) or len(attempts) > solver["place_tries"],
+        tries=solver["place_tries"],
         metal2=metal2, vias=sum(len(v) for v in routing.vias.values()), um=um)
     (views / f"{name}.md").write_text(report)
     (out / "solve").mkdir(parents=True, exist_ok=True)
