@@ -493,7 +493,8 @@ def characterise_cell(cell, netlist_path, corners, work_dir, workers=None, grid=
     # Every job in the pool at once; a corner's time is when its last job ends
     start = time.monotonic()
     results, finished = {}, {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+    # the cores this process may use, which taskset narrows and os.cpu_count() does not
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         futures = {pool.submit(run_job, job): key for key, job in jobs.items()}
         try:
             for future in concurrent.futures.as_completed(futures):
