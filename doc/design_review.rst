@@ -108,6 +108,46 @@ Known misses
 
 - ep_celem2_1 is proven unroutable in Metal1 for each of its first twelve placements, and the Metal2 model ends its access stage UNKNOWN at its limit (120). A fourth placement stage now minimises channel density before span; ep_celem2_1's best density is 4, and between the rows there are three tracks (1.26, 1.68 and 2.10 um) next to its narrow devices. The internal node x always lies inside the majority network's diffusion island, so its trunk to the output inverter crosses the whole cell. It is listed in signoff/pending until it routes.
 
+Findings on the generator's changes
+-----------------------------------
+
+A second reviewer read the requirements, doc/generator.md and doc/template.md after the changes of finding 12, and ran cases of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 18
+     - high
+     - A bridge on the 2.10 um track next to an n-only gate column: the gate line drawn up to the bridge came 0.04 um from the Activ of a wide p device beyond a break, and the kit's DRC reported Gat.d. The check looked at the bridge box only, which starts at the gate's centre.
+     - The bridge is checked together with the full width of the gate lines that reach it.
+     - tests/test_route.py::test_bridge_keeps_the_gate_line_clear (the case is in tests/cases/cells/bridge_beside_break/); it fails on the router before the fix.
+   * - 19
+     - medium
+     - After cuts, placements came back shifted one slot, so four of ten tries on an inverter repeated earlier ones; when no placement was left, the build stopped before trying Metal2.
+     - The first slot must hold a device; running out of placements ends the Metal1 pass and goes on to Metal2.
+     - tests/test_route.py::test_cut_placements_are_all_new_and_run_out.
+   * - 20
+     - medium
+     - The mirror image of a placement was cut with it, although the router's origins and the access grid are not mirror-symmetric, so no proof covered it (shown on the AND2 case: the two mirrors first route at different origins).
+     - Mirror images are no longer cut.
+     - doc/generator.md states it; no test shows a mirror that routes where its original does not.
+   * - 21
+     - medium
+     - With several slices, every slice moves to its next placement after a failure, so combinations are not searched (from reading the code; no cell has several slices yet).
+     - Not changed; stated in doc/generator.md.
+     - Listed here as a known limitation until a cell has several slices.
+   * - 22
+     - low
+     - M1_e is not modelled inside the cell (from reading the code; no run showed a violation).
+     - Not changed; stated in doc/generator.md. signoff's DRC would fail such a cell.
+     - The drc check on every built cell.
+
 Cases from a second review of the plan
 --------------------------------------
 

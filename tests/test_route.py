@@ -5,6 +5,7 @@ import pytest
 
 from conftest import CELLS
 from epoch_trim import build
+from epoch_trim.geometry import Box
 from epoch_trim.solve import SolveError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,7 +88,7 @@ def test_unroutable_placements_stop_the_build(tmp_path, monkeypatch):
         return None
 
     monkeypatch.setattr(build, "route", unroutable)
-    with pytest.raises(SolveError, match="the first 3 placements are each proven unroutable"):
+    with pytest.raises(SolveError, match="the first 3 placements, or all there are, are each proven unroutable"):
         build.build_cell("ep_holdbuf_1", tmp_path / "out", cells=cells)
     assert [metal2 for _, metal2 in calls] == [False] * 3 + [True] * 3
     assert len({placement for placement, _ in calls}) == 3
@@ -96,3 +97,49 @@ def test_unroutable_placements_stop_the_build(tmp_path, monkeypatch):
 def test_and2_routes(tmp_path):
     routing, _ = build.build_cell("and2_narrow_inverter", tmp_path / "out", cells=ROOT / "tests" / "cases" / "cells")
     assert not any(routing.metal2.values())
+
+
+def test_bridge_keeps_the_gate_line_clear():
+    from epoch_trim import netlist, route as router
+    from epoch_trim.frame import Frame
+    from epoch_trim.place import Placed
+    from epoch_trim.template import Template
+
+    template = Template.load()
+    case = ROOT / "tests" / "cases" / "cells" / "bridge_beside_break" / "bridge_beside_break.cdl"
+    devices = {d.name: d for d in netlist.read(case).devices}
+    slots = {"MNB": (0, True), "MN1": (1, False), "MN2": (2, True), "MPW": (0, True), "MP2": (2, False)}
+    placed = [Placed(devices[name], slot, flip) for name, (slot, flip) in slots.items()]
+    frame = Frame(template, placed, 3, ["A", "B", "X", "Y"], ("VDD", "VSS"))
+    routing = router.Router(frame, 2880, 515, 4)
+    routing.build()
+
+    gate_half, pad = frame.t["gate_half"], frame.t["pad_half"]
+    activ = frame.activ_boxes(routing.x)
+    assert routing.bridge
+    for (column, track), _ in routing.bridge.items():
+        y = frame.tracks[track]
+        for side in (column - 1, column + 1):
+            if side not in frame.gates:
+                continue
+            line = Box(routing.x(side) - gate_half, y - pad, routing.x(side) + gate_half, y + pad)
+            others = [box for p, box in zip(frame.placed, activ) if 2 * p.slot + 1 != side]
+            for box in others:
+                assert not line.overlaps(box) and line.distance(box) >= frame.rule["Gat_d"], (column, track)
+
+
+def test_cut_placements_are_all_new_and_run_out():
+    from epoch_trim import netlist
+    from epoch_trim.place import PlacementsExhausted, pattern, place_slice
+    from epoch_trim.solve import Log
+
+    case = ROOT / "tests" / "cases" / "cells" / "two_stage_buffer.cdl"
+    devices = netlist.read(case).devices[:2]
+    tried = []
+    with pytest.raises(PlacementsExhausted):
+        for _ in range(40):
+            tried.append(place_slice("inverter", "main", devices, {"VDD", "VSS"}, 20.0, Log(), excluded=tried))
+    seen = [pattern(placement) for placement in tried]
+    assert len(seen) == len({repr(sorted(held.items())) for _, held in seen})
+    assert all(0 in {k for (_, k) in held} for _, held in seen)
+    assert len(tried) < 40

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import brute, netlist, rules
 from .draw import draw, write_gds
 from .frame import Frame, FrameError
-from .place import Placed, place_slice
+from .place import Placed, PlacementsExhausted, place_slice
 from .route import route
 from .solve import Log, SolveError
 from .template import Template, TemplateError
@@ -118,9 +118,12 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
     for metal2 in (False, True):
         for attempt in range(solver["place_tries"]):
             placed, offset, slice_rows = [], 0, []
-            for slice_name, group in slices:
-                result = place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log,
-                                     excluded=tried[slice_name][:attempt])
+            try:
+                results = [place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log,
+                                       excluded=tried[slice_name][:attempt]) for slice_name, group in slices]
+            except PlacementsExhausted:
+                break
+            for (slice_name, group), result in zip(slices, results):
                 if attempt == len(tried[slice_name]):
                     tried[slice_name].append(result)
                 slice_rows.append(slice_row(name, slice_name, group, result))
@@ -135,8 +138,8 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         if routing is not None:
             break
     if routing is None:
-        raise SolveError(f"{name}: the first {solver['place_tries']} placements are each proven "
-                         f"unroutable at every width and origin tried, with and without Metal2")
+        raise SolveError(f"{name}: the first {solver['place_tries']} placements, or all there are, are each "
+                         f"proven unroutable at every width and origin tried, with and without Metal2")
     drawing = draw(frame, routing, name, schematic.ports)
 
     out = Path(out)

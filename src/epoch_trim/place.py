@@ -2,7 +2,11 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
-from .solve import fix_and_hint, solve_stage
+from .solve import SolveError, fix_and_hint, solve_stage
+
+
+class PlacementsExhausted(SolveError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -90,8 +94,10 @@ def pattern(placement, mirror=False):
 def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
     """Place one slice in two rows, proving fewest breaks, then slots, channel density and span.
 
-    Placements in excluded, and their mirror images, are cut away by what
-    their slots hold, so the next call gives the next placement in that order.
+    Placements in excluded are cut away by what their slots hold, so the next
+    call gives the next placement in that order. A mirror image is not cut,
+    because the router's origins and the access grid are not symmetric.
+    When no placement is left, PlacementsExhausted is raised.
     """
     rows = {kind: [d for d in devices if d.kind == kind] for kind in ("n", "p")}
     slots = sum(max(0, 2 * len(row) - 1) for row in rows.values())
@@ -127,6 +133,9 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
                             model.add_bool_or(pair + [
                                 flip[left.name] if not a else flip[left.name].Not(),
                                 flip[right.name] if not b else flip[right.name].Not()])
+
+    # NO EMPTY FIRST SLOT, so that a shifted copy is no new placement
+    model.add_bool_or([occupied[kind, 0] for kind, row in rows.items() if row])
 
     # ONE GATE NET A COLUMN
     for n_device in rows["n"]:
@@ -200,8 +209,8 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
         model.add(density >= sum(crossing))
 
     # PLACEMENTS ALREADY TRIED
-    for index, old in enumerate(excluded):
-        for mirror in (False, True):
+    for old in excluded:
+        for mirror in (False,):
             used, held = pattern(old, mirror)
             differs = []
             for kind, row in rows.items():
@@ -229,7 +238,12 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
             model.add_bool_or(differs)
 
     variables = list(at.values()) + list(flip.values())
-    solver = solve_stage(model, cell, name, "breaks", limit, log, breaks)
+    try:
+        solver = solve_stage(model, cell, name, "breaks", limit, log, breaks)
+    except SolveError as error:
+        if excluded and log.records[-1].status == "INFEASIBLE":
+            raise PlacementsExhausted(f"{cell}: {name}: no placement is left after {len(excluded)}") from error
+        raise
     best_breaks = solver.objective_value
     fix_and_hint(model, solver, variables, breaks, best_breaks)
     solver = solve_stage(model, cell, name, "columns", limit, log, width)

@@ -174,7 +174,11 @@ class Router:
             net = candidates.pop()
             for k in tracks:
                 y = f.tracks[k]
-                if not clear(f.bridge_box(c, self.x, y)):
+                # the gate lines that reach the bridge run its full height, on their full width
+                reach = f.bridge_box(c, self.x, y)
+                reach = Box(reach.x1 - (t["gate_half"] if c - 1 in gates else 0), reach.y1,
+                            reach.x2 + (t["gate_half"] if c + 1 in gates else 0), reach.y2)
+                if not clear(reach):
                     continue
                 bridge = m.new_bool_var(f"bridge_{c}_{k}")
                 self.bridge[c, k] = (net, bridge)

@@ -10,7 +10,7 @@ The stages are fewest breaks, then fewest slots with the breaks held, then the l
 
 Slices are placed on their own and set side by side with one empty slot between them, so the minimum is proven per slice. A brute force (epoch_trim.brute) tries every order and orientation of both rows, with one to three empty slots at each break, for slices of up to six devices. Its break count must equal the solver's, or the build stops.
 
-A placement that is proven unroutable at every width and origin is cut away, together with its mirror image, by what its slots hold (the nets and width at each slot, so that swapping identical devices does not count as new), and the slice is placed again. The next placement is then the best left in the same order of breaks, slots and span. The options file bounds the number of placements tried (`place_tries`); all of them are tried in Metal1 alone before any with Metal2. The report says how many placements were proven unroutable before the one drawn.
+A placement that is proven unroutable at every width and origin is cut away by what its slots hold (the nets and width at each slot, so that swapping identical devices does not count as new), and the slice is placed again. The first slot must hold a device in one of the rows, so that a copy shifted by a slot is not new either. Its mirror image is not cut, because the router's origins and the access grid are not mirror-symmetric, so a proof on one does not cover the other. The next placement is then the best left in the same order of breaks, slots, density and span. The options file bounds the number of placements tried (`place_tries`); all of them are tried in Metal1 alone before any with Metal2, and when no placement is left the Metal1 pass ends early. The report says how many placements were proven unroutable before the one drawn. With several slices, every slice moves to its next placement together, so combinations of slice placements are not searched; no cell has several slices yet.
 
 ## Routing
 
@@ -21,10 +21,12 @@ The constraints are:
 - each grid place holds at most one net, and places of different nets closer than M1_b (Mn_b on Metal2) are exclusive; on this grid that means neighbouring columns on one track,
 - places within M1_b of a strap's end, in the strap's column, are kept free of other nets; the strap's own net may use the place next to the strap, because the link between neighbouring places fills the gap; places within M1_e of a rail are kept free, which rules out the tracks at 0.42 and 3.36,
 - a place in the column next to a strap is open only to the strap's net, and only on a track the strap lands on,
-- every gate column is contacted on any track where the poly pad keeps Gat_d and the contact keeps Cnt_e from all Activ (1.68 um always qualifies; 1.26 and 2.10 do next to narrow devices), on its own column, or on a neighbouring diffusion column through a poly bridge where both neighbouring gates carry the same net, or through such a bridge at the next gate column of the same net; the poly that meets one gate column stays on one track, and contacts on neighbouring columns of one track are exclusive (Cnt_b),
+- every gate column is contacted on any track where the poly pad keeps Gat_d and the contact keeps Cnt_e from all Activ (for a bridge, the gate lines that reach it are checked on their full width) (1.68 um always qualifies; 1.26 and 2.10 do next to narrow devices), on its own column, or on a neighbouring diffusion column through a poly bridge where both neighbouring gates carry the same net, or through such a bridge at the next gate column of the same net; the poly that meets one gate column stays on one track, and contacts on neighbouring columns of one track are exclusive (Cnt_b),
 - each routed net is connected, by a single-commodity flow from a chosen root over its places,
 - every Metal1 place that is not part of a strap has a neighbour of its net, and every Metal2 place belongs to a piece of at least Mn_d, so that no piece is under the minimum area,
 - every signal pin has at least two access points on the block router's grid.
+
+Metal1 wide-metal spacing (M1_e) is applied only between the rails and the grid; a block of one net two tracks high and over 1 um long beside another net's track would be closer than M1_e, and the model does not forbid it (signoff's DRC would fail the cell).
 
 The stages are a legal routing, then most access points (counted up to four a pin), then least Metal2 when Metal2 is allowed, then most supply contacts, then fewest Metal1 places.
 

@@ -44,10 +44,10 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 
 | part | stage | status | objective | deterministic time | limit |
 |---|---|---|---|---|---|
-| main | breaks | OPTIMAL | 4 | 0.073 | 30 |
-| main | columns | OPTIMAL | 8 | 0.086 | 30 |
-| main | density | OPTIMAL | 1 | 0.055 | 30 |
-| main | span | OPTIMAL | 13 | 0.041 | 30 |
+| main | breaks | OPTIMAL | 4 | 0.074 | 30 |
+| main | columns | OPTIMAL | 8 | 0.103 | 30 |
+| main | density | OPTIMAL | 1 | 0.058 | 30 |
+| main | span | OPTIMAL | 13 | 0.042 | 30 |
 | route Metal1, w=4.80 x0=0.260 | legal | INFEASIBLE | 0 | 0.048 | 300 |
 | route Metal1, w=5.28 x0=0.260 | legal | INFEASIBLE | 0 | 0.075 | 300 |
 | route Metal1, w=5.28 x0=0.515 | legal | OPTIMAL | 0 | 0.391 | 300 |
