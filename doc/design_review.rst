@@ -106,7 +106,7 @@ The reviewer also noted that Metal1 wide-metal spacing (M1_e) is applied only be
 Known misses
 ~~~~~~~~~~~~
 
-- ep_celem2_1 is proven unroutable in Metal1 for each of its first twelve placements, and the Metal2 model ends its access stage UNKNOWN at its limit (120). A fourth placement stage now minimises channel density before span; ep_celem2_1's best density is 4, and between the rows there are three tracks (1.26, 1.68 and 2.10 um) next to its narrow devices. The internal node x always lies inside the majority network's diffusion island, so its trunk to the output inverter crosses the whole cell. It is listed in signoff/pending until it routes.
+- ep_celem2_1 is proven unroutable in Metal1 for each of its first twelve placements, and the Metal2 model ends its access stage UNKNOWN at its limit (120). A fourth placement stage now minimises channel density before span; ep_celem2_1's best density is 4, and between the rows there are three tracks (1.26, 1.68 and 2.10 um) next to its narrow devices. The internal node x always lies inside the majority network's diffusion island, so its trunk to the output inverter crosses the whole cell. A hand placement with x two columns from the island's end (VSS, B, n2, A, VSS, A, n1, B, x, Y, n2, then the inverter) did not route either; a run with each net's connectivity dropped in turn showed x failing together with B, n2 or p2. There the inverter's output column, with its 0.74 and 1.12 um devices, carries Y on every track, so x cannot reach the inverter's gate behind it; turning the inverter with its supply side towards the island, or giving signal straps a choice of fewer contacts, are the next things to try. It is listed in signoff/pending until it routes.
 
 Findings on the generator's changes
 -----------------------------------
