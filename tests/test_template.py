@@ -327,3 +327,17 @@ def test_rule_past_the_limit(template, rule, problem):
 
     variant(template, **{rule: limit}).derive()
     fails(problem, variant(template, **{rule: round(limit + step, 6)}).derive)
+
+
+# READ_MACRO_SIZE
+
+def test_macro_size(tmp_path):
+    from epoch_trim.template import read_macro_size
+
+    path = tmp_path / "cells.lef"
+    path.write_text(SITE + "MACRO ep_fake_2\n  CLASS CORE ;\n  SIZE 1.44 BY 3.78 ;\nEND ep_fake_2\n" + MACRO_ONLY)
+
+    assert read_macro_size(path, "ep_fake_1") == (0.96, 3.78)
+    assert read_macro_size(path, "ep_fake_2") == (1.44, 3.78)
+    fails("no SIZE for MACRO ep_fake_3", read_macro_size, path, "ep_fake_3")
+    fails("No such file", read_macro_size, tmp_path / "absent.lef", "ep_fake_1")

@@ -1,7 +1,6 @@
 import argparse
 import json
 import os
-import re
 import sys
 import tomllib
 from dataclasses import asdict
@@ -13,7 +12,7 @@ from .frame import Frame, FrameError
 from .place import Placed, PlacementsExhausted, place_slice
 from .route import route
 from .solve import Log, SolveError
-from .template import Template, TemplateError
+from .template import Template, TemplateError, read_macro_size
 from .views import environment, um, write_lef, write_verilog
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -50,11 +49,10 @@ def read_options(path):
 
 def kit_width(name, pdk_root=None):
     path = Path(pdk_root or os.environ["PDK_ROOT"]) / rules.KIT / KIT_LEF
-    text = path.read_text()
-    match = re.search(rf"MACRO {re.escape(name)}\n.*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)
-    if not match:
-        raise BuildError(f"no {name} in {path}")
-    return float(match.group(1)), float(match.group(2))
+    try:
+        return read_macro_size(path, name)
+    except TemplateError as error:
+        raise BuildError(str(error)) from None
 
 
 def slices_of(options, devices, where):

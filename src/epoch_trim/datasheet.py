@@ -7,7 +7,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import rules
-from .views import LOAD, TRANSITION, environment
+from .build import BuildError, read_options
+from .views import LOAD, TRANSITION, environment, grid_point
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 KIT_LIBERTY = Path("libs.ref/sg13g2_stdcell/lib")
@@ -61,8 +62,7 @@ def kit_figures(name, corner):
 
 
 def our_figures(record):
-    row = record["transitions"].index(TRANSITION)
-    column = record["loads"].index(LOAD)
+    row, column = grid_point(record)
     arc = record["arcs"][0]
     capacitance = record["capacitance"][arc["related"]]
     return {
@@ -77,10 +77,7 @@ def our_figures(record):
 
 
 def write(name, char_dir, solve_dir, out_dir, cells_dir="cells"):
-    import tomllib
-
-    with open(Path(cells_dir) / name / f"{name}.toml", "rb") as handle:
-        options = tomllib.load(handle)
+    options = read_options(Path(cells_dir) / name / f"{name}.toml")
     layout = (Path(solve_dir) / f"{name}.md").read_text().splitlines()[1:]
     rows = []
     for corner in CORNERS:
@@ -105,7 +102,7 @@ def main(argv=None):
     try:
         for name in args.cells:
             write(name, args.char, args.solve, args.out)
-    except (DatasheetError, OSError, KeyError, ValueError, StopIteration) as error:
+    except (DatasheetError, BuildError, OSError, KeyError, ValueError, StopIteration) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

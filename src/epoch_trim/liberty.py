@@ -1,10 +1,11 @@
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
 import jinja2
+
+from .template import TemplateError, read_macro_size
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
@@ -37,13 +38,10 @@ def environment():
 def read_area(lef_path, cell):
     """Width times height of the macro's SIZE, in square microns."""
     try:
-        text = Path(lef_path).read_text()
-    except OSError as error:
-        raise LibertyError(f"{lef_path}: {error.strerror}") from None
-    match = re.search(rf"^MACRO {re.escape(cell)}\n.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M | re.S)
-    if not match:
-        raise LibertyError(f"{lef_path}: no SIZE for MACRO {cell}")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+        width, height = read_macro_size(lef_path, cell)
+    except TemplateError as error:
+        raise LibertyError(str(error)) from None
+    return round(width * height, 6)
 
 
 def read_record(path):

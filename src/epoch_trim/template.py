@@ -56,6 +56,18 @@ def read_site(pdk_root=None, name="CoreSite"):
     return float(size.group(1)), float(size.group(2))
 
 
+def read_macro_size(path, name):
+    """Width and height of one MACRO's SIZE in a LEF file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TemplateError(f"{path}: {error.strerror}") from None
+    match = re.search(rf"^MACRO {re.escape(name)}\n.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M | re.S)
+    if not match:
+        raise TemplateError(f"{path}: no SIZE for MACRO {name}")
+    return float(match.group(1)), float(match.group(2))
+
+
 def read_tracks(path=TRACKS_FILE):
     """{layer: (x_offset, x_pitch, y_offset, y_pitch)} from make_tracks.tcl."""
     try:

@@ -90,10 +90,14 @@ TRANSITION = 0.0966     # ns, the kit's grid point used in datasheets too
 LOAD = 0.0234           # pF
 
 
+def grid_point(record):
+    """Row and column of the kit's grid point in a characterisation record's tables."""
+    return record["transitions"].index(TRANSITION), record["loads"].index(LOAD)
+
+
 def specify_delays(record):
     """Delays at the kit's grid point, read from one characterisation record."""
-    row = record["transitions"].index(TRANSITION)
-    column = record["loads"].index(LOAD)
+    row, column = grid_point(record)
     return {(arc["related"], arc["pin"]): (arc["cell_rise"][row][column], arc["cell_fall"][row][column])
             for arc in record["arcs"]}
 
@@ -102,9 +106,9 @@ def main(argv=None):
     import argparse
     import json
     import sys
-    import tomllib
 
     from . import netlist
+    from .build import BuildError, read_options
 
     parser = argparse.ArgumentParser(description="Write each cell's Verilog with delays from the typical corner.")
     parser.add_argument("cells", nargs="+")
@@ -116,11 +120,10 @@ def main(argv=None):
         folder = Path(args.cells_dir) / name
         try:
             record = json.loads((Path(args.char) / f"{name}.{TYPICAL}.json").read_text())
-            with open(folder / f"{name}.toml", "rb") as handle:
-                options = tomllib.load(handle)
+            options = read_options(folder / f"{name}.toml")
             schematic = netlist.read(folder / f"{name}.cdl", name)
             delays = specify_delays(record)
-        except (OSError, ValueError, KeyError, netlist.NetlistError) as error:
+        except (OSError, ValueError, KeyError, netlist.NetlistError, BuildError) as error:
             print(f"views: {name}: {error}", file=sys.stderr)
             return 1
         out = Path(args.out) / name
