@@ -1,4 +1,6 @@
-PYTHON ?= python3
+VENV := $(CURDIR)/.venv
+PYTHON ?= $(VENV)/bin/python
+SYSTEM_PYTHON ?= python3
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
@@ -10,25 +12,38 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SOURCES := $(wildcard src/epoch_trim/*.py templates/*.j2) block/flow/make_tracks.tcl
 CHARACTERISER := src/epoch_trim/characterise.py signoff/epoch_trim.limits.toml
 
-.PHONY: all cells extract characterise liberty views check test signoff clean
+.PHONY: all cells extract characterise liberty views readme check test signoff clean
 .DELETE_ON_ERROR:
 
 all: cells liberty
 
+# PYTHON ENVIRONMENT
+# Made only when PYTHON is left at its default. pip writes to .venv/setup.log to keep the build quiet.
+SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
+PACKAGES = $(shell sed -n '/^dependencies/,/^]/s/^ *"\([A-Za-z0-9_.-]*\).*/\1/p' pyproject.toml)
+
+$(VENV)/.installed: pyproject.toml
+	@echo "setup: installing the packages of pyproject.toml into .venv"
+	@mkdir -p $(VENV)
+	@{ $(SYSTEM_PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q -e . ; } >$(VENV)/setup.log 2>&1 || { \
+	    echo "setup: pip could not install $(PACKAGES) into .venv; see .venv/setup.log, then run make again"; \
+	    exit 1; }
+	@touch $@
+
 cells: $(CELLS:%=build/gds/%.gds)
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.toml $(SOURCES)
+build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.toml $(SOURCES) | $(SETUP)
 	$(TIMED) "cell $*" -- $(PYTHON) -m epoch_trim.build $* --out build
 
 # Characterise the netlist that signoff extracts, as signoff simulates it.
 extract: build/extracted/.done
-build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | $(SETUP)
 	$(TIMED) extract -- $(SIGNOFF) extract signoff/epoch_trim.toml $(CELLS)
 	touch $@
 
 characterise: build/char/.done
-build/char/.done: build/extracted/.done $(CHARACTERISER)
+build/char/.done: build/extracted/.done $(CHARACTERISER) | $(SETUP)
 	rm -rf build/char
 	$(PYTHON) -m epoch_trim.characterise $(CELLS) --out build/char
 	touch $@
@@ -36,14 +51,14 @@ build/char/.done: build/extracted/.done $(CHARACTERISER)
 liberty: $(CORNERS:%=build/lib/epoch_trim_%.lib) $(foreach cell,$(CELLS),build/views/$(cell)/$(cell).v) \
     build/views/.datasheets
 
-build/lib/epoch_trim_%.lib: build/char/.done src/epoch_trim/liberty.py templates/library.lib.j2
+build/lib/epoch_trim_%.lib: build/char/.done src/epoch_trim/liberty.py templates/library.lib.j2 | $(SETUP)
 	$(TIMED) "liberty $*" -- $(PYTHON) -m epoch_trim.liberty $(CELLS) --corner $* --out build/lib \
 	    --cells-dir build/views
 
-build/views/%.v: build/char/.done src/epoch_trim/views.py templates/cell.v.j2
+build/views/%.v: build/char/.done src/epoch_trim/views.py templates/cell.v.j2 | $(SETUP)
 	$(PYTHON) -m epoch_trim.views $(notdir $*) --out build/views
 
-build/views/.datasheets: build/char/.done src/epoch_trim/datasheet.py templates/datasheet.md.j2
+build/views/.datasheets: build/char/.done src/epoch_trim/datasheet.py templates/datasheet.md.j2 | $(SETUP)
 	$(TIMED) datasheets -- $(PYTHON) -m epoch_trim.datasheet $(CELLS)
 	touch $@
 
@@ -52,11 +67,16 @@ views: cells liberty
 	for cell in $(CELLS); do cp build/views/$$cell/$$cell.lef build/views/$$cell/$$cell.v \
 	    build/views/$$cell/$$cell.md cells/$$cell/; done
 	mkdir -p lib && cp $(CORNERS:%=build/lib/epoch_trim_%.lib) lib/
+	$(PYTHON) -m epoch_trim.readme
 
-test:
+# Rewrite the cell table in README.md from the committed reports and signoff/pending.
+readme: | $(SETUP)
+	$(PYTHON) -m epoch_trim.readme
+
+test: | $(SETUP)
 	$(TIMED) pytest -- $(PYTHON) -m pytest -q tests
 
-signoff: cells liberty
+signoff: cells liberty | $(SETUP)
 	$(TIMED) "signoff epoch_trim" -- $(SIGNOFF) run signoff/epoch_trim.toml
 
 check: cells liberty

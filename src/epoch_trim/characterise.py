@@ -496,11 +496,17 @@ def characterise_cell(cell, netlist_path, corners, work_dir, workers=None, grid=
     # the cores this process may use, which taskset narrows and os.cpu_count() does not
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         futures = {pool.submit(run_job, job): key for key, job in jobs.items()}
+        total = {corner.name: sum(1 for name, _ in jobs if name == corner.name) for corner in corners}
+        done = dict.fromkeys(total, 0)
         try:
             for future in concurrent.futures.as_completed(futures):
                 key = futures[future]
                 results[key] = future.result()
                 finished[key] = time.monotonic() - start
+                corner_name, kind = key
+                done[corner_name] += 1
+                print(f"{cell} {corner_name}: {done[corner_name]} of {total[corner_name]} jobs finished "
+                      f"({kind}), {len(results)} of {len(jobs)} in all, {finished[key]:.1f} s", flush=True)
         except CharacteriseError:
             for other in futures:
                 other.cancel()

@@ -123,7 +123,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="default: every cell with a record")
     parser.add_argument("--char", default="build/char")
     parser.add_argument("--corner", action="append", help="default: every corner with a record")
-    parser.add_argument("--out", default="lib")
+    parser.add_argument("--out", default="build/lib")
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     args = parser.parse_args(argv)
 

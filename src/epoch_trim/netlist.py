@@ -74,6 +74,7 @@ def read(path, name=None):
         raise NetlistError(f"{path}: {error.strerror}") from None
 
     schematic = None
+    ended = False
     for number, line in enumerate(joined_lines(lines), 1):
         where = f"{path}:{number}"
         words = line.split()
@@ -86,10 +87,14 @@ def read(path, name=None):
             if len(words) < 2:
                 raise NetlistError(f"{where}: .SUBCKT without a name")
             if name is None or words[1] == name:
+                for port in words[2:]:
+                    if words[2:].count(port) > 1:
+                        raise NetlistError(f"{where}: port {port} is listed twice in .SUBCKT {words[1]}")
                 schematic = Schematic(words[1], words[2:], [])
             continue
         if head == ".ends":
             if schematic is not None:
+                ended = True
                 break
             continue
         if schematic is None:
@@ -121,6 +126,8 @@ def read(path, name=None):
 
     if schematic is None:
         raise NetlistError(f"{path}: no .SUBCKT {name or ''}".rstrip())
+    if not ended:
+        raise NetlistError(f"{path}: .SUBCKT {schematic.name} has no .ENDS")
     if not schematic.devices:
         raise NetlistError(f"{path}: {schematic.name} has no devices")
     names = [device.name for device in schematic.devices]

@@ -1,0 +1,7 @@
+* MP1 is wide enough for the kit but too narrow for one diffusion contact
+.SUBCKT under_contact A Y VDD VSS
+MN1 x A VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MP1 x A VDD VDD sg13_lv_pmos w=0.20u l=0.13u
+MN2 Y x VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP2 Y x VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS
