@@ -13,7 +13,7 @@ from .place import Placed, PlacementsExhausted, place_slice
 from .route import route
 from .solve import Log, SolveError
 from .template import Template, TemplateError, read_macro_size
-from .views import environment, um, write_lef, write_verilog
+from .views import directions, environment, um, write_lef, write_verilog
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
@@ -31,7 +31,7 @@ def read_options(path):
         raise BuildError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise BuildError(f"{path}: {error}") from None
-    for key in ("supplies", "function", "solver", "slice", "sizes", "nearest"):
+    for key in ("summary", "supplies", "function", "solver", "slice", "sizes", "nearest"):
         if key not in options:
             raise BuildError(f"{path}: no '{key}'")
     for key in ("place_limit", "route_limit", "access_cap", "extra_sites", "place_tries"):
@@ -48,11 +48,67 @@ def read_options(path):
 
 
 def kit_width(name, pdk_root=None):
-    path = Path(pdk_root or os.environ["PDK_ROOT"]) / rules.KIT / KIT_LEF
+    path = Path(pdk_root or os.environ.get("PDK_ROOT", "")) / rules.KIT / KIT_LEF
     try:
         return read_macro_size(path, name)
     except TemplateError as error:
+        if path.is_file():
+            raise BuildError(f"the kit has no cell {name} (no MACRO {name} with a SIZE in {path})") from None
         raise BuildError(str(error)) from None
+
+
+def check_kit(cell, pdk_root=None):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise BuildError(f"{cell}: PDK_ROOT is not set")
+    if not (Path(root) / rules.KIT).is_dir():
+        raise BuildError(f"{cell}: the kit {rules.KIT} is missing from PDK_ROOT ({root})")
+
+
+def check_inputs(name, folder, template=None):
+    """Stop on a bad cell, kit, schematic or options file before anything is solved or written."""
+    if not folder.is_dir():
+        raise BuildError(f"{name}: no such cell (no {folder / f'{name}.toml'})")
+    check_kit(name)
+    template = template or Template.load()
+    options = read_options(folder / f"{name}.toml")
+    schematic = netlist.read(folder / f"{name}.cdl", name)
+
+    # DEVICE SIZES
+    limit = rules.load(names=("Act_a", "Gat_a", "Cnt_a", "Cnt_c"))
+    contact = round(limit["Cnt_a"] + 2 * limit["Cnt_c"], 6)
+    for device in schematic.devices:
+        if device.width < limit["Act_a"] - 1e-9:
+            raise BuildError(f"{name}: {device.name} is {device.width:g} um wide, under the kit's minimum "
+                             f"Activ width Act_a ({limit['Act_a']:g} um)")
+        if device.width < contact - 1e-9:
+            raise BuildError(f"{name}: {device.name} is {device.width:g} um wide, under the {contact:g} um "
+                             f"that the generator needs for one diffusion contact (Cnt_a + 2 Cnt_c)")
+        if device.length < limit["Gat_a"] - 1e-9:
+            raise BuildError(f"{name}: {device.name} is {device.length:g} um long, under the kit's minimum "
+                             f"gate length Gat_a ({limit['Gat_a']:g} um)")
+
+    # SUPPLIES AND FUNCTION
+    supplies = options["supplies"]
+    if not isinstance(supplies, list) or len(supplies) != 2:
+        raise BuildError(f"{name}: supplies must name exactly two ports, power then ground")
+    for supply in supplies:
+        if supply not in schematic.ports:
+            raise BuildError(f"{name}: supply {supply} is not a port of .SUBCKT {name}")
+    outputs = [port for port, kind in directions(schematic, tuple(supplies)).items() if kind == "OUTPUT"]
+    for port in outputs:
+        if port not in options["function"]:
+            raise BuildError(f"{name}: output {port} has no entry in [function]")
+
+    # NEAREST KIT CELL
+    nearest = options["nearest"]
+    if not isinstance(nearest, str) or not nearest:
+        raise BuildError(f"{name}: nearest must name one of the kit's cells")
+    try:
+        kit_size = kit_width(nearest)
+    except BuildError as error:
+        raise BuildError(f"{name}: {error}") from None
+    return template, options, schematic, kit_size
 
 
 def slices_of(options, devices, where):
@@ -92,9 +148,7 @@ def slice_row(cell, slice_name, group, result):
 
 def build_cell(name, out, template=None, cells=ROOT / "cells"):
     folder = Path(cells) / name
-    template = template or Template.load()
-    options = read_options(folder / f"{name}.toml")
-    schematic = netlist.read(folder / f"{name}.cdl", name)
+    template, options, schematic, (kit_w, kit_h) = check_inputs(name, folder, template)
     supplies = tuple(options["supplies"])
     for device in schematic.devices:
         if device.name not in options["sizes"]:
@@ -112,60 +166,69 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
     slices = slices_of(options, devices, f"{folder}/{name}.toml")
     tried = {slice_name: [] for slice_name, _ in slices}
     routing = None
-    attempts = []
-    for metal2 in (False, True):
-        for attempt in range(solver["place_tries"]):
-            placed, offset, slice_rows = [], 0, []
-            try:
-                results = [place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log,
-                                       excluded=tried[slice_name][:attempt]) for slice_name, group in slices]
-            except PlacementsExhausted:
-                break
-            for (slice_name, group), result in zip(slices, results):
-                if attempt == len(tried[slice_name]):
-                    tried[slice_name].append(result)
-                slice_rows.append(slice_row(name, slice_name, group, result))
-                placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
-                offset += result.slots + 1
-            frame = Frame(template, placed, offset - 1, schematic.ports, supplies)
-            routing = route(frame, name, solver["route_limit"], log, solver["access_cap"],
-                            solver["extra_sites"], metal2)
-            attempts.append(attempt + 1)
-            if routing is not None:
-                break
+    attempts = 0
+    for attempt in range(solver["place_tries"]):
+        placed, offset, slice_rows = [], 0, []
+        try:
+            results = [place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log,
+                                   excluded=tried[slice_name][:attempt]) for slice_name, group in slices]
+        except PlacementsExhausted:
+            break
+        for (slice_name, group), result in zip(slices, results):
+            if attempt == len(tried[slice_name]):
+                tried[slice_name].append(result)
+            slice_rows.append(slice_row(name, slice_name, group, result))
+            placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
+            offset += result.slots + 1
+        frame = Frame(template, placed, offset - 1, schematic.ports, supplies)
+        routing = route(frame, name, solver["route_limit"], log, solver["access_cap"], solver["extra_sites"])
+        attempts = attempt + 1
         if routing is not None:
             break
     if routing is None:
         raise SolveError(f"{name}: the first {solver['place_tries']} placements, or all there are, are each "
-                         f"proven unroutable at every width and origin tried, with and without Metal2")
+                         f"proven unroutable at every width and origin tried")
     drawing = draw(frame, routing, name, schematic.ports)
 
     out = Path(out)
-    (out / "gds").mkdir(parents=True, exist_ok=True)
     views = out / "views" / name
-    views.mkdir(parents=True, exist_ok=True)
-    write_gds(drawing, out / "gds" / f"{name}.gds")
-    write_lef(drawing, schematic, supplies, "CoreSite", views / f"{name}.lef")
-    write_verilog(name, schematic, supplies, options["function"], views / f"{name}.v")
+    gds = out / "gds" / f"{name}.gds"
+    lef, verilog = views / f"{name}.lef", views / f"{name}.v"
+    reports = [views / f"{name}.md", out / "solve" / f"{name}.md"]
+    record = out / "solve" / f"{name}.json"
 
     kit = options["nearest"]
-    kit_w, kit_h = kit_width(kit)
     metal2 = sum(len(nodes) for nodes in routing.metal2.values())
     report = environment().get_template("cell.md.j2").render(
         name=name, options=options, schematic=schematic, devices=devices,
         width=um(routing.width), height=um(frame.height),
         area=f"{routing.width * frame.height / 1e6:.2f}",
         kit=kit, kit_width=f"{kit_w:g}", kit_area=f"{kit_w * kit_h:.2f}",
-        slices=slice_rows, stages=log.records, access=routing.access, attempts=attempts[-1],
-        metal2_pass=any(routing.metal2.values()) or len(attempts) > solver["place_tries"],
-        tries=solver["place_tries"],
+        slices=slice_rows, stages=log.records, access=routing.access, attempts=attempts,
         metal2=metal2, vias=sum(len(v) for v in routing.vias.values()), um=um)
-    (views / f"{name}.md").write_text(report)
-    (out / "solve").mkdir(parents=True, exist_ok=True)
-    (out / "solve" / f"{name}.md").write_text(report)
-    (out / "solve" / f"{name}.json").write_text(json.dumps(
-        {"cell": name, "slices": slice_rows, "stages": [asdict(r) for r in log.records],
-         "width_um": routing.width / 1000}, indent=1))
+    solved = json.dumps({"cell": name, "slices": slice_rows, "stages": [asdict(r) for r in log.records],
+                         "width_um": routing.width / 1000}, indent=1)
+
+    # WRITE UNDER TEMPORARY NAMES
+    # The GDS is renamed last because make takes it as the sign that the whole cell is built.
+    finals = [lef, verilog, *reports, record, gds]
+    partial = {path: path.with_name(f"{path.name}.tmp") for path in finals}
+    for path in finals:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        write_gds(drawing, partial[gds])
+        write_lef(drawing, schematic, supplies, "CoreSite", partial[lef])
+        write_verilog(name, schematic, supplies, options["function"], partial[verilog])
+        for path in reports:
+            partial[path].write_text(report)
+        partial[record].write_text(solved)
+    except BaseException:
+        for path in partial.values():
+            path.unlink(missing_ok=True)
+        raise
+
+    for path in finals:
+        partial[path].replace(path)
     return routing, log
 
 
@@ -175,8 +238,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
     try:
-        template = Template.load()
+        template = None
         for name in args.cells:
+            check_kit(name)
+            template = template or Template.load()
             build_cell(name, args.out, template)
             print(f"{name}: built")
     except (BuildError, netlist.NetlistError, rules.RuleError, TemplateError, FrameError,

@@ -1,6 +1,7 @@
 import klayout.db as kdb
 
 from .geometry import Box
+from .route import IN_CELL_VIA
 from .template import LAYERS
 
 
@@ -64,7 +65,7 @@ def draw(frame, routing, name, pins):
     # GATES, each line reaching the pads and bridges that meet it
     pad = t["pad_half"]
     reach = {column: [] for column in f.gates}
-    for (column, track), net in routing.contacts.items():
+    for (column, track), net in routing.gate_contacts.items():
         if column in reach:
             reach[column].append(f.tracks[track])
     for (column, track), net in routing.bridges.items():
@@ -80,19 +81,23 @@ def draw(frame, routing, name, pins):
         d.add("GatPoly", Box(x(column) - t["gate_half"], min(ends), x(column) + t["gate_half"], max(ends)))
     for (column, track), net in routing.bridges.items():
         d.add("GatPoly", f.bridge_box(column, x, f.tracks[track]))
-    for (column, track), net in routing.contacts.items():
+    for (column, track), net in routing.gate_contacts.items():
         y = f.tracks[track]
         d.add("GatPoly", Box.around(x(column), y, pad, pad))
         d.add("Cont", Box.around(x(column), y, size // 2, size // 2))
 
-    # DIFFUSION CONTACTS AND STRAPS
+    # SUPPLY STRAPS AND SIGNAL CONTACTS
     for key, site in sorted(f.sites.items()):
         if not site.contacted:
             continue
-        variant = routing.variant[key]
-        for y in f.contact_rows(site, variant):
-            d.add("Cont", Box(x(site.column) - size // 2, y, x(site.column) + size // 2, y + size))
-        d.add("Metal1", f.strap(site, x(site.column), variant), site.net)
+        if key in routing.variant:
+            variant = routing.variant[key]
+            for y in f.contact_rows(site, variant):
+                d.add("Cont", Box(x(site.column) - size // 2, y, x(site.column) + size // 2, y + size))
+            d.add("Metal1", f.strap(site, x(site.column), variant), site.net)
+            continue
+        for track in routing.contacts[key]:
+            d.add("Cont", Box.around(x(site.column), f.tracks[track], size // 2, size // 2))
 
     # ROUTES
     hx, hy = t["node_hx"], t["node_hy"]
@@ -103,13 +108,17 @@ def draw(frame, routing, name, pins):
                 d.add("Metal1", Box(x(c) - hx, f.tracks[k], x(c) + hx, f.tracks[k + 1]), net)
     m2x, m2y = t["m2_hx"], t["m2_hy"]
     for net, nodes in routing.metal2.items():
-        for (c, k) in nodes:
-            d.add("Metal2", Box.around(x(c), f.tracks[k], m2x, m2y), net)
-            if (c, k + 1) in nodes:
-                d.add("Metal2", Box(x(c) - m2x, f.tracks[k], x(c) + m2x, f.tracks[k + 1]), net)
+        for (gx, k) in nodes:
+            d.add("Metal2", Box.around(gx, f.tracks[k], m2x, m2y), net)
+            if (gx, k + 1) in nodes:
+                d.add("Metal2", Box(gx - m2x, f.tracks[k], gx + m2x, f.tracks[k + 1]), net)
     for net, nodes in routing.vias.items():
-        for (c, k) in nodes:
-            d.add("Via1", Box.around(x(c), f.tracks[k], t["via_half"], t["via_half"]))
+        for (gx, k) in nodes:
+            shapes = f.vias[IN_CELL_VIA]
+            for layer in ("Metal1", "Via1", "Metal2"):
+                b = shapes[layer]
+                y = f.tracks[k]
+                d.add(layer, Box(gx + b.x1, y + b.y1, gx + b.x2, y + b.y2), None if layer == "Via1" else net)
 
     # PINS
     for port in pins:

@@ -15,6 +15,7 @@ class Site:
     net: str
     width: int          # Activ height, nm
     contacted: bool = False
+    tracks: tuple = ()  # tracks a single contact fits on
 
 
 @dataclass
@@ -33,6 +34,8 @@ class Frame:
         self.height = nm(template.row_height)
         self.site_width = nm(template.site_width)
         self.tracks = [nm(y) for y in template.tracks_y]
+        self.vias = {name: {layer: Box(*(nm(v) for v in rect)) for layer, rect in shapes.items()}
+                     for name, shapes in template.vias.items()}
         self.track_grid = {layer: tuple(nm(v) for v in values)
                            for layer, values in template.tracks.items()}
         self.placed = placed
@@ -83,6 +86,9 @@ class Frame:
                 raise FrameError(f"port {port} touches no device")
         for site in self.sites.values():
             site.contacted = site.net in self.supplies or site.net in self.routed
+            site.tracks = tuple(self.contact_tracks(site))
+            if site.contacted and not site.tracks:
+                raise FrameError(f"diffusion of {site.net} at column {site.column} has no track for a contact")
 
     @property
     def device_columns(self):
@@ -127,18 +133,30 @@ class Frame:
             rows = rows[:1]
         return sorted(rows)
 
+    def contact_tracks(self, site):
+        """Tracks on which one diffusion contact fits inside the site's Activ."""
+        bottom, top = self.activ_range(site.row, site.width)
+        reach = self.rule["Cnt_a"] // 2 + self.rule["Cnt_c"]
+        return [k for k, y in enumerate(self.tracks) if y - reach >= bottom and y + reach <= top]
+
     def variants(self, site):
-        if not site.contacted:
+        """Supply straps to the rail; a signal diffusion's contacts are the router's choice."""
+        if not site.contacted or site.net not in self.supplies:
             return []
-        if site.net in self.supplies and len(self.contact_rows(site)) > 1:
+        if len(self.contact_rows(site)) > 1:
             return ["short", "full"]
         return ["full"]
 
     def strap(self, site, x, variant):
+        """Metal1 from the rail over a supply diffusion's contacts.
+
+        The far end is flush with the last contact, which leaves its end caps on
+        the sides (M1_c1 allows two opposite sides at M1_c), so the strap ends
+        where a track place would and keeps the next track free.
+        """
         rows = self.contact_rows(site, variant)
-        end = self.rule["M1_c1"]
-        y1 = rows[0] - end
-        y2 = rows[-1] + self.rule["Cnt_a"] + end
+        y1 = rows[0]
+        y2 = rows[-1] + self.rule["Cnt_a"]
         if site.net == self.ground:
             y1 = 0
         elif site.net == self.power:

@@ -10,7 +10,7 @@ USED = (
     "Act_a", "Act_b", "Act_c",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g2",
-    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e",
+    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr",
     "V1_a", "V1_b", "V1_c", "V1_c1",
     "Mn_a", "Mn_b", "Mn_c", "Mn_d",
     "NW_c", "NW_d", "NW_e",

@@ -1,4 +1,3 @@
-import os
 import sys
 from dataclasses import dataclass, field
 
@@ -20,6 +19,7 @@ class StageRecord:
     objective: float
     deterministic: float
     limit: float
+    rounds: int = 1             # solves the stage took, with connectivity cuts between them
 
 
 @dataclass
@@ -28,6 +28,14 @@ class Log:
 
     def add(self, record):
         self.records.append(record)
+
+
+def progress(record):
+    """One line a stage as it ends, so that a long build shows where it is."""
+    rounds = f", {record.rounds} rounds" if record.rounds > 1 else ""
+    print(f"{record.cell}: {record.part}: {record.stage} {record.status} "
+          f"{record.objective:g} (deterministic {record.deterministic:.3f} of {record.limit:g}{rounds})",
+          file=sys.stderr, flush=True)
 
 
 def solve_stage(model, cell, part, stage, limit, log, objective=None, sense="min", hint_from=None):
@@ -48,9 +56,9 @@ def solve_stage(model, cell, part, stage, limit, log, objective=None, sense="min
     name = solver.status_name(status)
     used = solver.response_proto.deterministic_time
     value = solver.objective_value if (objective is not None and status == cp_model.OPTIMAL) else 0.0
-    log.add(StageRecord(cell, part, stage, name, value, used, float(limit)))
-    if os.environ.get("EPOCH_TRIM_VERBOSE"):
-        print(f"{cell}: {part}: {stage} {name} {value:g} ({used:.3f})", file=sys.stderr)
+    record = StageRecord(cell, part, stage, name, value, used, float(limit))
+    log.add(record)
+    progress(record)
     if status != cp_model.OPTIMAL:
         raise SolveError(f"{cell}: {part}: stage {stage} ended {name} "
                          f"(deterministic time {used:.3f} of {limit})")

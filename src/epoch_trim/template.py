@@ -24,11 +24,10 @@ LAYERS = {
 }
 
 CELL_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+TECH_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 ROOT = Path(__file__).resolve().parents[2]
-TRACK_PITCH = 0.42
-TRACKS = 8
-GAP_TRACK = 3
 TRACKS_FILE = ROOT / "block" / "flow" / "make_tracks.tcl"
+VIAS = ("Via1_XY", "Via1_YY")     # Metal2 runs vertically, so its landing is long in y
 
 
 class TemplateError(Exception):
@@ -68,6 +67,31 @@ def read_macro_size(path, name):
     return float(match.group(1)), float(match.group(2))
 
 
+def read_via(name, pdk_root=None):
+    """{layer: (x1, y1, x2, y2)} of one VIA definition in the kit's technology LEF, in um."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise TemplateError("template: PDK_ROOT is not set")
+    path = Path(root) / rules.KIT / TECH_LEF
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TemplateError(f"template: cannot read {path}: {error.strerror}") from None
+    match = re.search(rf"^Via\s+{re.escape(name)}\b.*?\n(.*?)^\s*END\s+{re.escape(name)}", text, re.S | re.M)
+    if not match:
+        raise TemplateError(f"template: no VIA {name} in {path}")
+    shapes = {}
+    for layer, numbers in re.findall(r"LAYER\s+(\w+)\s*;\s*RECT\s+([-\d.\s]+);", match.group(1)):
+        values = numbers.split()
+        if len(values) != 4:
+            raise TemplateError(f"template: VIA {name} in {path}: cannot read RECT {numbers.strip()}")
+        shapes[layer] = tuple(float(v) for v in values)
+    for layer in ("Metal1", "Via1", "Metal2"):
+        if layer not in shapes:
+            raise TemplateError(f"template: VIA {name} in {path} has no {layer} RECT")
+    return shapes
+
+
 def read_tracks(path=TRACKS_FILE):
     """{layer: (x_offset, x_pitch, y_offset, y_pitch)} from make_tracks.tcl."""
     try:
@@ -103,12 +127,15 @@ class Template:
     site_width: float
     row_height: float
     tracks: dict
+    vias: dict
     values: dict = field(default_factory=dict)
+    tracks_y: list = field(default_factory=list)
 
     @classmethod
     def load(cls, pdk_root=None, tracks_file=TRACKS_FILE):
         site_width, row_height = read_site(pdk_root)
-        template = cls(rules.load(pdk_root), site_width, row_height, read_tracks(tracks_file))
+        vias = {name: read_via(name, pdk_root) for name in VIAS}
+        template = cls(rules.load(pdk_root), site_width, row_height, read_tracks(tracks_file), vias)
         template.derive()
         return template
 
@@ -134,27 +161,47 @@ class Template:
         v["column"] = v["cont_half"] + r["Cnt_f"] + v["gate_half"]
         v["act_half"] = v["cont_half"] + r["Cnt_c"]
         v["cont_pitch"] = r["Cnt_a"] + r["Cnt_b"]
-
-        # DEVICE ROWS
-        v["gap_y"] = self.track_y(GAP_TRACK)
         v["pad_half"] = v["cont_half"] + r["Cnt_d"]
-        v["n_bottom"] = 0.60
+
+        # METAL1 TRACKS at the kit's pitch, one of them on a block router line near the
+        # row's middle, each M1_e clear of the rails
+        v["track_pitch"] = r["M1_a"] + r["M1_b"]
+        v["node_hx"] = v["cont_half"] + r["M1_c1"]
+        v["node_hy"] = r["M1_a"] / 2
+        _, _, y_offset, y_pitch = self.tracks["Metal1"]
+        v["gap_y"] = round(y_offset + math.floor(round((self.row_height / 2 - y_offset) / y_pitch, 6)) * y_pitch, 6)
+        low = v["rail_half"] + r["M1_e"] + v["node_hy"]
+        high = self.row_height - v["rail_half"] - r["M1_e"] - v["node_hy"]
+        below = math.floor(round((v["gap_y"] - low) / v["track_pitch"], 6))
+        above = math.floor(round((high - v["gap_y"]) / v["track_pitch"], 6))
+        self.tracks_y = [round(v["gap_y"] + k * v["track_pitch"], 6) for k in range(-below, above + 1)]
+
+        # DEVICE ROWS, with every diffusion contact centred on a track
+        enclosed = v["cont_half"] + r["Cnt_c"]
+        n_lowest = max(v["tie_half"] + r["Act_b"], v["tie_psd_half"] + r["pSD_j"])
+        v["n_bottom"] = min(y for y in self.tracks_y if y - enclosed >= n_lowest - 1e-9) - enclosed
         v["n_top_max"] = min(
             v["nwell_bottom"] - r["NW_d"],
             v["psd_p_bottom"] - r["pSD_j"],
             v["gap_y"] - v["cont_half"] - r["Cnt_e"],
             v["gap_y"] - v["pad_half"] - r["Gat_d"],
         )
-        v["p_bottom"] = 2.16   # lowest p Activ edge, NW_c inside the NWell
-        v["p_top_max"] = v["psd_p_top"] - r["pSD_i"]
+        p_highest = v["psd_p_top"] - r["pSD_i"]
+        v["p_top_max"] = max(y for y in self.tracks_y if y + enclosed <= p_highest + 1e-9) + enclosed
+        v["p_bottom"] = max(
+            v["nwell_bottom"] + r["NW_c"],
+            v["psd_p_bottom"] + r["pSD_c"],
+            v["gap_y"] + v["cont_half"] + r["Cnt_e"],
+            v["gap_y"] + v["pad_half"] + r["Gat_d"],
+        )
         v["gate_end"] = r["Gat_c"]
+        for key in ("gap_y", "n_bottom", "p_top_max"):
+            v[key] = round(v[key], 6)
 
-        # METAL1 GRID
-        v["node_hx"] = v["cont_half"] + r["M1_c1"]
-        v["node_hy"] = snap_up(r["V1_a"] / 2 + r["V1_c"], 0.01)
-        v["m2_hx"] = r["V1_a"] / 2 + r["V1_c1"]
-        v["m2_hy"] = snap_up(max(r["Mn_a"] / 2, r["V1_a"] / 2 + r["Mn_c"]), g)
+        # VIA1 from the kit's definitions; in-cell Metal2 runs vertically on the site grid
         v["via_half"] = r["V1_a"] / 2
+        x1, y1, x2, y2 = self.vias["Via1_XY"]["Metal2"]
+        v["m2_hx"], v["m2_hy"] = x2, y2
 
         # SIDE MARGINS, half a spacing rule so that any two cells abut
         v["edge_m1"] = r["M1_b"] / 2
@@ -172,7 +219,7 @@ class Template:
         problems = []
         if 2 * v["tie_psd_half"] < r["pSD_a"] or v["tie_psd_half"] - v["cont_half"] < r["Cnt_g2"]:
             problems.append("substrate tie pSD")
-        if 420 - 2 * v["node_hy"] < r["M1_b"]:
+        if v["track_pitch"] - 2 * v["node_hy"] < r["M1_b"]:
             problems.append("Metal1 tracks closer than M1_b")
         if 2 * v["column"] - 2 * v["act_half"] < r["Act_b"]:
             problems.append("a diffusion break is narrower than Act_b")
@@ -184,21 +231,16 @@ class Template:
             problems.append("Metal2 columns two apart closer than Mn_b")
         if 2 * v["column"] - r["V1_a"] < r["V1_b"]:
             problems.append("Via1 two columns apart closer than V1_b")
-        if 420 - 2 * v["m2_hy"] < r["Mn_b"]:
-            problems.append("Metal2 tracks closer than Mn_b")
+        if round(self.site_width * 1000) - 2 * v["m2_hx"] < r["Mn_b"]:
+            problems.append("Metal2 columns closer than Mn_b")
         if v["n_top_max"] - v["n_bottom"] < r["Cnt_a"] + 2 * r["Cnt_c"]:
             problems.append("n row cannot hold a contact")
+        if v["p_top_max"] - v["p_bottom"] < r["Cnt_a"] + 2 * r["Cnt_c"]:
+            problems.append("p row cannot hold a contact")
+        if len(self.tracks_y) < 4:
+            problems.append("fewer than four Metal1 tracks")
         if problems:
             raise TemplateError("template: " + "; ".join(problems))
-
-    # GRID
-    def track_y(self, index):
-        """Metal1 tracks 0 to 7 at 0.42 to 3.36 um; 0 and 7 lie inside the rails' keep-out."""
-        return round(TRACK_PITCH * (index + 1), 6)
-
-    @property
-    def tracks_y(self):
-        return [self.track_y(index) for index in range(TRACKS)]
 
     def n_max(self):
         return round(self.values["n_top_max"] - self.values["n_bottom"], 6)
