@@ -1,5 +1,6 @@
 VENV := $(CURDIR)/.venv
 PYTHON ?= $(VENV)/bin/python
+export PYTHON
 SYSTEM_PYTHON ?= python3
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
@@ -7,7 +8,8 @@ export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONPATH := $(CURDIR)/src
 TIMED := $(PYTHON) -m epoch_trim.timed
 
-CELLS := ep_holdbuf_1 ep_dly4_1
+CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
+MODELLED := ep_holdbuf_1 ep_dly4_1             # cells with Liberty, specify delays and a datasheet
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SOURCES := $(wildcard src/epoch_trim/*.py templates/*.j2) block/flow/make_tracks.tcl
 CHARACTERISER := src/epoch_trim/characterise.py signoff/epoch_trim.limits.toml
@@ -45,21 +47,21 @@ build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/
 characterise: build/char/.done
 build/char/.done: build/extracted/.done $(CHARACTERISER) | $(SETUP)
 	rm -rf build/char
-	$(PYTHON) -m epoch_trim.characterise $(CELLS) --out build/char
+	$(PYTHON) -m epoch_trim.characterise $(MODELLED) --out build/char
 	touch $@
 
-liberty: $(CORNERS:%=build/lib/epoch_trim_%.lib) $(foreach cell,$(CELLS),build/views/$(cell)/$(cell).v) \
+liberty: $(CORNERS:%=build/lib/epoch_trim_%.lib) $(foreach cell,$(MODELLED),build/views/$(cell)/$(cell).v) \
     build/views/.datasheets
 
 build/lib/epoch_trim_%.lib: build/char/.done src/epoch_trim/liberty.py templates/library.lib.j2 | $(SETUP)
-	$(TIMED) "liberty $*" -- $(PYTHON) -m epoch_trim.liberty $(CELLS) --corner $* --out build/lib \
+	$(TIMED) "liberty $*" -- $(PYTHON) -m epoch_trim.liberty $(MODELLED) --corner $* --out build/lib \
 	    --cells-dir build/views
 
 build/views/%.v: build/char/.done src/epoch_trim/views.py templates/cell.v.j2 | $(SETUP)
 	$(PYTHON) -m epoch_trim.views $(notdir $*) --out build/views
 
 build/views/.datasheets: build/char/.done src/epoch_trim/datasheet.py templates/datasheet.md.j2 | $(SETUP)
-	$(TIMED) datasheets -- $(PYTHON) -m epoch_trim.datasheet $(CELLS)
+	$(TIMED) datasheets -- $(PYTHON) -m epoch_trim.datasheet $(MODELLED)
 	touch $@
 
 # Copy the generated views over the committed ones, to be committed.

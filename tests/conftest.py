@@ -1,4 +1,6 @@
+import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1] / "src"
@@ -7,14 +9,21 @@ if str(SOURCE) not in sys.path:
 
 import pytest
 
-CELLS = ("ep_holdbuf_1", "ep_dly4_1")
+CELLS = ("ep_holdbuf_1", "ep_dly4_1", "ep_celem2_1")
+
+
+def build_one(name, out):
+    from epoch_trim import build
+
+    return build.build_cell(name, out)
 
 
 @pytest.fixture(scope="session")
 def clean_build(tmp_path_factory):
-    """Both cells built once from the tree as it is, with each solver log."""
-    from epoch_trim import build
-
+    """Every cell built once from the tree as it is, with each solver log, one process a cell."""
     out = tmp_path_factory.mktemp("clean")
-    results = {name: build.build_cell(name, out) for name in CELLS}
+    workers = max(1, min(len(CELLS), len(os.sched_getaffinity(0))))
+    with ProcessPoolExecutor(workers) as pool:
+        jobs = {name: pool.submit(build_one, name, out) for name in CELLS}
+        results = {name: job.result() for name, job in jobs.items()}
     return out, results

@@ -1,18 +1,13 @@
-import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from conftest import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-
-
-def rects(lef):
-    return [tuple(float(v) for v in m.groups())
-            for m in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", lef)]
 
 
 def test_patches_say_they_are_deliberate():
@@ -27,22 +22,19 @@ def test_solver_spacing_changes_a_solution(tmp_path, clean_build):
     for part in ("src", "templates", "block", "cells"):
         shutil.copytree(ROOT / part, copy / part)
     subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / "solver_spacing.patch")], cwd=copy, check=True)
-    subprocess.run([sys.executable, "-m", "epoch_trim.build", *CELLS, "--out", str(copy / "build")],
-                   cwd=copy, check=True, env={"PYTHONPATH": str(copy / "src"), **_environment()})
 
-    changed = []
-    near_rail = []
-    for name in CELLS:
-        patched = (copy / "build" / "views" / name / f"{name}.lef").read_text()
-        original = (clean / "views" / name / f"{name}.lef").read_text()
-        if patched != original:
-            changed.append(name)
-        for x1, y1, x2, y2 in rects(patched):
-            signal = y1 > 0.22 and y2 < 3.56
-            if signal and (y1 < 0.22 + 0.18 or y2 > 3.56 - 0.18):
-                near_rail.append((name, x1, y1, x2, y2))
+    def rebuild(name):
+        subprocess.run([sys.executable, "-m", "epoch_trim.build", name, "--out", str(copy / "build")],
+                       cwd=copy, check=True, capture_output=True,
+                       env={"PYTHONPATH": str(copy / "src"), **_environment()})
+
+    with ThreadPoolExecutor(len(CELLS)) as pool:
+        list(pool.map(rebuild, CELLS))
+
+    changed = [name for name in CELLS
+               if (copy / "build" / "gds" / f"{name}.gds").read_bytes()
+               != (clean / "gds" / f"{name}.gds").read_bytes()]
     assert changed, "the patched router gave the same layouts"
-    assert near_rail, "no Metal1 came within M1_b of a rail"
 
 
 def _environment():

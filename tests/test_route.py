@@ -43,9 +43,9 @@ def test_two_access_points_a_pin(clean_build):
             assert len(set(points)) == len(points)
 
 
-def test_no_metal2_in_built_cells(clean_build):
+def test_delay_cells_route_in_metal1(clean_build):
     _, results = clean_build
-    for name in CELLS:
+    for name in ("ep_holdbuf_1", "ep_dly4_1"):
         routing, _ = results[name]
         assert not any(routing.metal2.values())
         assert not any(routing.vias.values())
@@ -83,15 +83,15 @@ def test_unroutable_placements_stop_the_build(tmp_path, monkeypatch):
     cells = copy_cell(tmp_path, "ep_holdbuf_1", lambda text: text.replace("place_tries = 12", "place_tries = 3"))
     calls = []
 
-    def unroutable(frame, cell, limit, log, access_cap, extra_sites, metal2=False):
-        calls.append((tuple(sorted((p.device.name, p.slot, p.flip) for p in frame.placed)), metal2))
+    def unroutable(frame, cell, limit, log, access_cap, extra_sites):
+        calls.append(tuple(sorted((p.device.name, p.slot, p.flip) for p in frame.placed)))
         return None
 
     monkeypatch.setattr(build, "route", unroutable)
     with pytest.raises(SolveError, match="the first 3 placements, or all there are, are each proven unroutable"):
         build.build_cell("ep_holdbuf_1", tmp_path / "out", cells=cells)
-    assert [metal2 for _, metal2 in calls] == [False] * 3 + [True] * 3
-    assert len({placement for placement, _ in calls}) == 3
+    assert len(calls) == 3
+    assert len(set(calls)) == 3
 
 
 def test_and2_routes(tmp_path):
@@ -143,3 +143,24 @@ def test_cut_placements_are_all_new_and_run_out():
     assert len(seen) == len({repr(sorted(held.items())) for _, held in seen})
     assert all(0 in {k for (_, k) in held} for _, held in seen)
     assert len(tried) < 40
+
+
+def test_metal2_pieces_meet_the_minimum_area(clean_build):
+    import klayout.db as kdb
+
+    from epoch_trim import rules
+    from epoch_trim.template import LAYERS
+
+    least = rules.load()["Mn_d"]
+    out, results = clean_build
+    pieces = 0
+    for name in CELLS:
+        layout = kdb.Layout()
+        layout.read(str(out / "gds" / f"{name}.gds"))
+        index = layout.find_layer(*LAYERS["Metal2"])
+        if index is None:
+            continue
+        for polygon in kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged().each():
+            pieces += 1
+            assert polygon.area() * layout.dbu ** 2 >= least - 1e-9, (name, polygon.bbox())
+    assert pieces, "no built cell has in-cell Metal2, so the rule is not exercised"

@@ -36,7 +36,12 @@ def fails(match, call, *args, **options):
 # DERIVED VALUES AGAINST THE RULES
 
 def pitch(t):
-    return t.track_y(1) - t.track_y(0)
+    return t.tracks_y[1] - t.tracks_y[0]
+
+
+def via(t, name, layer):
+    x1, y1, x2, y2 = (nm(v) for v in t.vias[name][layer])
+    return x2 - x1, y2 - y1
 
 
 CLEARANCES = [
@@ -48,10 +53,8 @@ CLEARANCES = [
                  id="Metal1 places on neighbouring tracks"),
     pytest.param("M1_b", lambda v, t: 2 * v["column"] - 2 * v["node_hx"],
                  id="Metal1 places two columns apart"),
-    pytest.param("Mn_b", lambda v, t: nm(pitch(t)) - 2 * v["m2_hy"],
-                 id="Metal2 places on neighbouring tracks"),
-    pytest.param("Mn_b", lambda v, t: 2 * v["column"] - 2 * v["m2_hx"],
-                 id="Metal2 places two columns apart"),
+    pytest.param("Mn_b", lambda v, t: nm(t.site_width) - 2 * v["m2_hx"],
+                 id="Metal2 columns on the site grid"),
     pytest.param("V1_b", lambda v, t: 2 * v["column"] - 2 * v["via_half"],
                  id="Via1 two columns apart"),
     pytest.param("NW_d", lambda v, t: v["nwell_bottom"] - v["n_top_max"],
@@ -62,6 +65,14 @@ CLEARANCES = [
                  id="n row bottom above the tie pSD"),
     pytest.param("Cnt_e", lambda v, t: v["gap_y"] - v["cont_half"] - v["n_top_max"],
                  id="gate contact above the n row"),
+    pytest.param("Cnt_c", lambda v, t: nm(t.tracks_y[0]) - v["cont_half"] - v["n_bottom"],
+                 id="lowest track's contact inside the n row"),
+    pytest.param("Cnt_c", lambda v, t: v["p_top_max"] - nm(t.tracks_y[-1]) - v["cont_half"],
+                 id="highest track's contact inside the p row"),
+    pytest.param("M1_e", lambda v, t: nm(t.tracks_y[0]) - v["node_hy"] - v["rail_half"],
+                 id="lowest track clear of the VSS rail"),
+    pytest.param("M1_e", lambda v, t: nm(t.row_height) - v["rail_half"] - nm(t.tracks_y[-1]) - v["node_hy"],
+                 id="highest track clear of the VDD rail"),
     pytest.param("Cnt_e", lambda v, t: v["p_bottom"] - v["gap_y"] - v["cont_half"],
                  id="gate contact below the p row"),
     pytest.param("Gat_d", lambda v, t: v["gap_y"] - v["pad_half"] - v["n_top_max"],
@@ -94,11 +105,9 @@ CLEARANCES = [
                  id="gate end cap"),
     pytest.param("M1_c1", lambda v, t: v["node_hx"] - v["cont_half"],
                  id="Metal1 place around a contact"),
-    pytest.param("V1_c", lambda v, t: v["node_hy"] - v["via_half"],
-                 id="Metal1 place around a Via1"),
-    pytest.param("V1_c1", lambda v, t: v["m2_hx"] - v["via_half"],
+    pytest.param("Mn_c", lambda v, t: v["m2_hx"] - v["via_half"],
                  id="Metal2 place across a Via1"),
-    pytest.param("Mn_c", lambda v, t: v["m2_hy"] - v["via_half"],
+    pytest.param("V1_c1", lambda v, t: v["m2_hy"] - v["via_half"],
                  id="Metal2 place along a Via1"),
     pytest.param("M1_a", lambda v, t: 2 * min(v["node_hx"], v["node_hy"]),
                  id="Metal1 place width"),
@@ -139,13 +148,40 @@ def test_values_on_the_grid(template):
         assert nm(value) % grid == 0, key
 
 
-def test_tracks_on_the_block_grid(template):
-    for layer in ("Metal1", "Metal2"):
-        _, x_pitch, y_offset, y_pitch = (nm(v) for v in template.tracks[layer])
-        assert nm(pitch(template)) == y_pitch, layer
-        assert nm(template.site_width) % x_pitch == 0, layer
-        for y in template.tracks_y:
-            assert (nm(y) - y_offset) % y_pitch == 0, (layer, y)
+def test_tracks_at_the_kit_pitch_with_one_on_a_router_line(template):
+    r = template.r
+    steps = {nm(b - a) for a, b in zip(template.tracks_y, template.tracks_y[1:])}
+    _, _, y_offset, y_pitch = (nm(v) for v in template.tracks["Metal1"])
+
+    assert steps == {nm(r["M1_a"] + r["M1_b"])}
+    assert nm(template.values["gap_y"]) in {nm(y) for y in template.tracks_y}
+    assert (nm(template.values["gap_y"]) - y_offset) % y_pitch == 0
+    assert template.tracks_y == [0.66, 1.0, 1.34, 1.68, 2.02, 2.36, 2.7, 3.04]
+
+
+def test_via_definitions_from_the_kit(template):
+    assert via(template, "Via1_XY", "Metal1") == (290, 210)
+    assert via(template, "Via1_XY", "Metal2") == (200, 290)
+    assert via(template, "Via1_YY", "Metal1") == (210, 290)
+    assert via(template, "Via1_XY", "Via1") == (nm(template.r["V1_a"]),) * 2
+
+
+def test_metal2_on_the_block_grid(template):
+    _, x_pitch, _, _ = (nm(v) for v in template.tracks["Metal2"])
+
+    assert nm(template.site_width) % x_pitch == 0
+
+
+def test_via_definition_missing(tmp_path):
+    from epoch_trim.template import read_via
+
+    lef = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
+    lef.mkdir(parents=True)
+    (lef / "sg13g2_tech.lef").write_text("Via  Via1_XX DEFAULT\n  LAYER Metal1 ;\n    RECT -0.1 -0.1 0.1 0.1 ;\n"
+                                         "END Via1_XX\n")
+    fails("no VIA Via1_XY", read_via, "Via1_XY", tmp_path)
+    fails("has no Via1 RECT", read_via, "Via1_XX", tmp_path)
+    fails("cannot read", read_via, "Via1_XY", tmp_path / "nokit")
 
 
 # VALUES THE KIT'S CELLS FIX
@@ -299,8 +335,8 @@ def at_limit(template, rule):
     clearance = {
         "Act_b": 2 * v["column"] - 2 * v["act_half"],
         "Gat_b": 2 * v["column"] - 2 * v["pad_half"],
-        "M1_b": min(nm(pitch(template)) - 2 * v["node_hy"], 2 * v["column"] - 2 * v["node_hx"]),
-        "Mn_b": min(nm(pitch(template)) - 2 * v["m2_hy"], 2 * v["column"] - 2 * v["m2_hx"]),
+        "M1_b": 2 * v["column"] - 2 * v["node_hx"],
+        "Mn_b": nm(template.site_width) - 2 * v["m2_hx"],
         "V1_b": 2 * v["column"] - nm(template.r["V1_a"]),
     }
     return clearance[rule] / 1000
@@ -317,8 +353,8 @@ def test_real_rules_pass_check(template):
 @pytest.mark.parametrize("rule, problem", [
     ("Act_b", "a diffusion break is narrower than Act_b"),
     ("Gat_b", "gate pads closer than Gat_b"),
-    ("M1_b", "Metal1 tracks closer than M1_b"),
-    ("Mn_b", "Metal2 tracks closer than Mn_b"),
+    ("M1_b", "Metal1 columns two apart closer than M1_b"),
+    ("Mn_b", "Metal2 columns closer than Mn_b"),
     ("V1_b", "Via1 two columns apart closer than V1_b"),
 ])
 def test_rule_past_the_limit(template, rule, problem):

@@ -236,13 +236,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Generate one cell's layout and views.")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build"))
+    parser.add_argument("--cells-dir", default=str(ROOT / "cells"), help="folder holding one folder a cell")
     args = parser.parse_args(argv)
     try:
         template = None
         for name in args.cells:
             check_kit(name)
             template = template or Template.load()
-            build_cell(name, args.out, template)
+            build_cell(name, args.out, template, cells=Path(args.cells_dir))
             print(f"{name}: built")
     except (BuildError, netlist.NetlistError, rules.RuleError, TemplateError, FrameError,
             SolveError, ValueError) as error:

@@ -403,15 +403,18 @@ class Router:
                     return
                 m.add_implication(literal, strap.Not())
         touched = set(touching)
-        for v in nodes1:
-            near = v in touched or boxes1[v].distance(metal1) < rule["M1_b"]
-            if not near:
-                continue
+        for v in touching:
             for o in nets:
                 if o != net:
                     m.add_implication(literal, x1[o, v].Not())
-            if v in touched:
-                continue
+
+        # the landing is taller than a track's wire, so it reaches towards both neighbours
+        beside = [v for v in nodes1 if v not in touched and boxes1[v].distance(metal1) < rule["M1_b"]]
+        for v in beside:
+            for o in nets:
+                if o != net:
+                    m.add_implication(literal, x1[o, v].Not())
+        for v in beside:
             c, k = v
             joins = [x1[net, u] for u in ((c - 1, k), (c + 1, k), (c, k - 1), (c, k + 1)) if u in touched]
             m.add_bool_or(joins + [literal.Not(), x1[net, v].Not()])

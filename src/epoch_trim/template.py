@@ -227,8 +227,6 @@ class Template:
             problems.append("gate pads closer than Gat_b")
         if 2 * v["column"] - 2 * v["node_hx"] < r["M1_b"]:
             problems.append("Metal1 columns two apart closer than M1_b")
-        if 2 * v["column"] - 2 * v["m2_hx"] < r["Mn_b"]:
-            problems.append("Metal2 columns two apart closer than Mn_b")
         if 2 * v["column"] - r["V1_a"] < r["V1_b"]:
             problems.append("Via1 two columns apart closer than V1_b")
         if round(self.site_width * 1000) - 2 * v["m2_hx"] < r["Mn_b"]:

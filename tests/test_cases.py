@@ -1,0 +1,61 @@
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from epoch_trim import build
+from epoch_trim.solve import SolveError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "cells"
+NAMES = ("maj3_mirror", "aoi_mux2")
+REPORT = ROOT / "build" / "cases.md"
+
+
+def build_case(name, out):
+    try:
+        routing, log = build.build_cell(name, out, cells=CASES)
+    except SolveError as error:
+        return name, None, str(error)
+    metal2 = sum(len(places) for places in routing.metal2.values()) + sum(len(v) for v in routing.vias.values())
+    placements = max(1, sum(1 for r in log.records if r.stage == "breaks"))
+    largest = max(log.records, key=lambda r: r.deterministic)
+    return name, {"width": routing.width / 1000, "placements": placements, "metal2": metal2,
+                  "largest": f"{largest.deterministic:.3f} of {largest.limit:g} ({largest.part}, {largest.stage})",
+                  "proven": all(r.status == "OPTIMAL" or (r.stage == "legal" and r.status == "INFEASIBLE")
+                                for r in log.records)}, ""
+
+
+@pytest.fixture(scope="module")
+def case_builds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cases")
+    workers = max(1, min(len(NAMES), len(os.sched_getaffinity(0))))
+    with ProcessPoolExecutor(workers) as pool:
+        results = list(pool.map(build_case, NAMES, [out] * len(NAMES)))
+    lines = ["| case | width (um) | placements tried | Metal2 places and Via1 | largest deterministic time |",
+             "|---|---|---|---|---|"]
+    for name, figures, error in results:
+        if figures is None:
+            lines.append(f"| {name} | did not build: {error} | | | |")
+        else:
+            lines.append(f"| {name} | {figures['width']:.2f} | {figures['placements']} | {figures['metal2']} "
+                         f"| {figures['largest']} |")
+    REPORT.parent.mkdir(exist_ok=True)
+    REPORT.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return {name: (figures, error) for name, figures, error in results}
+
+
+def listed_miss(name):
+    pending = (ROOT / "signoff" / "pending").read_text()
+    return any(line.split()[0] == f"brief:case:{name}" for line in pending.splitlines() if line.strip())
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_case_routes_in_one_row(case_builds, name):
+    figures, error = case_builds[name]
+    if figures is None and listed_miss(name):
+        pytest.xfail(f"listed in signoff/pending: {error}")
+    assert figures is not None, error
+    assert figures["proven"]

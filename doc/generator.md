@@ -10,29 +10,35 @@ The stages are fewest breaks, then fewest slots with the breaks held, then the l
 
 Slices are placed on their own and set side by side with one empty slot between them, so the minimum is proven per slice. A brute force (epoch_trim.brute) tries every order and orientation of both rows, with one to three empty slots at each break, for slices of up to six devices. Its break count must equal the solver's, or the build stops.
 
-A placement that is proven unroutable at every width and origin is cut away by what its slots hold (the nets and width at each slot, so that swapping identical devices does not count as new), and the slice is placed again. The first slot must hold a device in one of the rows, so that a copy shifted by a slot is not new either. Its mirror image is not cut, because the router's origins and the access grid are not mirror-symmetric, so a proof on one does not cover the other. The next placement is then the best left in the same order of breaks, slots, density and span. The options file bounds the number of placements tried (`place_tries`); all of them are tried in Metal1 alone before any with Metal2, and when no placement is left the Metal1 pass ends early. The report says how many placements were proven unroutable before the one drawn. With several slices, every slice moves to its next placement together, so combinations of slice placements are not searched; no cell has several slices yet.
+A placement that is proven unroutable at every width and origin is cut away by what its slots hold (the nets and width at each slot, so that swapping identical devices does not count as new), and the slice is placed again. The first slot must hold a device in one of the rows, so that a copy shifted by a slot is not new either. Its mirror image is not cut, because the router's origins and the access grid are not mirror-symmetric, so a proof on one does not cover the other. The next placement is then the best left in the same order of breaks, slots, density and span. The options file bounds the number of placements tried (`place_tries`), and the build stops when they are used up or none is left. The report says how many placements were proven unroutable before the one drawn. With several slices, every slice moves to its next placement together, so combinations of slice placements are not searched; no cell has several slices yet.
 
 ## Routing
 
-Routing uses Metal1 grid places on eight tracks (y = 0.42 to 3.36 um) and on every diffusion and gate column (0.255 um apart), and, only when Metal1 cannot finish for any of the placements tried, Metal2 places on the same grid with Via1 between them. The fixed shapes are the diffusion straps and the rails. n devices stand on the n row's bottom edge (y = 0.60) and p devices hang from the p row's top edge (y = 3.30), so that narrow devices leave the tracks between the rows free. A supply strap either keeps all its contacts or only the one nearest its rail, which is a choice of the model.
+The router works on Metal1 grid places on eight tracks (y = 0.66 to 3.04 um, at the kit's Metal1 pitch of 0.34 um) and on every diffusion and gate column (0.255 um apart), and on Metal2 places on the block's Metal2 tracks (x = 0.48 k) at the same track heights, joined to Metal1 by the kit's Via1_XY. Metal1 runs over the diffusion as well as between the rows, so a net can cross a device on any track that the device's own contacts leave free. The fixed shapes are the rails and the supply straps. The rows are placed so that every diffusion contact is centred on a track (n Activ from 0.51 um, p Activ up to 3.19 um).
 
 The constraints are:
 
-- each grid place holds at most one net, and places of different nets closer than M1_b (Mn_b on Metal2) are exclusive; on this grid that means neighbouring columns on one track,
-- places within M1_b of a strap's end, in the strap's column, are kept free of other nets; the strap's own net may use the place next to the strap, because the link between neighbouring places fills the gap; places within M1_e of a rail are kept free, which rules out the tracks at 0.42 and 3.36,
-- a place in the column next to a strap is open only to the strap's net, and only on a track the strap lands on,
-- every gate column is contacted on any track where the poly pad keeps Gat_d and the contact keeps Cnt_e from all Activ (for a bridge, the gate lines that reach it are checked on their full width) (1.68 um always qualifies; 1.26 and 2.10 do next to narrow devices), on its own column, or on a neighbouring diffusion column through a poly bridge where both neighbouring gates carry the same net, or through such a bridge at the next gate column of the same net; the poly that meets one gate column stays on one track, and contacts on neighbouring columns of one track are exclusive (Cnt_b),
-- each routed net is connected, by a single-commodity flow from a chosen root over its places,
-- every Metal1 place that is not part of a strap has a neighbour of its net, and every Metal2 place belongs to a piece of at least Mn_d, so that no piece is under the minimum area,
-- every signal pin has at least two access points on the block router's grid.
+- each grid place holds at most one net, and places of different nets closer than M1_b (Mn_b on Metal2) are exclusive; on this grid that means neighbouring columns of one track on Metal1, and neighbouring tracks of one column on Metal2,
+- a supply strap runs from its rail to its last contact and ends flush with it, so it blocks only the places it covers; it keeps all its contacts or only the one nearest the rail, which is a choice of the model,
+- a signal diffusion takes a contact on any track it covers, at least one, and every contact it takes is a place of its net; the diffusion itself joins its contacts,
+- every gate column is contacted on any track where the poly pad keeps Gat_d and the contact keeps Cnt_e from all Activ (for a bridge, the gate lines that reach it are checked on their full width), on its own column, or on a neighbouring diffusion column through a poly bridge where both neighbouring gates carry the same net, or through such a bridge at the next gate column of the same net; the poly that meets one gate column stays on one track, and contacts on neighbouring columns of one track are exclusive (Cnt_b),
+- a Via1 takes its Metal1 landing (0.29 x 0.21 um) from the kit's definition; the landing touches its net, keeps M1_b from other nets and from supply metal, which blocks both neighbouring tracks, and a place of its own net that comes closer than M1_b must join a place that touches the landing, so no notch is left; Via1 cuts keep V1_b,
+- every Metal1 place has a place of its net on a neighbouring track or lies in a run of three on its track, and every Metal2 place lies in a run of three tracks, which keeps every piece above M1_d and Mn_d,
+- a block of one net two tracks high and four columns long (wider than M1_e_w and longer than M1_e_cr) keeps another net from holding the four places of the track just above or below it (M1_e),
+- a net with terminals on both sides of a column boundary holds the two places of some track across it, or a poly bridge there, because Metal2 runs only vertically,
+- a net's places lie within its terminals' columns widened by two columns, three for a pin,
+- every signal pin has at least two access points: block grid crossings (0.48 um in x, 0.42 um in y) inside a place of the pin where a Via1_XY or Via1_YY landing keeps the same clearances as an in-cell via, and its Metal2 keeps Mn_b from other nets' Metal2,
+- each routed net is connected.
 
-Metal1 wide-metal spacing (M1_e) is applied only between the rails and the grid; a block of one net two tracks high and over 1 um long beside another net's track would be closer than M1_e, and the model does not forbid it (signoff's DRC would fail the cell).
+Connectivity is not modelled by flows, which made the proofs of narrow widths run out of time. A stage is solved without it, each net's graph in the solution (places, vias, Metal2, diffusion and gate contacts, poly bridges) is checked, and every piece that misses a terminal of its net is cut away: one of the literals on the edges that leave the piece must be set, and for a piece with no terminal at all, one of its own places may be dropped instead. Around a piece that holds a terminal, cuts are also added on up to eight rings of places, since a path to the other terminals leaves every one of them. The stage is then solved again from the last solution less its floating pieces. The cuts remove only solutions in which a net is in pieces, so an optimum or an infeasibility of the model with cuts holds for the whole model. A stage may take 400 solves, and its deterministic limit covers all of them. Probing is turned off in these solves, because over many short solves it cost more time than it saved.
 
-The stages are a legal routing, then most access points (counted up to four a pin), then least Metal2 when Metal2 is allowed, then most supply contacts, then fewest Metal1 places.
+The stages are a legal routing, then least Metal2 (places and vias), then most access points (counted up to four a pin), then most diffusion contacts, then fewest Metal1 places.
 
-The router starts at the narrowest width the placement needs and the leftmost origin. When a stage-one proof shows a width and origin unroutable, it tries the next origin (one column to the right) and then the next width, up to the number of extra sites the options allow. In-cell Metal2 costs the block router a vertical track over the whole row, so more width and other placements in Metal1 are tried before any Metal2.
+The router starts at the narrowest width the placement needs and the leftmost origin. When a legal stage is proven infeasible at a width and origin, it tries the next origin (one column to the right) and then the next width, up to the number of extra sites the options allow. Metal2 is in the model from the first solve, so a cell uses it only where no Metal1 routing exists at that width and origin, and then as little of it as possible.
 
 Every device's bulk must be the row's own supply (VSS for n, VDD for p), because all p devices share the row's NWell; the build stops otherwise.
+
+Minimality is claimed under these rules. The span margin and the rule that Metal2 runs only vertically are choices of the model, so a width proven unroutable here may route with a net that wanders further or a horizontal Metal2 jog.
 
 ## Drawing and views
 

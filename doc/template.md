@@ -15,12 +15,12 @@ Every cell is drawn on one template, held in src/epoch_trim/template.py. The rul
 | tie contacts | 0.16 square at x = 0.24 + 0.48 k, under the rails | kit cells; Cnt_c |
 | NWell | y 1.75 to 4.17, 0.24 past each side | kit cells; NW_e over the well tie |
 | pSD over the p devices | y 1.76 to 3.60, 0.07 past each side | kit cells; pSD_d1 (0.03) below the well tie |
-| n device Activ | from y 0.60 up, at most 0.84 wide | top at 1.44: NW_d from the NWell, pSD_j from pSD, Cnt_e and Gat_d from a gate pad at 1.68 |
-| p device Activ | from y 3.30 down, at most 1.14 wide | top at 3.30: pSD_i inside pSD; bottom at least 2.16: NW_c inside the NWell |
+| n device Activ | from y 0.51 up, at most 0.93 wide | bottom puts the lowest contact on the track at 0.66 (Cnt_c below it) and clears Act_b and pSD_j from the tie; top at 1.44: NW_d from the NWell, pSD_j from pSD, Cnt_e and Gat_d from a gate pad at 1.68 |
+| p device Activ | from y 3.19 down, at most 1.13 wide | top puts the highest contact on the track at 3.04 and stays pSD_i inside pSD (3.30 at most); bottom at least 2.06: NW_c inside the NWell |
 | contacted gate pitch | 0.51 | Cnt_a/2 + Cnt_f + Gat_a/2 = 0.255 from a gate to a diffusion column |
 | diffusion break | one empty gate slot | leaves Act_b (0.21) between Activ ending 0.15 past a contact (Cnt_c) |
 | gate end cap | 0.18 past Activ | Gat_c |
-| gate contact pad | GatPoly 0.30 square centred on a track, 1.68 always and 1.26 or 2.10 next to narrow devices | Cnt_a plus Cnt_d each side; Gat_d and Cnt_e from Activ |
+| gate contact pad | GatPoly 0.30 square centred on a track, 1.68 always and 1.34 or 2.02 next to narrow devices | Cnt_a plus Cnt_d each side; Gat_d and Cnt_e from Activ |
 | Activ to the cell side | at least 0.11 | pSD_c (0.18) inside pSD that ends 0.07 past the side; half of Act_b to a neighbour |
 | Metal1 to the cell side | at least 0.09 | half of M1_b |
 | Metal2 to the cell side | at least 0.105 | half of Mn_b |
@@ -31,16 +31,17 @@ Wider devices are split into equal fingers (netlist.fold).
 
 | item | value (um) | from |
 |---|---|---|
-| Metal1 tracks | y = 0.42 k, k = 1 to 8 | 0.42 um pitch of the kit's Metal1 |
-| usable tracks | 0.84 to 2.94, six of them | the tracks at 0.42 and 3.36 lie 0.09 from a rail, under M1_b; the router keeps them out by that rule |
-| tracks between the rows | 1.68, and 1.26 or 2.10 where the devices below or above are narrow | gate contacts and n to p crossings share them |
-| Metal1 grid place | 0.26 x 0.22 | Cnt_a plus M1_c1 each side across; V1_a plus V1_c rounded up along, leaving 0.20 (at least M1_b) between tracks |
+| Metal1 tracks | y = 0.66 + 0.34 k, k = 0 to 7 (0.66 to 3.04) | pitch M1_a + M1_b; the track at 1.68 lies on a block router line; the outer tracks stay M1_e from the rails |
+| Metal1 grid place | 0.26 x 0.16 | Cnt_a plus M1_c1 each side along the track, M1_a across it, so a contact on a track has its end caps along the track |
 | routing columns | every 0.255 on the diffusion and gate columns | contacted gate pitch |
-| Metal2 grid place | 0.29 x 0.20 | V1_a plus V1_c1 each side across, Mn_a along |
+| diffusion contacts | centred on tracks | the n row starts and the p row ends so that the contact pitch (Cnt_a + Cnt_b, 0.34) meets the tracks |
+| supply strap | from the rail to its last contact, flush with it | M1.c1 takes two opposite sides at M1_c, so the strap keeps the next track free |
+| Via1 | the kit's Via1_XY for in-cell Metal2, Via1_XY or Via1_YY at access points | read from the kit's sg13g2_tech.lef; the Metal1 landing (0.29 x 0.21) reaches 0.025 past a track's wire on both sides |
+| in-cell Metal2 | vertical, 0.20 wide, on x = 0.48 k | the block's Metal2 tracks, so a cell takes at most the tracks it uses |
 | block router grid | 0.48 in x, 0.42 in y, Metal1 to Metal5 | block/flow/make_tracks.tcl, read by the generator too |
-| access point | a Via1 landing (0.29 x 0.21) inside the pin's Metal1 at a grid crossing | V1_a, V1_c, V1_c1 |
+| access point | a block grid crossing inside a place of the pin, where a Via1 landing keeps M1_b from other nets | V1_a, V1_c, V1_c1, M1_b |
 
-Vertical Metal1 is drawn only on the columns. Two places of different nets in neighbouring columns would overlap, so the router keeps them apart. A gate is contacted on its own column, or through a poly bridge on a neighbouring diffusion column where both neighbouring gates carry the same net. Diffusion straps carry all contacts that fit, except that a supply strap may keep only the contact nearest its rail to leave tracks free.
+Vertical Metal1 is drawn only on the columns. Two places of different nets in neighbouring columns would overlap, so the router keeps them apart. A gate is contacted on its own column, or through a poly bridge on a neighbouring diffusion column where both neighbouring gates carry the same net. A signal diffusion takes a contact on any track it covers, one or several; a supply strap keeps either all its contacts or only the one nearest its rail.
 
 ## Double-height row
 

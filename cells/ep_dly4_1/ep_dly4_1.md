@@ -5,11 +5,16 @@ Delay cell, Y = A, four inverting stages. The two inner stages are two-high stac
 
 | | ep_dly4_1 | sg13g2_dlygate4sd1_1 |
 |---|---|---|
-| width (um) | 5.28 | 3.84 |
+| width (um) | 4.8 | 3.84 |
 | height (um) | 3.78 | 3.78 |
-| area (um²) | 19.96 | 14.52 |
+| area (um²) | 18.14 | 14.52 |
 
 The kit's figures are read from its LEF. Ours come from the generator run that wrote this file (`make views`, epoch_trim.build).
+
+| width (um) | ep_dly4_1 | sg13g2_dlygate4sd1_1 |
+|---|---|---|
+| router on the 0.42 um grid (35d3a48) | 5.28 | 3.84 |
+| this run | 4.8 | 3.84 |
 
 ## Devices
 
@@ -40,20 +45,19 @@ The first placement routed.
 
 ## Solver stages
 
-Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A routing stage named `legal` that ended INFEASIBLE proves that width or origin unroutable, and the next one was tried.
+Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A routing stage named `legal` that ended INFEASIBLE proves that width or origin unroutable, and the next one was tried. A routing stage is solved again after each solution in which a net fell apart, with cuts that forbid the pieces; the deterministic time and limit cover all its solves.
 
-| part | stage | status | objective | deterministic time | limit |
-|---|---|---|---|---|---|
-| main | breaks | OPTIMAL | 4 | 0.074 | 30 |
-| main | columns | OPTIMAL | 8 | 0.103 | 30 |
-| main | density | OPTIMAL | 1 | 0.058 | 30 |
-| main | span | OPTIMAL | 13 | 0.042 | 30 |
-| route Metal1, w=4.80 x0=0.260 | legal | INFEASIBLE | 0 | 0.048 | 300 |
-| route Metal1, w=5.28 x0=0.260 | legal | INFEASIBLE | 0 | 0.075 | 300 |
-| route Metal1, w=5.28 x0=0.515 | legal | OPTIMAL | 0 | 0.391 | 300 |
-| route Metal1, w=5.28 x0=0.515 | access | OPTIMAL | 8 | 1.000 | 300 |
-| route Metal1, w=5.28 x0=0.515 | contacts | OPTIMAL | 2 | 1.271 | 300 |
-| route Metal1, w=5.28 x0=0.515 | metal1 | OPTIMAL | 55 | 1.241 | 300 |
+| part | stage | status | objective | deterministic time | limit | solves |
+|---|---|---|---|---|---|---|
+| main | breaks | OPTIMAL | 4 | 0.074 | 30 | 1 |
+| main | columns | OPTIMAL | 8 | 0.103 | 30 | 1 |
+| main | density | OPTIMAL | 1 | 0.058 | 30 | 1 |
+| main | span | OPTIMAL | 13 | 0.042 | 30 | 1 |
+| route w=4.80 x0=0.260 | legal | OPTIMAL | 0 | 0.489 | 300 | 34 |
+| route w=4.80 x0=0.260 | metal2 | OPTIMAL | 0 | 0.238 | 300 | 5 |
+| route w=4.80 x0=0.260 | access | OPTIMAL | 6 | 0.042 | 300 | 1 |
+| route w=4.80 x0=0.260 | contacts | OPTIMAL | 17 | 0.375 | 300 | 9 |
+| route w=4.80 x0=0.260 | metal1 | OPTIMAL | 56 | 5.310 | 300 | 1 |
 
 ## Pin access
 
@@ -61,8 +65,8 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 4 | (0.96, 1.26), (1.44, 1.26), (0.96, 1.68), (1.44, 1.68) |
-| Y | 4 | (4.32, 1.26), (4.8, 1.68), (4.32, 2.1), (4.32, 2.52) |
+| A | 2 | (0.48, 1.68), (0.48, 2.1) |
+| Y | 4 | (3.84, 0.84), (3.84, 1.26), (3.84, 2.52), (3.84, 2.94) |
 
 In-cell Metal2: 0 grid places and 0 Via1.
 
@@ -70,7 +74,7 @@ In-cell Metal2: 0 grid places and 0 Via1.
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 2.65 |
+| A | input | 2.23 |
 | Y | output, Y = A | |
 
 ## Timing and energy beside sg13g2_dlygate4sd1_1
@@ -79,11 +83,11 @@ At the kit's grid point: input transition 96.6 ps (20% to 80%), load 23.4 fF, de
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy (fJ) | leakage (pW) | input cap (fF) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | ep_dly4_1 | 316.3 | 306.0 | 110.4 | 91.9 | 27.57 | 137.4 | 2.58 |
+| typ_1p20V_25C | ep_dly4_1 | 315.9 | 305.5 | 111.2 | 92.5 | 27.70 | 137.4 | 2.16 |
 | | sg13g2_dlygate4sd1_1 | 216.1 | 229.3 | 103.8 | 78.9 | 25.03 | 186.8 | 1.49 |
-| slow_1p08V_125C | ep_dly4_1 | 486.9 | 472.6 | 172.1 | 150.2 | 22.25 | 629.3 | 2.51 |
+| slow_1p08V_125C | ep_dly4_1 | 486.3 | 472.0 | 173.2 | 151.2 | 22.33 | 629.3 | 2.09 |
 | | sg13g2_dlygate4sd1_1 | 326.8 | 343.8 | 160.7 | 129.9 | 19.95 | 914.9 | 1.40 |
-| fast_1p32V_m40C | ep_dly4_1 | 213.9 | 208.3 | 71.6 | 61.9 | 34.06 | 310.1 | 2.65 |
+| fast_1p32V_m40C | ep_dly4_1 | 213.5 | 207.7 | 72.0 | 62.3 | 34.25 | 310.1 | 2.23 |
 | | sg13g2_dlygate4sd1_1 | 146.5 | 159.0 | 67.0 | 54.1 | 31.20 | 324.8 | 1.60 |
 
 Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit's come from its own Liberty (sg13g2_stdcell_CORNER.lib) at the same point; that file does not state how its internal energy is defined.

@@ -11,6 +11,11 @@ Hold-fix buffer, Y = A. A two-high stacked inverter sets the delay and a plain i
 
 The kit's figures are read from its LEF. Ours come from the generator run that wrote this file (`make views`, epoch_trim.build).
 
+| width (um) | ep_holdbuf_1 | sg13g2_buf_1 |
+|---|---|---|
+| router on the 0.42 um grid (35d3a48) | 2.88 | 1.92 |
+| this run | 2.88 | 1.92 |
+
 ## Devices
 
 | device | type | w (um) | l (um) | fingers | reason |
@@ -34,18 +39,19 @@ The first placement routed.
 
 ## Solver stages
 
-Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A routing stage named `legal` that ended INFEASIBLE proves that width or origin unroutable, and the next one was tried.
+Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A routing stage named `legal` that ended INFEASIBLE proves that width or origin unroutable, and the next one was tried. A routing stage is solved again after each solution in which a net fell apart, with cuts that forbid the pieces; the deterministic time and limit cover all its solves.
 
-| part | stage | status | objective | deterministic time | limit |
-|---|---|---|---|---|---|
-| main | breaks | OPTIMAL | 2 | 0.005 | 20 |
-| main | columns | OPTIMAL | 4 | 0.006 | 20 |
-| main | density | OPTIMAL | 1 | 0.004 | 20 |
-| main | span | OPTIMAL | 5 | 0.005 | 20 |
-| route Metal1, w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.020 | 60 |
-| route Metal1, w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.306 | 60 |
-| route Metal1, w=2.88 x0=0.260 | contacts | OPTIMAL | 1 | 0.193 | 60 |
-| route Metal1, w=2.88 x0=0.260 | metal1 | OPTIMAL | 33 | 0.248 | 60 |
+| part | stage | status | objective | deterministic time | limit | solves |
+|---|---|---|---|---|---|---|
+| main | breaks | OPTIMAL | 2 | 0.005 | 20 | 1 |
+| main | columns | OPTIMAL | 4 | 0.006 | 20 | 1 |
+| main | density | OPTIMAL | 1 | 0.004 | 20 | 1 |
+| main | span | OPTIMAL | 5 | 0.005 | 20 | 1 |
+| route w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.151 | 60 | 34 |
+| route w=2.88 x0=0.260 | metal2 | OPTIMAL | 0 | 0.001 | 60 | 1 |
+| route w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.006 | 60 | 1 |
+| route w=2.88 x0=0.260 | contacts | OPTIMAL | 9 | 0.019 | 60 | 5 |
+| route w=2.88 x0=0.260 | metal1 | OPTIMAL | 38 | 0.022 | 60 | 6 |
 
 ## Pin access
 
@@ -53,8 +59,8 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 4 | (2.4, 1.26), (2.4, 1.68), (1.92, 2.1), (2.4, 2.1) |
-| Y | 4 | (0.48, 1.26), (0.96, 1.26), (0.48, 2.1), (0.48, 2.52) |
+| A | 4 | (1.44, 2.1), (1.92, 2.1), (2.4, 1.26), (2.4, 2.1) |
+| Y | 4 | (0.48, 1.26), (0.48, 2.1), (0.48, 2.52), (0.96, 1.26) |
 
 In-cell Metal2: 0 grid places and 0 Via1.
 
@@ -62,7 +68,7 @@ In-cell Metal2: 0 grid places and 0 Via1.
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 4.03 |
+| A | input | 4.04 |
 | Y | output, Y = A | |
 
 ## Timing and energy beside sg13g2_buf_1
@@ -71,11 +77,11 @@ At the kit's grid point: input transition 96.6 ps (20% to 80%), load 23.4 fF, de
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy (fJ) | leakage (pW) | input cap (fF) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | ep_holdbuf_1 | 178.1 | 183.7 | 106.7 | 86.9 | 11.93 | 76.3 | 3.86 |
+| typ_1p20V_25C | ep_holdbuf_1 | 181.0 | 187.5 | 107.3 | 87.9 | 12.48 | 76.3 | 3.87 |
 | | sg13g2_buf_1 | 149.2 | 142.1 | 104.0 | 80.3 | 11.56 | 110.3 | 2.26 |
-| slow_1p08V_125C | ep_holdbuf_1 | 261.2 | 271.7 | 166.0 | 142.5 | 9.88 | 396.9 | 3.73 |
+| slow_1p08V_125C | ep_holdbuf_1 | 266.1 | 277.8 | 167.1 | 144.1 | 10.34 | 396.9 | 3.74 |
 | | sg13g2_buf_1 | 217.9 | 208.1 | 160.4 | 131.2 | 9.37 | 531.7 | 2.12 |
-| fast_1p32V_m40C | ep_holdbuf_1 | 129.0 | 131.0 | 69.0 | 58.8 | 14.31 | 149.3 | 4.03 |
+| fast_1p32V_m40C | ep_holdbuf_1 | 131.0 | 133.4 | 69.4 | 59.5 | 14.95 | 149.3 | 4.04 |
 | | sg13g2_buf_1 | 103.5 | 99.6 | 67.5 | 55.6 | 14.66 | 203.4 | 2.45 |
 
 Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit's come from its own Liberty (sg13g2_stdcell_CORNER.lib) at the same point; that file does not state how its internal energy is defined.
