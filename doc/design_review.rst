@@ -106,7 +106,7 @@ The reviewer also noted that Metal1 wide-metal spacing (M1_e) is applied only be
 Known misses
 ~~~~~~~~~~~~
 
-- ep_celem2_1 is proven unroutable in Metal1 for each of its first twelve placements, and the Metal2 model ends its access stage UNKNOWN at its limit (120). A fourth placement stage now minimises channel density before span; ep_celem2_1's best density is 4, and between the rows there are three tracks (1.26, 1.68 and 2.10 um) next to its narrow devices. The internal node x always lies inside the majority network's diffusion island, so its trunk to the output inverter crosses the whole cell. A hand placement with x two columns from the island's end (VSS, B, n2, A, VSS, A, n1, B, x, Y, n2, then the inverter) did not route either; a run with each net's connectivity dropped in turn showed x failing together with B, n2 or p2. There the inverter's output column, with its 0.74 and 1.12 um devices, carries Y on every track, so x cannot reach the inverter's gate behind it; turning the inverter with its supply side towards the island, or giving signal straps a choice of fewer contacts, are the next things to try. It is listed in signoff/pending until it routes.
+- ep_celem2_1 was proven unroutable in Metal1 for each of its first twelve placements on the 0.42 um grid, and the Metal2 model ended its access stage UNKNOWN at its limit (120). It routes on the grid of the layout-model change below, at 4.80 um with six Metal2 places and two Via1, on its first placement.
 
 Findings on the generator's changes
 -----------------------------------
@@ -147,6 +147,36 @@ A second reviewer read the requirements, doc/generator.md and doc/template.md af
      - M1_e is not modelled inside the cell (from reading the code; no run showed a violation).
      - Not changed; stated in doc/generator.md. signoff's DRC would fail such a cell.
      - The drc check on every built cell.
+
+Findings on the layout-model change
+-----------------------------------
+
+One reviewer read the requirements and the changed plan for the routing grid (the review recorded with the plan). Its findings 25 and 27 are taken here; 23 and 24 concern placement and come with that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 25
+     - medium
+     - On a 0.34 um grid a 0.20 um high strap pad comes 0.16 um from a wire on the next track, a Via1 landing (0.29 x 0.21 um) comes 0.155 um from both neighbours, and with the grid started at 0.52 um no channel track meets a router line.
+     - The tracks are 0.66 to 3.04 um, with 1.68 on a router line. A place is 0.16 um high with the contact's end caps along the track, the rows are placed so that every diffusion contact is centred on a track, and a supply strap ends flush with its last contact. Every Via1 landing takes the kit's Via1_XY Metal1 box and forbids other nets on both neighbouring tracks.
+     - tests/test_route_rules.py::test_contact_pad_beside_a_wire_on_the_next_track (at M1_b and one grid step past it), test_via_landing_blocks_both_neighbouring_tracks (both sides, and the track beyond left free), tests/test_template.py::test_tracks_at_the_kit_pitch_with_one_on_a_router_line, and signoff's drc on the three cells.
+   * - 27
+     - low
+     - On the new grid no place lies within M1_e of a rail and neighbouring landings never conflict, so a patch dropping either changes no layout.
+     - tests/faults/solver_spacing.patch removes the Via1 landing's clearance to other nets on the neighbouring tracks. ep_celem2_1 uses in-cell Metal2, and with the patch it routes at 4.32 um instead of 4.80 um with Metal1 0.155 um from a landing.
+     - tests/test_faults.py::test_solver_spacing_changes_a_solution, and the solver_spacing [[fault]], which signoff's drc catches (M1.b, three markers in ep_celem2_1 in a trial run of the patched cell).
+   * - 22
+     - low
+     - M1_e was not modelled inside the cell.
+     - A block of one net two tracks high and four columns long keeps another net off the four places of the track beside it.
+     - tests/test_route_rules.py::test_wide_run_keeps_m1_e_from_a_run_as_long (four columns against four, and three against three).
 
 Cases from a second review of the plan
 --------------------------------------

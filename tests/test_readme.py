@@ -28,6 +28,13 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
+def drop_line(path, start):
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(start)]
+    assert len(kept) == len(lines) - 1
+    path.write_text("".join(kept))
+
+
 def row(table, cell):
     return next(line for line in table.splitlines() if line.startswith(f"| [{cell}]") or
                 line.startswith(f"| {cell} "))
@@ -123,19 +130,19 @@ def test_pending_garbled(root, line):
 
 
 def test_lists_differ(root):
-    edit(root / "Makefile", "CELLS := ep_holdbuf_1 ep_dly4_1", "CELLS := ep_holdbuf_1")
+    edit(root / "Makefile", "CELLS := ep_holdbuf_1 ep_dly4_1", "CELLS := ep_holdbuf_1 #")
 
     fails("the Makefile's CELLS .* differ", root)
 
 
 def test_makefile_without_cells(root):
-    edit(root / "Makefile", "CELLS := ep_holdbuf_1 ep_dly4_1\n", "")
+    drop_line(root / "Makefile", "CELLS :=")
 
     fails("Makefile: no CELLS", root)
 
 
 def test_config_without_library_cells(root):
-    edit(root / "signoff" / "epoch_trim.toml", 'cells = ["ep_holdbuf_1", "ep_dly4_1"]\n', "")
+    drop_line(root / "signoff" / "epoch_trim.toml", "cells = [")
 
     fails(r"no cells in \[library\]", root)
 
@@ -168,3 +175,10 @@ def test_check_fails_on_a_stale_table(root, capsys):
 
 def test_check_passes_on_the_committed_tree(capsys):
     assert readme.main(["--check"]) == 0
+
+
+def test_item_of_a_cell_is_counted(root):
+    with open(root / "signoff" / "pending", "a") as pending:
+        pending.write("epoch_trim:arcs:ep_dly4_1/*  a reason\n")
+
+    assert row(readme.cell_table(root), "ep_dly4_1").endswith("| 1 open in signoff/pending |")

@@ -43,7 +43,7 @@ def listed_cells(root):
 
 
 def pending_items(root):
-    """{cell: [keys]} of signoff/pending, by the last part of each key."""
+    """{cell: [keys]} of signoff/pending, by the last part of each key up to its first '/'."""
     path = root / "signoff" / "pending"
     items = {}
     for number, line in enumerate(read_text(path).splitlines(), 1):
@@ -52,7 +52,7 @@ def pending_items(root):
         words = line.split(None, 1)
         if len(words) < 2 or words[0].count(":") != 2:
             raise ReadmeError(f"{path}:{number}: expected a tool:kind:name key and a reason")
-        items.setdefault(words[0].rsplit(":", 1)[1], []).append(words[0])
+        items.setdefault(words[0].rsplit(":", 1)[1].split("/")[0], []).append(words[0])
     return items
 
 

@@ -12,11 +12,11 @@ The cells sit in the kit's CoreSite rows (3.78 um high) beside its own cells, wi
 |---|---|---|---|---|
 | [ep_holdbuf_1](cells/ep_holdbuf_1/ep_holdbuf_1.md) | Hold-fix buffer, Y = A. | 2.88 × 3.78 | 10.89 | nothing pending |
 | [ep_dly4_1](cells/ep_dly4_1/ep_dly4_1.md) | Delay cell, Y = A, four inverting stages. | 4.8 × 3.78 | 18.14 | nothing pending |
-| [ep_celem2_1](cells/ep_celem2_1/ep_celem2_1.md) | Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x. | 4.8 × 3.78 | 18.14 | not built |
+| [ep_celem2_1](cells/ep_celem2_1/ep_celem2_1.md) | Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x. | 4.8 × 3.78 | 18.14 | 2 open in signoff/pending |
 
 <!-- End of the table from epoch_trim.readme. -->
 
-The sign-off column is read from signoff/pending, where every check that the last sign-off run left open is listed with its reason. A cell shows nothing pending when no key there ends in its name. Items that concern the whole library, such as the tracking bench, are listed there too, and so are the cells that are planned but not built yet (brief:cell:NAME).
+The sign-off column is read from signoff/pending, where every check that the last sign-off run left open is listed with its reason. A cell shows nothing pending when no key there ends in its name or names one of its items (NAME/...). Items that concern the whole library, such as the tracking bench, are listed there too, and so are the cells that are planned but not built yet (brief:cell:NAME).
 
 | view | file |
 |---|---|
