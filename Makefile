@@ -9,7 +9,8 @@ export PYTHONPATH := $(CURDIR)/src
 TIMED := $(PYTHON) -m epoch_trim.timed
 
 CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
-MODELLED := ep_holdbuf_1 ep_dly4_1             # cells with Liberty, specify delays and a datasheet
+# cells with Liberty, specify delays and a datasheet
+MODELLED := ep_holdbuf_1 ep_dly4_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SOURCES := $(wildcard src/epoch_trim/*.py templates/*.j2) block/flow/make_tracks.tcl
 CHARACTERISER := src/epoch_trim/characterise.py signoff/epoch_trim.limits.toml

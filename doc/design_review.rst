@@ -43,12 +43,12 @@ Three reviewers read only the requirements and the architecture, one hunting fau
    * - 6
      - medium
      - Nine Metal1 tracks were counted, but the tracks at 0.42 and 3.36 lie 0.12 um from the rails, and the platform's stock tracks differ from the grid that access points are counted on.
-     - Six signal tracks, vertical Metal1 at device columns, Metal2 as a last resort; block/flow/make_tracks.tcl sets 0.48 by 0.42 um tracks and the generator reads it.
-     - The rail keep-out in the router, the pin access table in each cell's report, and tests/test_route.py::test_two_access_points_a_pin.
+     - Six signal tracks, vertical Metal1 at device columns, Metal2 as a last resort; block/flow/make_tracks.tcl sets 0.48 by 0.42 um tracks and the generator reads it. Since the grid change (finding 25) there are eight tracks at the kit's Metal1 pitch, all M1_e clear of the rails, and Metal2 is in the model from the first solve.
+     - The pin access table in each cell's report, tests/test_route.py::test_two_access_points_a_pin, and tests/test_template.py for the tracks.
    * - 7
      - medium
      - On the plan's grid most spacing conflicts never bind, so a patch removing one may change no layout.
-     - The patch removes a class that binds: the rail keep-out, which the router needs to leave the tracks at 0.42 and 3.36 alone.
+     - The patch removes a class that binds. It was the rail keep-out on the first grid; since the grid change it is an in-cell Via1 landing's clearance (finding 27).
      - tests/test_faults.py::test_solver_spacing_changes_a_solution and the solver_spacing fault, which drc catches (M1.b).
    * - 8
      - medium
@@ -170,13 +170,48 @@ One reviewer read the requirements and the changed plan for the routing grid (th
    * - 27
      - low
      - On the new grid no place lies within M1_e of a rail and neighbouring landings never conflict, so a patch dropping either changes no layout.
-     - tests/faults/solver_spacing.patch removes the Via1 landing's clearance to other nets on the neighbouring tracks. ep_celem2_1 uses in-cell Metal2, and with the patch it routes at 4.32 um instead of 4.80 um with Metal1 0.155 um from a landing.
-     - tests/test_faults.py::test_solver_spacing_changes_a_solution, and the solver_spacing [[fault]], which signoff's drc catches (M1.b, three markers in ep_celem2_1 in a trial run of the patched cell).
+     - tests/faults/solver_spacing.patch removes an in-cell Via1 landing's clearance to other nets on the neighbouring tracks. ep_celem2_1 uses in-cell Metal2, and with the patch its Metal2 stage ends at 5 places and vias instead of 8, with Metal1 of another net 0.155 um from a landing. Access-point landings keep their clearance under the patch, because without it the patched ep_dly4_1 ran its last stage for over ten minutes.
+     - tests/test_faults.py::test_solver_spacing_changes_a_solution, and the solver_spacing [[fault]], which signoff's drc catches (M1.b, two markers in ep_celem2_1 in a trial run of the patched cell).
    * - 22
      - low
      - M1_e was not modelled inside the cell.
      - A block of one net two tracks high and four columns long keeps another net off the four places of the track beside it.
      - tests/test_route_rules.py::test_wide_run_keeps_m1_e_from_a_run_as_long (four columns against four, and three against three).
+
+Review of the routing model on the new grid
+-------------------------------------------
+
+Connectivity by cuts, the span of a net and the crossing rule changed the layout model, so one fresh reviewer read only the requirements of the grid change and a description of the model as built, and hunted faults with cases of its own (small schematics, relaxed builds, signoff's drc and lvs on the results, a Via1 drawn at every counted access point). It found no cut that removes a connected solution, no layout that the kit's DRC or LVS rejected among and2_narrow_inverter, aoi_mux2, ep_celem2_1 and the access vias of five cells, and identical GDS from runs with different hash seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 28
+     - high
+     - The span (a net's metal within its terminals' columns and a margin) made the legal stage prove ep_celem2_1 unroutable at 4.32 um. With the span widened the cell routes there, and that layout passed the kit's DRC and LVS; pin B needed a place one column past its margin for the landing of an access via.
+     - The span only narrows the search. A width and origin that the bounded model finds infeasible is solved again without it, and only that proof moves the router on. A pin's margin is now four columns.
+     - tests/test_route.py::test_span_is_dropped_before_a_width_is_called_unroutable and test_widths_are_proven_without_the_span.
+   * - 29
+     - low
+     - By reading: a Via1 landing (0.29 um) can join places two columns apart on one track, which the crossing rule did not count, so the least Metal1 could come out one place high.
+     - A Via1 whose landing touches places on both sides of a column boundary counts as a crossing of it.
+     - Not covered by a case; no built cell has such a via.
+   * - 30
+     - low
+     - By reading: a gate reaches a contact only on its own column, on the next column, or through one bridge; a longer poly chain, or one gate line with pads on two tracks, is legal but not in the model.
+     - Not changed. doc/generator.md states these as rules of the model, under which minimality is claimed.
+     - Listed here.
+   * - 31
+     - low
+     - By reading: access points are counted pin by pin, so two pins' points may block each other (Metal2 pads at (x, y) and (x, y + 0.42) come 0.13 um apart, under Mn_b), and a pin with two points could lose both to another pin's via.
+     - Not changed.
+     - Listed in signoff/pending (brief:router:access_between_pins).
 
 Cases from a second review of the plan
 --------------------------------------

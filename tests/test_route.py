@@ -164,3 +164,37 @@ def test_metal2_pieces_meet_the_minimum_area(clean_build):
             pieces += 1
             assert polygon.area() * layout.dbu ** 2 >= least - 1e-9, (name, polygon.bbox())
     assert pieces, "no built cell has in-cell Metal2, so the rule is not exercised"
+
+
+def test_span_is_dropped_before_a_width_is_called_unroutable(monkeypatch):
+    from epoch_trim import route as router
+
+    calls = []
+
+    def feasible(self, cell, limit, rounds, log):
+        calls.append((self.width, self.origin, self.use_span))
+        return not self.use_span
+
+    def optimise(self, cell, limit, rounds, log):
+        return (self.width, self.use_span)
+
+    monkeypatch.setattr(router.Router, "feasible", feasible)
+    monkeypatch.setattr(router.Router, "optimise", optimise)
+    monkeypatch.setattr(router.Router, "build", lambda self: None)
+    frame = type("F", (), {"t": {"first_column": 260, "act_half": 150, "edge_act": 110, "edge_node": 220,
+                                 "m2_hx": 100, "edge_m2": 105},
+                           "device_columns": 4, "pitch": 255, "site_width": 480, "tracks": [0] * 8,
+                           "routed": [], "track_grid": {"Metal2": (0, 480, 0, 420)}})()
+
+    assert router.route(frame, "cell", 1.0, None, 4, 1) == (1920, False)
+    assert calls == [(1920, 260, True), (1920, 260, False)]
+
+
+def test_widths_are_proven_without_the_span(clean_build):
+    _, results = clean_build
+    for name in CELLS:
+        _, log = results[name]
+        legal = [r for r in log.records if r.stage == "legal"]
+        for first, second in zip(legal, legal[1:] + [None]):
+            if first.status == "INFEASIBLE" and "unbounded" not in first.part:
+                assert second is not None and second.part == first.part + " unbounded", (name, first.part)

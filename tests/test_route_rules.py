@@ -78,6 +78,7 @@ def landed(frame, track, shift=0):
     metal1 = Box(x + shape.x1, y + shape.y1, x + shape.x2, y + shape.y2)
     via = router.model.new_bool_var("via")
     router.landing(via, "a", metal1, nodes, boxes, x1)
+    router.keep_clear(via, "a", metal1, nodes, boxes, x1)
     return router, x1, via
 
 

@@ -8,7 +8,7 @@ module ep_dly4_1 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.3159, 0.3055);
+    (A => Y) = (0.3158, 0.3054);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -10,7 +9,7 @@ IN_CELL_VIA = "Via1_XY"
 ROUNDS = 400                  # connectivity cut rounds a stage may take
 LAYERS = 8                    # rings of cuts around a piece of a net
 MARGIN = 2                    # columns a net may run past its outermost terminals
-PORT_MARGIN = 3               # the same for a pin, which also needs room for access points
+PORT_MARGIN = 4               # the same for a pin, which also needs room for access points and their landings
 ACCESS_VIAS = ("Via1_XY", "Via1_YY")
 
 
@@ -52,8 +51,9 @@ class Router:
     site grid's columns and the same tracks, joined to Metal1 by Via1.
     """
 
-    def __init__(self, frame, width, origin, access_cap):
+    def __init__(self, frame, width, origin, access_cap, span=True):
         self.f = frame
+        self.use_span = span
         self.width = width
         self.origin = origin
         self.cap = access_cap
@@ -78,7 +78,7 @@ class Router:
 
     @property
     def part(self):
-        return f"route w={self.width / 1000:.2f} x0={self.origin / 1000:.3f}"
+        return f"route w={self.width / 1000:.2f} x0={self.origin / 1000:.3f}{'' if self.use_span else ' unbounded'}"
 
     def box1(self, node):
         c, k = node
@@ -102,7 +102,7 @@ class Router:
         return joined
 
     def build(self):
-        f, t, rule = self.f, self.f.t, self.f.rule
+        f, rule = self.f, self.f.rule
         m = cp_model.CpModel()
         self.model = m
         nets = self.nets
@@ -117,9 +117,10 @@ class Router:
         x2 = {(n, v): m.new_bool_var(f"m2_{n}_{v[0]}_{v[1]}") for n in nets for v in nodes2}
         self.x1, self.x2 = x1, x2
 
-        # SPAN: a net's metal stays within its terminals' columns and a margin
+        # SPAN: a net's metal stays within its terminals' columns and a margin. This narrows
+        # the search only; an infeasible width is proven again without it.
         self.span = {}
-        for n in nets:
+        for n in nets if self.use_span else ():
             columns = [s.column for s in f.sites.values() if s.net == n and s.contacted]
             columns += [g.column for g in f.gates.values() if g.net == n]
             margin = PORT_MARGIN if n in f.ports else MARGIN
@@ -182,10 +183,10 @@ class Router:
             self.site_contacts[key] = (site, literals)
 
         self.gates_and_bridges(x1)
-        self.crossings(x1)
         self.wide_metal(nodes1, x1)
         self.minimum_area(nodes1, x1, nodes2, x2)
         self.in_cell_vias(nodes1, boxes1, x1, nodes2, x2)
+        self.crossings(x1, boxes1)
         self.connectivity(nodes1, boxes1, x1, nodes2, x2)
         self.pin_access(nodes1, boxes1, x1, nodes2, boxes2, x2)
 
@@ -288,11 +289,17 @@ class Router:
             m.add_bool_or(ways)
 
     # CROSSINGS: a net with terminals on both sides of a column boundary crosses it on a
-    # track or in poly, because Metal2 runs only vertically. Implied by connectivity, and
-    # stated so that a crowded boundary is seen at once.
-    def crossings(self, x1):
+    # track, in poly or under a Via1 landing, because Metal2 runs only vertically. Implied
+    # by connectivity, and stated so that a crowded boundary is seen at once.
+    def crossings(self, x1, boxes1):
         f, m = self.f, self.model
         grid = set(self.nodes1)
+        reach = {}
+        for gx, k in self.nodes2:
+            metal1 = self.via_shape(IN_CELL_VIA, "Metal1", gx, f.tracks[k])
+            columns = [c for c, _ in touching_places(metal1, self.nodes1, boxes1)]
+            if columns:
+                reach[gx, k] = (min(columns), max(columns))
         terminals = {}
         for site in f.sites.values():
             if site.contacted and site.net in self.nets:
@@ -306,11 +313,12 @@ class Router:
                         if (c, k) in grid and (c + 1, k) in grid]
                 ways += [literal for (d, _), (owner, literal) in self.bridge.items()
                          if owner == net and d in (c, c + 1)]
+                ways += [self.vias[net, v] for v, (low, high) in reach.items() if low <= c < high]
                 m.add_bool_or(ways)
 
     # WIDE METAL: a block two tracks high and longer than M1_e_cr keeps M1_e from other runs as long
     def wide_metal(self, nodes1, x1):
-        f, t, rule, m, nets = self.f, self.f.t, self.f.rule, self.model, self.nets
+        t, rule, m, nets = self.f.t, self.f.rule, self.model, self.nets
         across = run_length(t["track_pitch"], t["node_hy"], rule["M1_e_w"])
         along = run_length(self.pitch, t["node_hx"], rule["M1_e_cr"] + 1)
         if max(2 * t["node_hy"], 2 * t["node_hx"]) >= rule["M1_e_w"]:
@@ -385,10 +393,10 @@ class Router:
     def landing(self, literal, net, metal1, nodes1, boxes1, x1):
         """Constraints of a Via1's Metal1 landing, present when literal holds.
 
-        The landing must touch the net's Metal1 and keep M1_b from other nets
-        and supply metal. A place of the same net that comes closer than M1_b
-        without touching the landing must join a place that does, or it leaves
-        a notch.
+        The landing must touch the net's Metal1, no other net may touch it, and
+        supply metal keeps M1_b from it. A place of the same net that comes
+        closer than M1_b without touching the landing must join a place that
+        does, or it leaves a notch. Other nets' clearance is keep_clear's.
         """
         m, rule, nets = self.model, self.f.rule, self.nets
         touching = touching_places(metal1, nodes1, boxes1)
@@ -407,17 +415,22 @@ class Router:
             for o in nets:
                 if o != net:
                     m.add_implication(literal, x1[o, v].Not())
-
-        # the landing is taller than a track's wire, so it reaches towards both neighbours
-        beside = [v for v in nodes1 if v not in touched and boxes1[v].distance(metal1) < rule["M1_b"]]
-        for v in beside:
-            for o in nets:
-                if o != net:
-                    m.add_implication(literal, x1[o, v].Not())
-        for v in beside:
+        for v in nodes1:
+            if v in touched or boxes1[v].distance(metal1) >= rule["M1_b"]:
+                continue
             c, k = v
             joins = [x1[net, u] for u in ((c - 1, k), (c + 1, k), (c, k - 1), (c, k + 1)) if u in touched]
             m.add_bool_or(joins + [literal.Not(), x1[net, v].Not()])
+
+    def keep_clear(self, literal, net, metal1, nodes1, boxes1, x1):
+        """Other nets keep M1_b from a Via1 landing, which is taller than a track's wire and
+        so reaches towards both neighbouring tracks."""
+        for v in nodes1:
+            if boxes1[v].distance(metal1) == 0 or boxes1[v].distance(metal1) >= self.f.rule["M1_b"]:
+                continue
+            for o in self.nets:
+                if o != net:
+                    self.model.add_implication(literal, x1[o, v].Not())
 
     # VIA1 between Metal1 and the in-cell Metal2
     def in_cell_vias(self, nodes1, boxes1, x1, nodes2, x2):
@@ -431,6 +444,7 @@ class Router:
                 self.vias[n, (gx, k)] = literal
                 m.add_implication(literal, x2[n, (gx, k)])
                 self.landing(literal, n, metal1, nodes1, boxes1, x1)
+                self.keep_clear(literal, n, metal1, nodes1, boxes1, x1)
         cut = {v: self.via_shape(IN_CELL_VIA, "Via1", v[0], f.tracks[v[1]]) for v in nodes2}
         for i, u in enumerate(nodes2):
             for v in nodes2[i + 1:]:
@@ -606,6 +620,7 @@ class Router:
                         literal = m.new_bool_var("")
                         m.add_bool_or([self.both(group) for group in anchors]).only_enforce_if(literal)
                         self.landing(literal, port, metal1, nodes1, boxes1, x1)
+                        self.keep_clear(literal, port, metal1, nodes1, boxes1, x1)
                         metal2 = self.via_shape(name, "Metal2", gx, gy)
                         cut = self.via_shape(name, "Via1", gx, gy)
                         for v in nodes2:
@@ -731,9 +746,11 @@ def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS):
     for extra in range(extra_sites + 1):
         origin = first
         while origin + device_span + t["act_half"] + t["edge_act"] <= width + extra * frame.site_width:
-            router = Router(frame, width + extra * frame.site_width, origin, access_cap)
-            router.build()
-            if router.feasible(cell, limit, rounds, log):
-                return router.optimise(cell, limit, rounds, log)
+            # the span only narrows the search, so a width it rules out is proven without it
+            for span in (True, False):
+                router = Router(frame, width + extra * frame.site_width, origin, access_cap, span)
+                router.build()
+                if router.feasible(cell, limit, rounds, log):
+                    return router.optimise(cell, limit, rounds, log)
             origin += frame.pitch
     return None

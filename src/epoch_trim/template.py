@@ -38,16 +38,21 @@ def snap_up(value, grid):
     return math.ceil(round(value / grid, 6)) * grid
 
 
-def read_site(pdk_root=None, name="CoreSite"):
-    """Width and height of a SITE in the kit's cell LEF."""
+def read_kit_file(relative, pdk_root=None):
+    """The path and text of one of the kit's files under PDK_ROOT."""
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise TemplateError("template: PDK_ROOT is not set")
-    path = Path(root) / rules.KIT / CELL_LEF
+    path = Path(root) / rules.KIT / relative
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError as error:
         raise TemplateError(f"template: cannot read {path}: {error.strerror}") from None
+
+
+def read_site(pdk_root=None, name="CoreSite"):
+    """Width and height of a SITE in the kit's cell LEF."""
+    path, text = read_kit_file(CELL_LEF, pdk_root)
     match = re.search(rf"^SITE\s+{name}\b(.*?)^END\s+{name}", text, re.S | re.M)
     size = match and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
     if not size:
@@ -69,14 +74,7 @@ def read_macro_size(path, name):
 
 def read_via(name, pdk_root=None):
     """{layer: (x1, y1, x2, y2)} of one VIA definition in the kit's technology LEF, in um."""
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise TemplateError("template: PDK_ROOT is not set")
-    path = Path(root) / rules.KIT / TECH_LEF
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TemplateError(f"template: cannot read {path}: {error.strerror}") from None
+    path, text = read_kit_file(TECH_LEF, pdk_root)
     match = re.search(rf"^Via\s+{re.escape(name)}\b.*?\n(.*?)^\s*END\s+{re.escape(name)}", text, re.S | re.M)
     if not match:
         raise TemplateError(f"template: no VIA {name} in {path}")

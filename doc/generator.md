@@ -25,8 +25,7 @@ The constraints are:
 - a Via1 takes its Metal1 landing (0.29 x 0.21 um) from the kit's definition; the landing touches its net, keeps M1_b from other nets and from supply metal, which blocks both neighbouring tracks, and a place of its own net that comes closer than M1_b must join a place that touches the landing, so no notch is left; Via1 cuts keep V1_b,
 - every Metal1 place has a place of its net on a neighbouring track or lies in a run of three on its track, and every Metal2 place lies in a run of three tracks, which keeps every piece above M1_d and Mn_d,
 - a block of one net two tracks high and four columns long (wider than M1_e_w and longer than M1_e_cr) keeps another net from holding the four places of the track just above or below it (M1_e),
-- a net with terminals on both sides of a column boundary holds the two places of some track across it, or a poly bridge there, because Metal2 runs only vertically,
-- a net's places lie within its terminals' columns widened by two columns, three for a pin,
+- a net with terminals on both sides of a column boundary holds the two places of some track across it, a poly bridge there, or a Via1 whose landing touches places on both sides, because Metal2 runs only vertically,
 - every signal pin has at least two access points: block grid crossings (0.48 um in x, 0.42 um in y) inside a place of the pin where a Via1_XY or Via1_YY landing keeps the same clearances as an in-cell via, and its Metal2 keeps Mn_b from other nets' Metal2,
 - each routed net is connected.
 
@@ -34,11 +33,11 @@ Connectivity is not modelled by flows, which made the proofs of narrow widths ru
 
 The stages are a legal routing, then least Metal2 (places and vias), then most access points (counted up to four a pin), then most diffusion contacts, then fewest Metal1 places.
 
-The router starts at the narrowest width the placement needs and the leftmost origin. When a legal stage is proven infeasible at a width and origin, it tries the next origin (one column to the right) and then the next width, up to the number of extra sites the options allow. Metal2 is in the model from the first solve, so a cell uses it only where no Metal1 routing exists at that width and origin, and then as little of it as possible.
+The router starts at the narrowest width the placement needs and the leftmost origin. Each width and origin is first solved with every net's places kept within its terminals' columns widened by two columns (four for a pin), which makes the search much shorter. When that bounded model has no legal routing, the legal stage is solved again without the bound, and only that proof moves the router on, to the next origin (one column to the right) and then the next width, up to the number of extra sites the options allow. A routing found in the bounded model is optimised there, so the later stages are minimal within the bound. Metal2 is in the model from the first solve, so a cell uses it only where no Metal1 routing exists at that width and origin, and then as little of it as possible.
 
 Every device's bulk must be the row's own supply (VSS for n, VDD for p), because all p devices share the row's NWell; the build stops otherwise.
 
-Minimality is claimed under these rules. The span margin and the rule that Metal2 runs only vertically are choices of the model, so a width proven unroutable here may route with a net that wanders further or a horizontal Metal2 jog.
+Minimality is claimed under these rules. The rule that Metal2 runs only vertically and the limits on gate contacts are choices of the model, so a width proven unroutable here may still route with a horizontal Metal2 jog or a longer poly chain.
 
 ## Drawing and views
 

@@ -5,16 +5,16 @@ Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x
 
 | | ep_celem2_1 | sg13g2_a21o_1 |
 |---|---|---|
-| width (um) | 4.8 | 3.36 |
+| width (um) | 4.32 | 3.36 |
 | height (um) | 3.78 | 3.78 |
-| area (um²) | 18.14 | 12.70 |
+| area (um²) | 16.33 | 12.70 |
 
 The kit's figures are read from its LEF. Ours come from the generator run that wrote this file (`make views`, epoch_trim.build).
 
 | width (um) | ep_celem2_1 | sg13g2_a21o_1 |
 |---|---|---|
 | router on the 0.42 um grid (35d3a48) | no placement routed | 3.36 |
-| this run | 4.8 | 3.36 |
+| this run | 4.32 | 3.36 |
 
 ## Devices
 
@@ -53,12 +53,11 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 | main | columns | OPTIMAL | 7 | 0.079 | 30 | 1 |
 | main | density | OPTIMAL | 4 | 0.042 | 30 | 1 |
 | main | span | OPTIMAL | 32 | 0.057 | 30 | 1 |
-| route w=4.32 x0=0.260 | legal | INFEASIBLE | 0 | 4.311 | 120 | 35 |
-| route w=4.80 x0=0.260 | legal | OPTIMAL | 0 | 4.612 | 120 | 36 |
-| route w=4.80 x0=0.260 | metal2 | OPTIMAL | 8 | 0.393 | 120 | 2 |
-| route w=4.80 x0=0.260 | access | OPTIMAL | 8 | 0.198 | 120 | 1 |
-| route w=4.80 x0=0.260 | contacts | OPTIMAL | 12 | 0.200 | 120 | 1 |
-| route w=4.80 x0=0.260 | metal1 | OPTIMAL | 80 | 1.232 | 120 | 5 |
+| route w=4.32 x0=0.260 | legal | OPTIMAL | 0 | 5.987 | 120 | 42 |
+| route w=4.32 x0=0.260 | metal2 | OPTIMAL | 8 | 0.223 | 120 | 1 |
+| route w=4.32 x0=0.260 | access | OPTIMAL | 7 | 0.215 | 120 | 1 |
+| route w=4.32 x0=0.260 | contacts | OPTIMAL | 11 | 1.926 | 120 | 10 |
+| route w=4.32 x0=0.260 | metal1 | OPTIMAL | 75 | 0.678 | 120 | 3 |
 
 ## Pin access
 
@@ -66,8 +65,8 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 4 | (4.32, 1.26), (4.32, 1.68), (4.32, 2.52), (4.32, 2.94) |
-| B | 2 | (3.36, 1.68), (3.84, 1.26) |
+| A | 3 | (2.4, 2.1), (2.88, 2.1), (3.36, 2.1) |
+| B | 2 | (3.84, 1.26), (3.84, 2.52) |
 | Y | 2 | (0.96, 1.68), (0.96, 2.1) |
 
 In-cell Metal2: 6 grid places and 2 Via1.

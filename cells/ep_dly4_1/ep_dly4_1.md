@@ -53,11 +53,11 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 | main | columns | OPTIMAL | 8 | 0.103 | 30 | 1 |
 | main | density | OPTIMAL | 1 | 0.058 | 30 | 1 |
 | main | span | OPTIMAL | 13 | 0.042 | 30 | 1 |
-| route w=4.80 x0=0.260 | legal | OPTIMAL | 0 | 0.489 | 300 | 34 |
-| route w=4.80 x0=0.260 | metal2 | OPTIMAL | 0 | 0.238 | 300 | 5 |
-| route w=4.80 x0=0.260 | access | OPTIMAL | 6 | 0.042 | 300 | 1 |
-| route w=4.80 x0=0.260 | contacts | OPTIMAL | 17 | 0.375 | 300 | 9 |
-| route w=4.80 x0=0.260 | metal1 | OPTIMAL | 56 | 5.310 | 300 | 1 |
+| route w=4.80 x0=0.260 | legal | OPTIMAL | 0 | 0.153 | 300 | 22 |
+| route w=4.80 x0=0.260 | metal2 | OPTIMAL | 0 | 0.062 | 300 | 4 |
+| route w=4.80 x0=0.260 | access | OPTIMAL | 6 | 11.170 | 300 | 137 |
+| route w=4.80 x0=0.260 | contacts | OPTIMAL | 17 | 4.843 | 300 | 37 |
+| route w=4.80 x0=0.260 | metal1 | OPTIMAL | 56 | 3.750 | 300 | 1 |
 
 ## Pin access
 
@@ -66,7 +66,7 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 | pin | access points | where (um) |
 |---|---|---|
 | A | 2 | (0.48, 1.68), (0.48, 2.1) |
-| Y | 4 | (3.84, 0.84), (3.84, 1.26), (3.84, 2.52), (3.84, 2.94) |
+| Y | 4 | (3.84, 0.84), (3.84, 1.26), (3.84, 2.1), (3.84, 2.94) |
 
 In-cell Metal2: 0 grid places and 0 Via1.
 
@@ -74,7 +74,7 @@ In-cell Metal2: 0 grid places and 0 Via1.
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 2.23 |
+| A | input | 2.22 |
 | Y | output, Y = A | |
 
 ## Timing and energy beside sg13g2_dlygate4sd1_1
@@ -83,11 +83,11 @@ At the kit's grid point: input transition 96.6 ps (20% to 80%), load 23.4 fF, de
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy (fJ) | leakage (pW) | input cap (fF) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | ep_dly4_1 | 315.9 | 305.5 | 111.2 | 92.5 | 27.70 | 137.4 | 2.16 |
+| typ_1p20V_25C | ep_dly4_1 | 315.8 | 305.4 | 111.2 | 92.5 | 27.70 | 137.4 | 2.15 |
 | | sg13g2_dlygate4sd1_1 | 216.1 | 229.3 | 103.8 | 78.9 | 25.03 | 186.8 | 1.49 |
-| slow_1p08V_125C | ep_dly4_1 | 486.3 | 472.0 | 173.2 | 151.2 | 22.33 | 629.3 | 2.09 |
+| slow_1p08V_125C | ep_dly4_1 | 486.2 | 471.9 | 173.3 | 151.2 | 22.33 | 629.3 | 2.08 |
 | | sg13g2_dlygate4sd1_1 | 326.8 | 343.8 | 160.7 | 129.9 | 19.95 | 914.9 | 1.40 |
-| fast_1p32V_m40C | ep_dly4_1 | 213.5 | 207.7 | 72.0 | 62.3 | 34.25 | 310.1 | 2.23 |
+| fast_1p32V_m40C | ep_dly4_1 | 213.4 | 207.7 | 72.0 | 62.3 | 34.24 | 310.1 | 2.22 |
 | | sg13g2_dlygate4sd1_1 | 146.5 | 159.0 | 67.0 | 54.1 | 31.20 | 324.8 | 1.60 |
 
 Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit's come from its own Liberty (sg13g2_stdcell_CORNER.lib) at the same point; that file does not state how its internal energy is defined.

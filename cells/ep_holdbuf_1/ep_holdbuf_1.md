@@ -47,11 +47,11 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 | main | columns | OPTIMAL | 4 | 0.006 | 20 | 1 |
 | main | density | OPTIMAL | 1 | 0.004 | 20 | 1 |
 | main | span | OPTIMAL | 5 | 0.005 | 20 | 1 |
-| route w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.151 | 60 | 34 |
-| route w=2.88 x0=0.260 | metal2 | OPTIMAL | 0 | 0.001 | 60 | 1 |
-| route w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.006 | 60 | 1 |
-| route w=2.88 x0=0.260 | contacts | OPTIMAL | 9 | 0.019 | 60 | 5 |
-| route w=2.88 x0=0.260 | metal1 | OPTIMAL | 38 | 0.022 | 60 | 6 |
+| route w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.073 | 60 | 18 |
+| route w=2.88 x0=0.260 | metal2 | OPTIMAL | 0 | 0.019 | 60 | 1 |
+| route w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.013 | 60 | 1 |
+| route w=2.88 x0=0.260 | contacts | OPTIMAL | 9 | 0.044 | 60 | 4 |
+| route w=2.88 x0=0.260 | metal1 | OPTIMAL | 38 | 0.026 | 60 | 6 |
 
 ## Pin access
 
