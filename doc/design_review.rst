@@ -106,7 +106,7 @@ The reviewer also noted that Metal1 wide-metal spacing (M1_e) is applied only be
 Known misses
 ~~~~~~~~~~~~
 
-- ep_celem2_1 was proven unroutable in Metal1 for each of its first twelve placements on the 0.42 um grid, and the Metal2 model ended its access stage UNKNOWN at its limit (120). It routes on the grid of the layout-model change below, at 4.80 um with six Metal2 places and two Via1, on its first placement.
+- ep_celem2_1 was proven unroutable in Metal1 for each of its first twelve placements on the 0.42 um grid, and the Metal2 model ended its access stage UNKNOWN at its limit (120). It routes on the grid of the layout-model change below, at 4.32 um with six Metal2 places and two Via1, on its first placement (4.80 um before the span was dropped from the proofs, finding 28).
 
 Findings on the generator's changes
 -----------------------------------
