@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from .geometry import Box
-from .solve import SEED, SolveError, StageRecord, progress
+from .solve import SolveError, StageRecord, progress, set_objective, single_solver
 
 IN_CELL_VIA = "Via1_XY"
 ROUNDS = 400                  # connectivity cut rounds a stage may take
@@ -119,13 +119,11 @@ class Router:
 
         # SPAN: a net's metal stays within its terminals' columns and a margin. This narrows
         # the search only; an infeasible width is proven again without it.
-        self.span = {}
         for n in nets if self.use_span else ():
             columns = [s.column for s in f.sites.values() if s.net == n and s.contacted]
             columns += [g.column for g in f.gates.values() if g.net == n]
             margin = PORT_MARGIN if n in f.ports else MARGIN
             low, high = min(columns) - margin, max(columns) + margin
-            self.span[n] = (low, high)
             for v in nodes1:
                 if not low <= v[0] <= high:
                     m.add(x1[n, v] == 0)
@@ -326,7 +324,6 @@ class Router:
         if t["track_pitch"] - 2 * t["node_hy"] >= rule["M1_e"]:
             return
         grid = set(nodes1)
-        self.wide = {}
         runs = {}
         for c in self.columns:
             window = [c + i for i in range(along)]
@@ -346,7 +343,6 @@ class Router:
                 for n in nets:
                     wide = m.new_bool_var("")
                     m.add_bool_or([x1[n, v].Not() for v in block] + [wide])
-                    self.wide[n, c, k] = wide
                     for side in (k - 1, k + across):
                         others = [runs[o, c, side] for o in nets if o != n and (o, c, side) in runs]
                         if others:
@@ -656,18 +652,10 @@ class Router:
         deterministic limit covers every round of the stage together.
         """
         m = self.model
-        if objective is None:
-            m.clear_objective()
-        elif sense == "min":
-            m.minimize(objective)
-        else:
-            m.maximize(objective)
+        set_objective(m, objective, sense)
         spent = 0.0
         for count in range(1, rounds + 1):
-            solver = cp_model.CpSolver()
-            solver.parameters.num_workers = 1
-            solver.parameters.random_seed = SEED
-            solver.parameters.max_deterministic_time = max(float(limit) - spent, 1e-6)
+            solver = single_solver(max(float(limit) - spent, 1e-6))
             # probing costs more wall time each round than it saves over many short rounds
             solver.parameters.cp_model_probing_level = 0
             status = solver.solve(m)

@@ -38,20 +38,28 @@ def progress(record):
           file=sys.stderr, flush=True)
 
 
-def solve_stage(model, cell, part, stage, limit, log, objective=None, sense="min", hint_from=None):
-    """Solve one proven stage. Anything but OPTIMAL stops the build."""
-    if objective is not None:
-        if sense == "min":
-            model.minimize(objective)
-        else:
-            model.maximize(objective)
-    else:
+def set_objective(model, objective=None, sense="min"):
+    if objective is None:
         model.clear_objective()
+    elif sense == "min":
+        model.minimize(objective)
+    else:
+        model.maximize(objective)
 
+
+def single_solver(limit):
+    """One worker, the fixed seed and a deterministic limit, so that every run is repeatable."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = float(limit)
+    return solver
+
+
+def solve_stage(model, cell, part, stage, limit, log, objective=None, sense="min"):
+    """Solve one proven stage. Anything but OPTIMAL stops the build."""
+    set_objective(model, objective, sense)
+    solver = single_solver(limit)
     status = solver.solve(model)
     name = solver.status_name(status)
     used = solver.response_proto.deterministic_time
