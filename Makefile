@@ -10,10 +10,13 @@ TIMED := $(PYTHON) -m epoch_trim.timed
 
 CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
 # cells with Liberty, specify delays and a datasheet
-MODELLED := ep_holdbuf_1 ep_dly4_1
+MODELLED := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-SOURCES := $(wildcard src/epoch_trim/*.py templates/*.j2) block/flow/make_tracks.tcl
-CHARACTERISER := src/epoch_trim/characterise.py signoff/epoch_trim.limits.toml
+# what the layout generator reads; the characteriser and the Liberty and datasheet writers are left out
+SOURCES := $(filter-out $(addprefix src/epoch_trim/,characterise.py logic.py liberty.py datasheet.py readme.py), \
+    $(wildcard src/epoch_trim/*.py)) $(wildcard templates/cell.*.j2) block/flow/make_tracks.tcl
+CHARACTERISER := src/epoch_trim/characterise.py src/epoch_trim/logic.py signoff/epoch_trim.limits.toml \
+    $(foreach cell,$(MODELLED),cells/$(cell)/$(cell).toml) cells/ep_celem2_1/kit_celem2.spice
 
 .PHONY: all cells extract characterise liberty views readme check test signoff clean
 .DELETE_ON_ERROR:

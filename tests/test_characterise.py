@@ -5,15 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from epoch_trim import characterise
-from epoch_trim.characterise import CharacteriseError, Ports
+from epoch_trim import characterise, logic
+from epoch_trim.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
 LIMITS = ROOT / "signoff" / "epoch_trim.limits.toml"
 CELL = "ep_holdbuf_1"
+ELEMENT = "ep_celem2_1"
 TYPICAL = "typ_1p20V_25C"
-PORTS = Ports(("A", "Y", "VDD", "VSS"), "A", "Y", "VDD", "VSS")
 SMALL_GRID = ((0.0966, 0.6408), (0.0234, 0.108))
 SECTIONS = {
     "typ_1p20V_25C": ("MOSlv mos_tt", "MOShv mos_tt", "RES res_typ", "CAP cap_typ", "HBT hbt_typ", "DIO dio_tt"),
@@ -27,14 +27,23 @@ def corners():
     return {corner.name: corner for corner in characterise.load_corners(LIMITS)}
 
 
+def model(cell=CELL):
+    """The cell's model on its schematic, which has the extracted netlist's port order."""
+    return characterise.read_cell(cell, ROOT / "cells" / cell / f"{cell}.cdl", ROOT / "cells")[0]
+
+
 def arc_job(corners, work_dir, grid=SMALL_GRID):
-    jobs = characterise.cell_jobs(CELL, ROOT / "build" / "extracted" / f"{CELL}.spice", PORTS,
-                                  [corners[TYPICAL]], work_dir, grid)
-    return jobs[TYPICAL, "arc"]
+    jobs = characterise.cell_jobs(model(), [corners[TYPICAL]], work_dir, grid)
+    return jobs[TYPICAL, "A->Y"]
 
 
 def lines_starting(text, word):
     return [line for line in text.splitlines() if line.startswith(word)]
+
+
+def pwl(block, pin):
+    line = next(line for line in block if line.startswith(f"alter @v{pin}[pwl]"))
+    return [float(word) for word in line.split("= [")[1].split()[:-1]]
 
 
 # DECKS
@@ -50,7 +59,8 @@ def test_deck_loads_the_corner_sections_from_pdk_root(name, corners, monkeypatch
     root = tmp_path / "pdk"
     monkeypatch.setenv("PDK_ROOT", str(root))
     corner = corners[name]
-    deck = characterise.arc_deck(CELL, "cell.spice", PORTS, corner)
+    [group] = model().function.groups("A")
+    deck = characterise.arc_deck(model(), group, corner)
     models = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
     libs = lines_starting(deck.text, ".lib")
@@ -72,7 +82,8 @@ def test_spiceinit_has_one_thread_and_the_kit_models(monkeypatch, tmp_path):
 
 def test_arc_deck_runs_every_grid_point_with_a_full_swing_ramp(corners):
     corner = corners[TYPICAL]
-    deck = characterise.arc_deck(CELL, "cell.spice", PORTS, corner)
+    [group] = model().function.groups("A")
+    deck = characterise.arc_deck(model(), group, corner)
     assert deck.transients == 49
     assert len(lines_starting(deck.text, "tran ")) == 49
     assert len(lines_starting(deck.text, 'echo "measured')) == 49
@@ -81,9 +92,60 @@ def test_arc_deck_runs_every_grid_point_with_a_full_swing_ramp(corners):
     assert (point.label, point.ramp) == ("1,1", pytest.approx(0.0966e-9 / 0.6))
     block = deck.text.split("alter cload = ")[1 + 8].splitlines()
     assert block[0] == "2.34e-14"
-    levels = [float(word) for word in block[1].split("= [")[1].split()[:-1]]
+    levels = pwl(block, "a")
     assert levels[4] - levels[2] == pytest.approx(point.ramp)
-    assert (levels[3], levels[5]) == (0, corner.vdd)
+    assert (levels[3], levels[5], levels[7], levels[9]) == (0, corner.vdd, corner.vdd, 0)
+    assert levels[2] == pytest.approx(point.starts[0]) and levels[6] == pytest.approx(point.starts[1])
+
+
+def test_element_deck_starts_at_the_held_state(corners):
+    corner = corners[TYPICAL]
+    element = model(ELEMENT)
+    groups = {group.when: group for group in element.function.groups("A")}
+    deck = characterise.arc_deck(element, groups["!B"], corner, SMALL_GRID)
+    assert ".ic v(y)=1.2" in deck.text.splitlines()
+    point = deck.points[0]
+    block = deck.text.split("alter cload = ")[1].splitlines()
+
+    # A high and B low with Y held high, then the measured A down
+    assert len(point.starts) == 1 and point.ramps == (point.ramp,)
+    assert pwl(block, "a") == pytest.approx([0, 1.2, point.starts[0], 1.2, point.starts[0] + point.ramp, 0,
+                                             point.end, 0])
+    assert pwl(block, "b") == [0, 0, point.end, 0]
+    measures = [line for line in block if line.startswith("meas tran delay_")]
+    assert measures == [f"meas tran delay_0 trig v(a) val=0.6 td={point.starts[0]:.9g} fall=1 "
+                        f"targ v(y) val=0.6 td={point.starts[0]:.9g} fall=1"]
+    assert deck.names[point.label] == ("delay_0", "transition_0", "charge_0", "level_0", "level_1")
+
+
+def test_buffer_deck_has_no_initial_condition(corners):
+    [group] = model().function.groups("A")
+    assert ".ic" not in characterise.arc_deck(model(), group, corners[TYPICAL], SMALL_GRID).text
+
+
+def test_element_has_two_runs_of_pins_and_a_run_a_group(corners, tmp_path):
+    jobs = characterise.cell_jobs(model(ELEMENT), [corners[TYPICAL]], tmp_path, SMALL_GRID)
+    assert sorted(part for _, part in jobs) == ["A->Y when !B", "A->Y when B", "B->Y when !A", "B->Y when A",
+                                                "hold", "pins"]
+    hold = jobs[TYPICAL, "hold"].deck.text
+    assert ".nodeset v(y)=1.2" in hold.splitlines()
+    assert hold.count("\nop\n") == 3 and "tran " not in hold
+    assert jobs[TYPICAL, "pins"].deck.text.count("\nop\n") == 3
+
+
+def test_ports_come_from_the_subcircuit_and_the_function(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt ep_fake_1 B A VSS Y VDD\n.ends\n")
+    made = characterise.make_model("ep_fake_1", netlist, "Y", "A & B")
+    assert (made.ports.inputs, made.ports.power, made.ports.ground) == (("B", "A"), "VDD", "VSS")
+    with pytest.raises(CharacteriseError, match="reads no B"):
+        characterise.make_model("ep_fake_1", netlist, "Y", "A")
+    with pytest.raises(CharacteriseError, match="not inputs, the output Z"):
+        characterise.make_model("ep_fake_1", netlist, "Z", "A")
+    with pytest.raises(CharacteriseError, match="has no .subckt ep_other_1"):
+        characterise.make_model("ep_other_1", netlist, "Y", "A")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.make_model("ep_fake_1", netlist, "Y", "A + B")
 
 
 def test_ngspice_runs_in_its_folder_with_the_kit_named(corners, monkeypatch, tmp_path):
@@ -107,14 +169,14 @@ def test_ngspice_runs_in_its_folder_with_the_kit_named(corners, monkeypatch, tmp
 def test_clean_output_parses(corners, tmp_path):
     results = arc_job(corners, tmp_path).parse((CASES / "arc_good.out").read_text())
     assert sorted(results) == ["0,0", "0,1", "1,0", "1,1"]
-    assert results["0,0"]["delay_rise"] == pytest.approx(1.75773e-10)
-    assert results["1,1"]["charge_rise"] == pytest.approx(-1.3197e-13)
+    assert results["0,0"]["delay_0"] == pytest.approx(1.81021e-10)
+    assert results["1,1"]["charge_0"] == pytest.approx(-1.32428e-13)
 
 
 @pytest.mark.parametrize("case, phrase", [
-    ("arc_missing.out", "measurement delay_fall is missing at 1,0"),
-    ("arc_not_a_number.out", "measurement charge_rise at 0,1 is not a number: 'nan'"),
-    ("arc_unparsed.out", "cannot parse the ngspice line 'measured 1,1 delay_rise=5.77454E-10"),
+    ("arc_missing.out", "measurement delay_1 is missing at 1,0"),
+    ("arc_not_a_number.out", "measurement charge_0 at 0,1 is not a number: 'nan'"),
+    ("arc_unparsed.out", "cannot parse the ngspice line 'measured 1,1 delay_0=5.87214E-10"),
 ])
 def test_bad_output_names_cell_arc_and_corner(case, phrase, corners, tmp_path):
     with pytest.raises(CharacteriseError) as caught:
@@ -148,24 +210,78 @@ def test_negative_delay_fails():
         characterise.check_delays([[-0.01, 0.2, 0.3]], LOADS, f"{CELL} A->Y {TYPICAL}")
 
 
+# LEVELS AND STATES
+
+STEPS = (logic.Step("A", True, (1,), 1), logic.Step("A", False, (0,), 0))
+
+
+@pytest.mark.parametrize("error, fails", [(0.0119, False), (0.0121, True)])
+def test_output_level_within_one_percent_of_the_rail(error, fails):
+    values = {"level_0": 0.0, "level_1": 1.2 - error, "level_2": 0.0}
+    if fails:
+        with pytest.raises(CharacteriseError, match="Y is at 1.188 V after input change 1, not settled at 1.2 V"):
+            characterise.check_levels(values, "0,0", STEPS, 1.2, "where")
+    else:
+        characterise.check_levels(values, "0,0", STEPS, 1.2, "where")
+    values = {"level_0": 0.0, "level_1": 1.2, "level_2": error}
+    if fails:
+        with pytest.raises(CharacteriseError, match="after input change 2"):
+            characterise.check_levels(values, "0,0", STEPS, 1.2, "where")
+
+
+def test_output_at_the_other_rail_fails():
+    with pytest.raises(CharacteriseError, match="before the first input change, not settled at 0 V"):
+        characterise.check_levels({"level_0": 1.2, "level_1": 1.2, "level_2": 0.0}, "0,0", STEPS, 1.2, "where")
+
+
+def test_leakage_needs_the_state_and_a_positive_power():
+    states = characterise.resting_states(model(ELEMENT))
+    currents = {label: {"supply_current": -1e-10, "output_level": state * 1.2, "input_current_a": 0.0,
+                        "input_current_b": 0.0} for label, _, state, _ in states}
+    watts = characterise.leakage_states(currents, states, 1.2, "where", inputs=("A", "B"))
+    assert len(watts) == 6 and all(value == pytest.approx((1.2e-10, 1.2e-10)) for value in watts.values())
+
+    label, _, state, when = next(state for state in states if state[3] == "!A&B&Y")
+    wrong = dict(currents, **{label: dict(currents[label], output_level=0.0)})
+    with pytest.raises(CharacteriseError, match="at !A&B&Y Y rests at 0 V, not 1.2 V"):
+        characterise.leakage_states(wrong, states, 1.2, "where", inputs=("A", "B"))
+    wrong = dict(currents, **{label: dict(currents[label], supply_current=1e-12)})
+    with pytest.raises(CharacteriseError, match="not a leakage"):
+        characterise.leakage_states(wrong, states, 1.2, "where", inputs=("A", "B"))
+
+
+def test_leakage_counts_the_inputs_held_high():
+    states = characterise.resting_states(model(ELEMENT))
+    currents = {label: {"supply_current": -1e-10, "output_level": state * 1.2, "input_current_a": -2e-11,
+                        "input_current_b": -5e-11} for label, _, state, _ in states}
+    watts = characterise.leakage_states(currents, states, 1.2, "where", inputs=("A", "B"))
+    assert watts[(0, 0), 0] == pytest.approx((1.2e-10, 1.2e-10))
+    assert watts[(1, 0), 1] == pytest.approx((1.2e-10, 1.2 * 1.2e-10))
+    assert watts[(0, 1), 0] == pytest.approx((1.2e-10, 1.2 * 1.5e-10))
+    assert watts[(1, 1), 1] == pytest.approx((1.2e-10, 1.2 * 1.7e-10))
+
+
 # ONE REAL RUN
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on the PATH, so the cell cannot be extracted"
+    assert signoff, "signoff is not on the PATH, so the cells cannot be extracted"
     out = tmp_path_factory.mktemp("extract")
-    done = subprocess.run([signoff, "extract", "signoff/epoch_trim.toml", CELL, "--out", str(out / "signoff"),
-                           "--to", str(out / "extracted")], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([signoff, "extract", "signoff/epoch_trim.toml", CELL, ELEMENT, "--out",
+                           str(out / "signoff"), "--to", str(out / "extracted")], cwd=ROOT, capture_output=True,
+                          text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return out / "extracted" / f"{CELL}.spice"
+    return out / "extracted"
 
 
 def test_typical_corner_on_a_small_grid(extracted, corners, tmp_path):
-    data = characterise.characterise_cell(CELL, extracted, [corners[TYPICAL]], tmp_path, workers=2, grid=SMALL_GRID)
+    data = characterise.characterise_cell(CELL, extracted / f"{CELL}.spice", [corners[TYPICAL]], tmp_path,
+                                          workers=2, grid=SMALL_GRID, cells_dir=ROOT / "cells")
     one = data[TYPICAL]
     assert one.transients == {"A->Y": 4, "capacitance": 1}
-    arc = one.arcs[0]
+    [arc] = one.arcs
+    assert (arc.when, arc.sense, arc.edges) == ("", "positive_unate", ["rise", "fall"])
     for table in (arc.cell_rise, arc.cell_fall):
         for row in table:
             assert all(value > 0 for value in row)
@@ -173,3 +289,18 @@ def test_typical_corner_on_a_small_grid(extracted, corners, tmp_path):
     assert all(value > 0 for table in (arc.rise_transition, arc.fall_transition) for row in table for value in row)
     assert one.capacitance["A"]["rise"] > 0 and one.capacitance["A"]["fall"] > 0
     assert one.leakage["!A"] > 0 and one.leakage["A"] > 0
+
+
+def test_element_rises_when_both_inputs_are_high_and_falls_when_both_are_low(extracted, corners, tmp_path):
+    data = characterise.characterise_cell(ELEMENT, extracted / f"{ELEMENT}.spice", [corners[TYPICAL]], tmp_path,
+                                          workers=2, grid=SMALL_GRID, cells_dir=ROOT / "cells")
+    one = data[TYPICAL]
+    arcs = {(arc.related, arc.when): arc for arc in one.arcs}
+    assert sorted(arcs) == [("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+    for pin, other in (("A", "B"), ("B", "A")):
+        rising, falling = arcs[pin, other], arcs[pin, f"!{other}"]
+        assert (rising.edges, falling.edges) == (["rise"], ["fall"])
+        assert rising.cell_fall is None and falling.cell_rise is None
+        assert all(value > 0 for row in rising.cell_rise + falling.cell_fall for value in row)
+    assert one.sequential and len(one.leakage) == 6
+    assert all(value > 0 for value in one.leakage.values())

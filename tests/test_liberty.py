@@ -33,7 +33,8 @@ def text(value):
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     root = tmp_path_factory.mktemp("liberty")
-    record = CellData(CELL, CORNER, TRANSITIONS, LOADS, ["A"], {"Y": "A"}, [Arc("A", "Y", "positive_unate", **TABLES)],
+    record = CellData(CELL, CORNER, TRANSITIONS, LOADS, ["A"], {"Y": "A"}, False,
+                      [Arc("A", "Y", "", "positive_unate", ["rise", "fall"], **TABLES)],
                       {"A": {"rise": 0.00389, "fall": 0.00379}}, {"!A": 104.7, "A": 47.8}, 76.25,
                       {"A->Y": 4, "capacitance": 1})
     (root / "char").mkdir()
@@ -105,11 +106,95 @@ def test_pins_in_order_with_values(written):
 
 
 def test_table_of_the_wrong_shape_fails(tmp_path):
-    record = json.loads(CellData(CELL, CORNER, TRANSITIONS, LOADS, ["A"], {"Y": "A"},
-                                 [Arc("A", "Y", "positive_unate", **TABLES)], {"A": {"rise": 0.0039, "fall": 0.0038}},
-                                 {"!A": 1.0, "A": 1.0}, 1.0, {}).to_json())
+    record = json.loads(CellData(CELL, CORNER, TRANSITIONS, LOADS, ["A"], {"Y": "A"}, False,
+                                 [Arc("A", "Y", "", "positive_unate", ["rise", "fall"], **TABLES)],
+                                 {"A": {"rise": 0.0039, "fall": 0.0038}}, {"!A": 1.0, "A": 1.0}, 1.0, {}).to_json())
     record["arcs"][0]["cell_fall"] = [[0.181, 0.368]]
     path = tmp_path / f"{CELL}.{CORNER.name}.json"
     path.write_text(json.dumps(record))
     with pytest.raises(liberty.LibertyError, match="A->Y cell_fall is not 2 by 2"):
         liberty.read_record(path)
+
+
+# STATE-HOLDING CELL
+
+ELEMENT = "ep_fake_2"
+RISING = {name: TABLES[name] for name in ("cell_rise", "rise_transition", "rise_energy")}
+FALLING = {name: TABLES[name] for name in ("cell_fall", "fall_transition", "fall_energy")}
+FUNCTION = "(A & B) | (Y & (A | B))"
+
+
+def element_record(**changes):
+    arcs = [Arc("A", "Y", "B", "positive_unate", ["rise"], **RISING),
+            Arc("A", "Y", "!B", "positive_unate", ["fall"], **FALLING),
+            Arc("B", "Y", "A", "positive_unate", ["rise"], **RISING),
+            Arc("B", "Y", "!A", "positive_unate", ["fall"], **FALLING)]
+    record = CellData(ELEMENT, CORNER, TRANSITIONS, LOADS, ["A", "B"], {"Y": FUNCTION}, True, arcs,
+                      {"A": {"rise": 0.0034, "fall": 0.0033}, "B": {"rise": 0.0037, "fall": 0.0036}},
+                      {"!A&!B&!Y": 132.8, "!A&B&!Y": 124.9, "!A&B&Y": 136.9}, 131.5, {})
+    record = json.loads(record.to_json())
+    record.update(changes)
+    return record
+
+
+@pytest.fixture(scope="module")
+def element(tmp_path_factory):
+    root = tmp_path_factory.mktemp("element")
+    (root / "char").mkdir()
+    (root / "char" / f"{ELEMENT}.{CORNER.name}.json").write_text(json.dumps(element_record()))
+    (root / "cells" / ELEMENT).mkdir(parents=True)
+    (root / "cells" / ELEMENT / f"{ELEMENT}.lef").write_text(LEF.replace(CELL, ELEMENT))
+    path = liberty.write_library(CORNER.name, root / "char", [ELEMENT], root / "lib", root / "cells")
+    return parse_liberty(path.read_text()).get_group("cell")
+
+
+def test_statetable_holds_when_the_inputs_differ(element):
+    table = element.get_group("statetable")
+    assert table.args == ["A B", "IQ"]
+    rows = [row.strip() for row in text(table["table"]).replace("\\\n", "").split(",")]
+    assert rows == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+    output = element.get_group("pin", "Y")
+    assert text(output["state_function"]) == "IQ"
+    assert output.get("function") is None
+
+
+def test_each_when_has_its_own_timing_and_power(element):
+    output = element.get_group("pin", "Y")
+    timings = {(text(group["related_pin"]), text(group["when"])): group for group in output.get_groups("timing")}
+    assert sorted(timings) == [("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+    rising = timings["A", "B"]
+    assert text(rising["sdf_cond"]) == "B == 1'b1"
+    assert text(timings["A", "!B"]["sdf_cond"]) == "B == 1'b0"
+    assert [group.args for group in rising.get_groups("cell_rise")] == [["TIMING_DELAY_2x2ds1"]]
+    assert rising.get_groups("cell_fall") == [] and rising.get_groups("fall_transition") == []
+    assert timings["A", "!B"].get_groups("cell_rise") == []
+    powers = {(text(group["related_pin"]), text(group["when"])): group for group in output.get_groups("internal_power")}
+    assert powers["A", "B"].get_groups("fall_power") == []
+    assert powers["A", "!B"].get_group("fall_power").get_array("values").tolist() == TABLES["fall_energy"]
+
+
+def test_leakage_states_name_the_output(element):
+    states = {text(group["when"]): group["value"] for group in element.get_groups("leakage_power")}
+    assert states == {"!A&!B&!Y": 132.8, "!A&B&!Y": 124.9, "!A&B&Y": 136.9}
+
+
+@pytest.mark.parametrize("change, phrase", [
+    ({"edges": []}, "has edges [], not rise, fall or both"),
+    ({"edges": ["rise", "rise"]}, "not rise, fall or both"),
+    ({"edges": ["rise", "fall"]}, "A->Y when B cell_fall is not 2 by 2"),
+    ({"cell_fall": TABLES["cell_fall"]}, "A->Y when B has a cell_fall table but no fall edge"),
+])
+def test_tables_must_match_the_edges(change, phrase, tmp_path):
+    record = element_record()
+    record["arcs"][0].update(change)
+    path = tmp_path / f"{ELEMENT}.{CORNER.name}.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(liberty.LibertyError) as caught:
+        liberty.read_record(path)
+    assert phrase in str(caught.value)
+
+
+def test_a_toggling_function_has_no_statetable():
+    record = element_record(functions={"Y": "A ^ Y"})
+    with pytest.raises(liberty.LibertyError, match="toggles at"):
+        liberty.statetable(record)

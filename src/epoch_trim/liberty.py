@@ -1,18 +1,21 @@
 import argparse
+import itertools
 import json
 import sys
 from pathlib import Path
 
 import jinja2
 
+from . import logic
 from .template import TemplateError, read_macro_size
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
 MAX_CAPACITANCE = 0.3
-KEYS = ("cell", "corner", "transitions", "loads", "inputs", "functions", "arcs", "capacitance",
+KEYS = ("cell", "corner", "transitions", "loads", "inputs", "functions", "sequential", "arcs", "capacitance",
         "leakage", "leakage_average")
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
+TABLES = {"rise": ("cell_rise", "rise_transition", "rise_energy"),
+          "fall": ("cell_fall", "fall_transition", "fall_energy")}
 
 
 class LibertyError(Exception):
@@ -56,15 +59,52 @@ def read_record(path):
         raise LibertyError(f"{path}: no {', '.join(missing)}")
     shape = (len(record["transitions"]), len(record["loads"]))
     for arc in record["arcs"]:
-        for table in TABLES:
-            values = arc.get(table)
-            if not values or len(values) != shape[0] or any(len(line) != shape[1] for line in values):
-                raise LibertyError(f"{path}: {arc.get('related')}->{arc.get('pin')} {table} is not "
-                                   f"{shape[0]} by {shape[1]}")
-    for pin in record["inputs"]:
-        if set(record["capacitance"].get(pin, {})) != {"rise", "fall"}:
-            raise LibertyError(f"{path}: no rise and fall capacitance for {pin}")
+        name = f"{arc.get('related')}->{arc.get('pin')}" + (f" when {arc['when']}" if arc.get("when") else "")
+        edges = arc.get("edges")
+        if not edges or set(edges) - set(TABLES) or len(set(edges)) != len(edges):
+            raise LibertyError(f"{path}: {name} has edges {edges}, not rise, fall or both")
+        for edge in TABLES:
+            for table in TABLES[edge]:
+                values = arc.get(table)
+                if edge not in edges:
+                    if values is not None:
+                        raise LibertyError(f"{path}: {name} has a {table} table but no {edge} edge")
+                    continue
+                if not values or len(values) != shape[0] or any(len(line) != shape[1] for line in values):
+                    raise LibertyError(f"{path}: {name} {table} is not {shape[0]} by {shape[1]}")
     return record
+
+
+def sdf_condition(when):
+    """Liberty's when in SDF's words: A&!B is A == 1'b1 && B == 1'b0."""
+    words = []
+    for literal in filter(None, when.split("&")):
+        name = literal.lstrip("!")
+        words.append(f"{name} == 1'b{0 if literal.startswith('!') else 1}")
+    return " && ".join(words)
+
+
+def statetable(record):
+    """The statetable of a state-holding cell, on its inputs and the internal node IQ, in one
+    string; '' for a cell whose output is a function of its inputs."""
+    if not record["sequential"]:
+        return ""
+    [(output, text)] = record["functions"].items()
+    try:
+        function = logic.Function(output, text, record["inputs"])
+    except logic.LogicError as error:
+        raise LibertyError(f"{record['cell']}: {error}") from None
+    rows = []
+    for vector in sorted(itertools.product((0, 1), repeat=len(record["inputs"]))):
+        low, high = function.next(vector, 0), function.next(vector, 1)
+        if (low, high) == (0, 1):
+            result = "N"
+        elif low == high:
+            result = "H" if low else "L"
+        else:
+            raise LibertyError(f"{record['cell']}: {output} = {text} toggles at {function.vector_text(vector)}")
+        rows.append(" ".join("H" if value else "L" for value in vector) + f" : - : {result}")
+    return ", \\\n              ".join(rows)
 
 
 def grid_names(transitions, loads):
@@ -89,8 +129,12 @@ def library_text(corner_name, records, areas, source):
             raise LibertyError(f"{corner_name}: two cells have {grid['delay']} grids with other indices")
         capacitance = {pin: dict(values, average=(values["rise"] + values["fall"]) / 2)
                        for pin, values in record["capacitance"].items()}
+        arcs = [dict(arc, sdf_cond=sdf_condition(arc["when"]),
+                     delay_tables=[table for edge in arc["edges"] for table in TABLES[edge][:2]],
+                     power_tables=[(f"{edge}_power", TABLES[edge][2]) for edge in arc["edges"]])
+                for arc in record["arcs"]]
         cells.append(dict(record, name=record["cell"], area=areas[record["cell"]], grid=grid,
-                          capacitance=capacitance))
+                          capacitance=capacitance, arcs=arcs, statetable=statetable(record)))
 
     name = f"epoch_trim_{corner_name}"
     transitions = max(max(record["transitions"]) for record in records)

@@ -95,11 +95,30 @@ def grid_point(record):
     return record["transitions"].index(TRANSITION), record["loads"].index(LOAD)
 
 
-def specify_delays(record):
-    """Delays at the kit's grid point, read from one characterisation record."""
+def point_value(table, record):
     row, column = grid_point(record)
-    return {(arc["related"], arc["pin"]): (arc["cell_rise"][row][column], arc["cell_fall"][row][column])
-            for arc in record["arcs"]}
+    return table[row][column]
+
+
+def specify_delays(record):
+    """Delays at the kit's grid point, read from one characterisation record: for each input and
+    output, the slowest rise and the slowest fall over its timing groups (their whens)."""
+    delays = {}
+    for arc in record["arcs"]:
+        key = (arc["related"], arc["pin"])
+        rise, fall = delays.get(key, (None, None))
+        if arc.get("cell_rise"):
+            value = point_value(arc["cell_rise"], record)
+            rise = value if rise is None else max(rise, value)
+        if arc.get("cell_fall"):
+            value = point_value(arc["cell_fall"], record)
+            fall = value if fall is None else max(fall, value)
+        delays[key] = (rise, fall)
+    for (related, pin), (rise, fall) in delays.items():
+        if rise is None or fall is None:
+            raise ValueError(f"{record['cell']}: {related} moves {pin} only one way, so no specify delay has "
+                             f"both a rise and a fall")
+    return delays
 
 
 def main(argv=None):

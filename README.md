@@ -12,7 +12,7 @@ The cells sit in the kit's CoreSite rows (3.78 um high) beside its own cells, wi
 |---|---|---|---|---|
 | [ep_holdbuf_1](cells/ep_holdbuf_1/ep_holdbuf_1.md) | Hold-fix buffer, Y = A. | 2.88 × 3.78 | 10.89 | nothing pending |
 | [ep_dly4_1](cells/ep_dly4_1/ep_dly4_1.md) | Delay cell, Y = A, four inverting stages. | 4.8 × 3.78 | 18.14 | nothing pending |
-| [ep_celem2_1](cells/ep_celem2_1/ep_celem2_1.md) | Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x. | 4.32 × 3.78 | 16.33 | 2 open in signoff/pending |
+| [ep_celem2_1](cells/ep_celem2_1/ep_celem2_1.md) | Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x. | 4.32 × 3.78 | 16.33 | nothing pending |
 
 <!-- End of the table from epoch_trim.readme. -->
 
@@ -34,7 +34,7 @@ We add the views to the design's config.mk on the ihp-sg13g2 platform:
 
 ```make
 EPOCH_TRIM = /path/to/epoch-trim
-EPOCH_TRIM_CELLS = ep_holdbuf_1 ep_dly4_1
+EPOCH_TRIM_CELLS = ep_holdbuf_1 ep_dly4_1 ep_celem2_1
 
 export ADDITIONAL_LEFS += $(foreach cell,$(EPOCH_TRIM_CELLS),$(EPOCH_TRIM)/cells/$(cell)/$(cell).lef)
 export ADDITIONAL_GDS += $(EPOCH_TRIM_CELLS:%=$(EPOCH_TRIM)/build/gds/%.gds)
@@ -46,6 +46,7 @@ export MAKE_TRACKS = $(EPOCH_TRIM)/block/flow/make_tracks.tcl
 
 - The platform builds LIB_FILES from its typical, slow and fast lists, so the Liberty must go into ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. ADDITIONAL_LIBS alone does not reach OpenROAD there.
 - The pins are drawn for the 0.48 by 0.42 um grid of block/flow/make_tracks.tcl, which differs from the platform's own tracks. The file sets Metal1 to Metal5, which covers the platform's default routing layers (Metal2 to Metal5).
+- The C-element's Liberty is a statetable with A to Y and B to Y as combinational arcs under `when` conditions, so OpenSTA times a request through it. Yosys reads it only as a black box: `read_liberty -lib` takes it, and a full `read_liberty` stops with 'Missing function on output Y of cell ep_celem2_1' (Yosys on this machine, run on lib/epoch_trim_typ_1p20V_25C.lib). The C-element is therefore instantiated, never mapped.
 - The delay and hold cells must be kept from buffer removal and resizing with set_dont_touch on their instances. global_connect skips instances that are marked do-not-touch, and the platform first runs it in the floorplan's PDN step. VDD and VSS must therefore be connected before the instances are marked (add_global_connection for each, then global_connect, for example in PRE_FLOORPLAN_TCL). A set_dont_touch in the SDC comes too early, because the SDC is read when the floorplan step loads the design.
 
 No block has been placed and routed with these cells yet, so this set-up has not been run end to end.
@@ -56,7 +57,7 @@ signoff/pending lists everything that is not done or not signed off, each with i
 
 ## Building the library
 
-Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. The characteriser runs ngspice on the netlist that `signoff extract` writes, at the three locked corners, and the Liberty in lib/ and the Verilog's specify delays come from it. See doc/template.md for the row template and doc/generator.md for the solver models.
+Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. The characteriser runs ngspice on the netlist that `signoff extract` writes, at the three locked corners, and the Liberty in lib/ and the Verilog's specify delays come from it. See doc/template.md for the row template, doc/generator.md for the solver models and doc/characterisation.md for the timing groups, stimulus and measurements.
 
 ```
 make          # build every cell (GDS in build/gds, views in build/views) and its Liberty (build/lib)

@@ -1,0 +1,42 @@
+# Characterisation
+
+We characterise each cell with ngspice 45 on build/extracted/NAME.spice, the netlist that `signoff extract` writes, so that our tables and signoff's re-simulation see the same parasitics. `make characterise` runs `epoch_trim.characterise` for every modelled cell at the three locked corners, and `make liberty` turns the records in build/char/ into lib/epoch_trim_CORNER.lib, the Verilog specify delays and the datasheets.
+
+## Timing groups
+
+The characteriser reads the cell's one output function from its options file and works out the timing groups from it (src/epoch_trim/logic.py). A group is one input together with a state of the other inputs under which that input moves the output. Groups that behave alike under every state of the other inputs are merged into one group with no `when`. For the delay cells this leaves one positive-unate group, A to Y.
+
+A function that names its own output holds state. For the C-element, Y = A·B + Y·(A + B), the groups are:
+
+| input | when | output edge | sense |
+|---|---|---|---|
+| A | B | rise | positive unate |
+| A | !B | fall | positive unate |
+| B | A | rise | positive unate |
+| B | !A | fall | positive unate |
+
+Liberty gets a statetable on the inputs and an internal node IQ, with `state_function : "IQ"` on Y, and one `timing` and one `internal_power` group for each row above, each with its `when` and `sdf_cond` and only the tables of its own edge. OpenSTA reads this form without a warning and times A and B as combinational inputs of Y (see the architecture notes).
+
+## Stimulus
+
+A group's transient starts just before its first edge, with the inputs held at that state. For a cell that holds state, the output is set there by an initial condition (`.ic`), which ngspice holds while it solves the operating point and then releases. For the C-element's A-falls group this is A high and B low with Y high, and then A falls. Where a group has both edges, as in the delay cells, the second follows the first in the same transient, and any input changes needed between them are found by a shortest walk of single input changes. Each measured change is a straight ramp at the grid point's slew, followed by twice the ramp, 5 ns and 40 ns/pF of the load to settle. After the start and after every change, the output must lie within 1% of VDD of the rail that the function gives, or the run fails with the cell, group, corner and grid point named.
+
+One ngspice process runs the 49 grid points of one group at one corner, with `alter` between transients, in its own folder and with one thread. All runs of all cells and corners share one pool with a worker for each core that the process may use.
+
+## Measurements
+
+| figure | how |
+|---|---|
+| delay | input at 50% to output at 50%, both searched from the start of the measured change |
+| slew | output 20% to 80% |
+| internal energy | supply charge times VDD over the change's window, less the leakage of the state before (to the ramp's halfway point) and after, and less the load's C·VDD² where the output rises |
+| pin capacitance | charge into the input over its swing, the input raised and lowered from all inputs low at 96.6 ps and 1 fF; rise and fall kept apart |
+| leakage | power delivered by VDD and by the inputs held high, at an operating point in every resting state that the cell reaches from all inputs low; gate leakage into a high input counts |
+
+A state-holding cell has two resting states for some inputs. Its operating points are solved in two runs, one with a nodeset on the output at 0 V and one at VDD, and the output must rest at the expected rail. The C-element so has six leakage states, named as in the kit's latches (for example `!A&B&Y`), and its cell leakage is their mean.
+
+Delays must grow with load along every row of a table and no delay or slew may be negative or zero. A failed simulation, a missing or non-numeric measurement, or a line that does not parse stops the run.
+
+## Kit reference for the C-element
+
+The kit has no C-element. Its datasheet sets ours beside one built from kit gates: sg13g2_and2_1 and sg13g2_or2_1 into sg13g2_a21o_1, with Y fed back to A2 (cells/ep_celem2_1/kit_celem2.spice). This circuit is characterised in the same run, at the kit's grid point only, on the kit's schematic netlists (sg13g2_stdcell.spice), which carry device junctions but no wiring parasitics.
