@@ -213,6 +213,76 @@ Connectivity by cuts, the span of a net and the crossing rule changed the layout
      - Not changed.
      - Listed in signoff/pending (brief:router:access_between_pins).
 
+Findings 23 and 24 on placement
+-------------------------------
+
+These two findings of the layout-model review concern placement and are taken with the placement-density change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 23
+     - high
+     - A split column with a 0.74 um n device and a p device whose Activ starts at 2.16 um leaves 0.82 um for two gate pads that need 0.92 um.
+     - Split gates are not built yet; every column carries one gate net, so no such column is drawn.
+     - tests/cases/cells/tgate_mux2 (0.74 and 1.00 um pass devices) is written and does not build, for another reason (its pass inputs are taken as outputs); it stands in signoff/pending with brief:generator:split_gates. The unit test of the split rule comes with split gates.
+   * - 24
+     - high
+     - Three gates of different nets at the 0.31 um pitch leave the middle pad a 0.13 um window.
+     - Only two gates of one net stand at the tight pitch, where pads and lines of one net may touch; gates of different nets keep the contacted pitch. Gate contacts on one track keep Cnt_b by their drawn distance, which keeps the two contacts of a tight pair off one track.
+     - tests/test_cases.py::test_only_gates_of_one_net_stand_tight (three_gate_stack has no tight pair, stack2_inverter has one), tests/test_brute.py::test_stack_of_two_gate_nets_stays_contacted, tests/test_route.py::test_contacts_of_a_tight_pair_keep_cnt_b (it fails with the earlier rule, which excluded contacts on neighbouring columns only), and ep_celem2_1 built with every stage OPTIMAL (tests/test_route.py::test_every_stage_proven).
+
+Review of the placement-density change
+--------------------------------------
+
+Shared diffusion at unequal widths, the tight pitch and long channels changed the layout model, so one fresh reviewer read only the requirements of the placement-density issue and the plan as built (doc/generator.md and the change), and hunted faults with cases of its own: small schematics, random slices against the brute force, and the kit's DRC and LVS through signoff on the built cases. Solver and brute force agreed on 200 random slices of 3 to 5 devices and 60 of up to 6 under both sharing rules, and LVS passed on every cell it built. The fixes were checked by building the failing cases again and running `signoff run --only drc,lvs` on them together with tight3_equal and stack3_stack3: all nine passed. That run is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 32
+     - high
+     - A stacked inverter whose stack devices differ in width (0.42 and 0.74 um n): at the tight pitch the step, Gat_d from the narrower gate, left 0.11 um of Activ past the wider gate, and the kit's DRC reported Act.c (0.23 um) twice.
+     - Only a node shared at equal widths, by two gates of the minimum length, makes a tight pair (place.inner_nets, Frame.is_tight).
+     - tests/cases/cells/tight_unequal, built with no tight pair (tests/test_cases.py::test_only_gates_of_one_net_stand_tight), and tests/test_brute.py::test_inner_nets_are_two_ends_of_one_row.
+   * - 33
+     - high
+     - A two-high and a three-high stack on one input: a contact pad on a gate of a tight pair came 0.095 um from the other gate's line, where no bridge joined them on that track (Gat.b, three markers).
+     - A pad on a gate of a tight pair needs the bridge between the two on its track.
+     - tests/cases/cells/stack2_stack3_one_input, built in CI by tests/test_cases.py and DRC clean in the trial run above.
+   * - 34
+     - medium
+     - Two places of one net two columns apart beside a tight column stand 0.41 um apart, a 0.15 um notch, and were joined only through another track (M1.b).
+     - Two places of one net on a track that come closer than M1_b without touching hold every place between them.
+     - tests/cases/cells/notch_beside_tight, built in CI by tests/test_cases.py and DRC clean in the trial run above.
+   * - 35
+     - medium
+     - A Via1 landing, 0.21 um tall, came 0.105 um from a wire drawn between two tracks of its own net one column away (M1.b, two markers). The layout came from the new placement; the reviewer could not show it on the earlier code.
+     - A landing forbids a same-net wire between tracks that comes closer than M1_b without touching it.
+     - tests/cases/cells/landing_notch, built in CI by tests/test_cases.py and DRC clean in the trial run above.
+   * - 36
+     - medium
+     - The extent ignored long gates, so two placements of one netlist with a 1.0 um gate counted the same extent and drew 3.27 and 2.40 um of devices; the wider one ran out of its limit at 3.84 um.
+     - The extent adds each slot's extra gate length, in the solver and in the brute force.
+     - tests/cases/cells/long_columns_a, whose extent must count the long gate (tests/test_cases.py::test_long_gates_count_in_the_extent); it routes at 3.36 um in the trial run.
+   * - 37
+     - low
+     - The report's sentence and two tests wrote the pitches as numbers.
+     - The report takes them from the build, and the tests from the template.
+     - The cell reports.
+
 Cases from a second review of the plan
 --------------------------------------
 

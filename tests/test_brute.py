@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from epoch_trim import brute, netlist, place, solve
+from epoch_trim.geometry import nm
 from epoch_trim.netlist import Device
+from epoch_trim.template import Template
 
 HERE = Path(__file__).resolve().parent
 CELLS = HERE.parent / "cells"
@@ -45,7 +47,7 @@ def check_placement(result):
 
 def compare(cell, slice_name, devices):
     result = place.place_slice(cell, slice_name, devices, SUPPLIES, LIMIT, solve.Log())
-    fewest_breaks, fewest_slots = brute.enumerate_slice(devices)
+    fewest_breaks, fewest_slots, _ = brute.enumerate_slice(devices)
 
     check_placement(result)
     assert result.breaks == fewest_breaks
@@ -100,9 +102,33 @@ def test_tiny_limit():
 
 # ROW BREAKS
 
-def test_unequal_widths_break_in_both_orders():
+def test_unequal_widths_share_in_both_orders():
     narrow = Device("MN1", "n", "x", "A", "a", "VSS", 0.42, 0.13)
     wide = Device("MN2", "n", "b", "B", "x", "VSS", 0.50, 0.13)
+
+    assert place.row_breaks([(narrow, False), (wide, False)]) == 0
+    assert place.row_breaks([(wide, True), (narrow, True)]) == 0
+
+
+def test_unequal_widths_break_where_the_cell_forbids_them():
+    narrow = Device("MN1", "n", "x", "A", "a", "VSS", 0.42, 0.13)
+    wide = Device("MN2", "n", "b", "B", "x", "VSS", 0.50, 0.13)
+
+    assert place.row_breaks([(narrow, False), (wide, False)], unequal=False) == 1
+    assert place.row_breaks([(wide, True), (narrow, True)], unequal=False) == 1
+
+
+@pytest.mark.parametrize("unequal", [True, False])
+def test_solver_and_enumeration_agree_under_either_rule(unequal):
+    schematic = netlist.read(HERE / "cases" / "unequal_widths.cdl")
+    result = place.place_slice(schematic.name, "main", schematic.devices, SUPPLIES, LIMIT, solve.Log(),
+                               unequal=unequal)
+    assert result.breaks == brute.enumerate_slice(schematic.devices, unequal)[0] == (0 if unequal else 2)
+
+
+def test_other_nets_break_at_any_widths():
+    narrow = Device("MN1", "n", "x", "A", "a", "VSS", 0.42, 0.13)
+    wide = Device("MN2", "n", "b", "B", "y", "VSS", 0.50, 0.13)
 
     assert place.row_breaks([(narrow, False), (wide, False)]) == 1
     assert place.row_breaks([(wide, True), (narrow, True)]) == 1
@@ -114,3 +140,70 @@ def test_equal_widths_share_in_both_orders():
 
     assert place.row_breaks([(left, False), (right, False)]) == 0
     assert place.row_breaks([(right, True), (left, True)]) == 0
+
+
+# TIGHT PITCH
+
+TEMPLATE = Template.load()
+PITCH = place.Pitch(2 * nm(TEMPLATE.values["column"]), nm(TEMPLATE.r["Gat_a"] + TEMPLATE.r["Gat_b"]),
+                    TEMPLATE.r["Gat_a"])
+
+
+def with_inner(devices, ports):
+    return place.Pitch(PITCH.contacted, PITCH.tight, PITCH.length,
+                       place.inner_nets(devices, SUPPLIES, ports, PITCH.length))
+
+
+@pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
+def test_case_extent_agrees(path):
+    schematic = netlist.read(path)
+    pitch = with_inner(schematic.devices, schematic.ports)
+    result = place.place_slice(schematic.name, "main", schematic.devices, SUPPLIES, LIMIT, solve.Log(), pitch=pitch)
+
+    breaks, _, extent = brute.enumerate_slice(schematic.devices, pitch=pitch)
+    assert (result.breaks, result.extent) == (breaks, extent)
+    assert result.extent == PITCH.contacted * result.slots - (PITCH.contacted - PITCH.tight) * result.tight
+
+
+def test_holdbuf_stack_stands_tight():
+    [(slice_name, devices)] = cell_slices("ep_holdbuf_1")
+    pitch = with_inner(devices, ["A", "Y"])
+    result = place.place_slice("ep_holdbuf_1", slice_name, devices, SUPPLIES, LIMIT, solve.Log(), pitch=pitch)
+
+    extent = 3 * PITCH.contacted - (PITCH.contacted - PITCH.tight)
+    assert (result.breaks, result.slots, result.tight, result.extent) == (0, 3, 1, extent)
+    assert brute.enumerate_slice(devices, pitch=pitch) == (0, 3, extent)
+
+
+def test_stack_of_two_gate_nets_stays_contacted():
+    schematic = netlist.read(HERE / "cases" / "nand2_series_parallel.cdl")
+    pitch = with_inner(schematic.devices, schematic.ports)
+    result = place.place_slice(schematic.name, "main", schematic.devices, SUPPLIES, LIMIT, solve.Log(), pitch=pitch)
+
+    assert result.tight == 0
+
+
+def test_inner_nets_are_two_ends_of_one_row():
+    devices = [Device("MN1", "n", "x", "A", "VSS", "VSS", 0.42, 0.13),
+               Device("MN2", "n", "Y", "A", "x", "VSS", 0.42, 0.13),
+               Device("MP1", "p", "y", "A", "VDD", "VDD", 0.64, 0.13),
+               Device("MP2", "p", "Y", "A", "y", "VDD", 0.64, 0.13),
+               Device("MN3", "n", "z", "B", "VSS", "VSS", 0.42, 0.13),
+               Device("MP3", "p", "z", "B", "VDD", "VDD", 0.64, 0.13)]
+    assert place.inner_nets(devices, SUPPLIES, ["A", "B", "Y"], 0.13) == {"x", "y"}
+    assert place.inner_nets(devices, SUPPLIES, ["A", "B", "Y", "x"], 0.13) == {"y"}
+    wider = [Device("MN2", "n", "Y", "A", "x", "VSS", 0.74, 0.13) if d.name == "MN2" else d for d in devices]
+    assert place.inner_nets(wider, SUPPLIES, ["A", "B", "Y"], 0.13) == {"y"}
+    longer = [Device("MP2", "p", "Y", "A", "y", "VDD", 0.64, 0.15) if d.name == "MP2" else d for d in devices]
+    assert place.inner_nets(longer, SUPPLIES, ["A", "B", "Y"], 0.13) == {"x"}
+
+
+@pytest.mark.parametrize("lengths", [(0.13, 0.13), (0.13, 0.15), (0.15, 0.13)])
+def test_tight_needs_the_short_length_on_both_sides(lengths):
+    left = Device("MN1", "n", "x", "A", "VSS", "VSS", 0.42, lengths[0])
+    right = Device("MN2", "n", "Y", "A", "x", "VSS", 0.42, lengths[1])
+    up_left = Device("MP1", "p", "y", "A", "VDD", "VDD", 0.64, lengths[0])
+    up_right = Device("MP2", "p", "Y", "A", "y", "VDD", 0.64, lengths[1])
+    pitch = place.Pitch(510, 310, 0.13, frozenset({"x", "y"}))
+    expected = lengths == (0.13, 0.13)
+    assert place.tight_boundary((left, False), (right, False), (up_left, False), (up_right, False), pitch) == expected

@@ -136,6 +136,15 @@ def test_options_without_inner_key(tmp_path, template, text):
     fails(f"{CASE}.toml: ", tmp_path, template, text)
 
 
+@pytest.mark.parametrize("lines, phrase", [
+    ("unequal_widths = 0\n", "unequal_widths in \\[solver\\] must be true or false"),
+    ("unequal_widths = false\n", "unequal_widths = false needs an unequal_widths_reason"),
+    ('unequal_widths = false\nunequal_widths_reason = " "\n', "unequal_widths = false needs an unequal_widths_reason"),
+], ids=["not a boolean", "no reason", "blank reason"])
+def test_unequal_widths_option(tmp_path, template, lines, phrase):
+    fails(phrase, tmp_path, template, options_text().replace("place_limit = 20.0\n", "place_limit = 20.0\n" + lines))
+
+
 # MAIN
 
 def test_main_missing_cell(tmp_path, capsys):

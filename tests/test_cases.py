@@ -1,3 +1,4 @@
+import json
 import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -9,22 +10,26 @@ from epoch_trim.solve import SolveError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
-NAMES = ("maj3_mirror", "aoi_mux2")
+NAMES = ("maj3_mirror", "aoi_mux2", "long_channel_pair", "stack2_inverter", "three_gate_stack", "tgate_mux2",
+         "tight_unequal", "long_columns_a", "stack2_stack3_one_input", "notch_beside_tight", "landing_notch")
 REPORT = ROOT / "build" / "cases.md"
 
 
 def build_case(name, out):
     try:
         routing, log = build.build_cell(name, out, cells=CASES)
-    except SolveError as error:
+    except (SolveError, build.BuildError) as error:
         return name, None, str(error)
+    slices = json.loads((Path(out) / "solve" / f"{name}.json").read_text())["slices"]
     metal2 = sum(len(places) for places in routing.metal2.values()) + sum(len(v) for v in routing.vias.values())
     placements = max(1, sum(1 for r in log.records if r.stage == "breaks"))
     largest = max(log.records, key=lambda r: r.deterministic)
     return name, {"width": routing.width / 1000, "placements": placements, "metal2": metal2,
                   "largest": f"{largest.deterministic:.3f} of {largest.limit:g} ({largest.part}, {largest.stage})",
                   "proven": all(r.status == "OPTIMAL" or (r.stage == "legal" and r.status == "INFEASIBLE")
-                                for r in log.records)}, ""
+                                for r in log.records),
+                  "tight": sum(s["tight"] for s in slices),
+                  "extent": sum(s["extent"] for s in slices)}, ""
 
 
 @pytest.fixture(scope="module")
@@ -33,14 +38,15 @@ def case_builds(tmp_path_factory):
     workers = max(1, min(len(NAMES), len(os.sched_getaffinity(0))))
     with ProcessPoolExecutor(workers) as pool:
         results = list(pool.map(build_case, NAMES, [out] * len(NAMES)))
-    lines = ["| case | width (um) | placements tried | Metal2 places and Via1 | largest deterministic time |",
-             "|---|---|---|---|---|"]
+    lines = ["| case | width (um) | placements tried | tight pairs | Metal2 places and Via1 | "
+             "largest deterministic time |",
+             "|---|---|---|---|---|---|"]
     for name, figures, error in results:
         if figures is None:
-            lines.append(f"| {name} | did not build: {error} | | | |")
+            lines.append(f"| {name} | did not build: {error} | | | | |")
         else:
-            lines.append(f"| {name} | {figures['width']:.2f} | {figures['placements']} | {figures['metal2']} "
-                         f"| {figures['largest']} |")
+            lines.append(f"| {name} | {figures['width']:.2f} | {figures['placements']} | {figures['tight']} "
+                         f"| {figures['metal2']} | {figures['largest']} |")
     REPORT.parent.mkdir(exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -59,3 +65,17 @@ def test_case_routes_in_one_row(case_builds, name):
         pytest.xfail(f"listed in signoff/pending: {error}")
     assert figures is not None, error
     assert figures["proven"]
+
+
+@pytest.mark.parametrize("name, tight", [("stack2_inverter", 1), ("three_gate_stack", 0), ("tight_unequal", 0)])
+def test_only_gates_of_one_net_stand_tight(case_builds, name, tight):
+    figures, error = case_builds[name]
+    assert figures is not None, error
+    assert figures["tight"] == tight
+
+
+def test_long_gates_count_in_the_extent(case_builds):
+    figures, error = case_builds["long_columns_a"]
+    assert figures is not None, error
+    # two slots of 0.51 um and one of the 1.0 um gate, whose 0.87 um over Gat_a widens its slot
+    assert figures["extent"] == 3 * 510 + 870

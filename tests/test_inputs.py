@@ -121,6 +121,32 @@ def test_output_without_function(tmp_path, template):
     fails(BuildError, rf"{GOOD}: output Y has no entry in \[function\]", tmp_path, GOOD, template, edit)
 
 
+@pytest.mark.parametrize("line, match", [
+    ('pass_inputs = ["Q"]', "pass input Q is not a signal port"),
+    ('pass_inputs = ["VSS"]', "pass input VSS is not a signal port"),
+    ('pass_inputs = ["A"]', "pass input A touches no diffusion"),
+    ('pass_inputs = ["Y"]', r"pass input Y has an entry in \[function\]"),
+    ('pass_inputs = "Y"', "pass_inputs must be a list of ports"),
+], ids=["not a port", "a supply", "gate only", "an output", "not a list"])
+def test_bad_pass_inputs(tmp_path, template, line, match):
+    edit = lambda text: text.replace('nearest = "sg13g2_buf_1"', f'nearest = "sg13g2_buf_1"\n{line}')
+
+    fails(BuildError, f"{GOOD}: {match}", tmp_path, GOOD, template, edit)
+
+
+def test_pass_inputs_of_a_transmission_gate_mux(template):
+    folder = ROOT / "tests" / "cases" / "cells" / "tgate_mux2"
+
+    _, options, schematic, _ = build.check_inputs("tgate_mux2", folder, template)
+    assert options["pass_inputs"] == ["A", "B"]
+
+
+def test_function_of_no_output(tmp_path, template):
+    edit = lambda text: text.replace('Y = "A"', 'Y = "A"\nQ = "A"')
+
+    fails(BuildError, rf"{GOOD}: \[function\] names Q, which is no output port", tmp_path, GOOD, template, edit)
+
+
 @pytest.mark.parametrize("supplies, match", [
     ('["VDD", "VPWR"]', "supply VPWR is not a port"),
     ('["VDD"]', "supplies must name exactly two ports"),
@@ -144,7 +170,7 @@ def test_failed_write_leaves_no_outputs(tmp_path, template, monkeypatch):
     """Routes the good case for real, so it takes seconds and needs a working router."""
     cells = case_cells(tmp_path, GOOD)
 
-    def broken(*args):
+    def broken(*args, **keywords):
         raise OSError("disk full")
 
     monkeypatch.setattr(build, "write_verilog", broken)

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -8,6 +9,9 @@ from epoch_trim.readme import ReadmeError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ep_holdbuf_1"
+REPORT = (ROOT / "cells" / CELL / f"{CELL}.md").read_text()
+WIDTH_ROW = re.search(r"^\| width \(um\) \| [0-9.]+ \|", REPORT, re.M).group(0)
+AREA_ROW = re.search(r"^\| area \(um²\) \| [0-9.]+ \|", REPORT, re.M).group(0)
 
 
 @pytest.fixture
@@ -63,7 +67,7 @@ def test_table_names_its_generator_first(root):
 # CONTENTS
 
 def test_width_is_read_from_the_report(root):
-    edit(root / "cells" / CELL / f"{CELL}.md", "| width (um) | 2.88 |", "| width (um) | 3.36 |")
+    edit(root / "cells" / CELL / f"{CELL}.md", WIDTH_ROW, "| width (um) | 3.36 |")
 
     assert "| 3.36 × 3.78 |" in row(readme.cell_table(root), CELL)
 
@@ -86,7 +90,7 @@ def test_other_open_item_is_counted(root):
 def test_rewrite_changes_only_the_block(root):
     path = root / "README.md"
     before = path.read_text()
-    edit(root / "cells" / CELL / f"{CELL}.md", "| width (um) | 2.88 |", "| width (um) | 3.36 |")
+    edit(root / "cells" / CELL / f"{CELL}.md", WIDTH_ROW, "| width (um) | 3.36 |")
 
     assert readme.rewrite(root)
     after = path.read_text()
@@ -105,8 +109,8 @@ def test_report_missing(root):
 
 @pytest.mark.parametrize("old, new, match", [
     (f"# {CELL}\n", f"# {CELL} (draft)\n", f"no heading '# {CELL}'"),
-    ("| width (um) | 2.88 |", "| width | 2.88 |", "no width row"),
-    ("| area (um²) | 10.89 |", "| area (um²) | big |", "no area row"),
+    (WIDTH_ROW, WIDTH_ROW.replace("width (um)", "width"), "no width row"),
+    (AREA_ROW, "| area (um²) | big |", "no area row"),
     ("Hold-fix buffer, Y = A. A two-high", "| Hold-fix buffer", "no summary"),
 ], ids=["heading", "width", "area", "summary"])
 def test_report_garbled(root, old, new, match):
@@ -164,7 +168,7 @@ def test_readme_without_marker(root, marker):
 # MAIN
 
 def test_check_fails_on_a_stale_table(root, capsys):
-    edit(root / "cells" / CELL / f"{CELL}.md", "| width (um) | 2.88 |", "| width (um) | 3.36 |")
+    edit(root / "cells" / CELL / f"{CELL}.md", WIDTH_ROW, "| width (um) | 3.36 |")
 
     status = readme.main(["--root", str(root), "--check"])
 

@@ -184,7 +184,8 @@ def test_span_is_dropped_before_a_width_is_called_unroutable(monkeypatch):
     frame = type("F", (), {"t": {"first_column": 260, "act_half": 150, "edge_act": 110, "edge_node": 220,
                                  "m2_hx": 100, "edge_m2": 105},
                            "device_columns": 4, "pitch": 255, "site_width": 480, "tracks": [0] * 8,
-                           "routed": [], "track_grid": {"Metal2": (0, 480, 0, 420)}})()
+                           "routed": [], "track_grid": {"Metal2": (0, 480, 0, 420)},
+                           "offset": lambda self, column: column * 255})()
 
     assert router.route(frame, "cell", 1.0, None, 4, 1) == (1920, False)
     assert calls == [(1920, 260, True), (1920, 260, False)]
@@ -198,3 +199,155 @@ def test_widths_are_proven_without_the_span(clean_build):
         for first, second in zip(legal, legal[1:] + [None]):
             if first.status == "INFEASIBLE" and "unbounded" not in first.part:
                 assert second is not None and second.part == first.part + " unbounded", (name, first.part)
+
+
+# ACTIV STEP
+
+@pytest.mark.parametrize("order", ["narrow first", "wide first"])
+def test_activ_step_stands_gat_d_from_the_narrower_gate(order):
+    from epoch_trim import netlist
+    from epoch_trim.frame import Frame
+    from epoch_trim.place import Placed
+    from epoch_trim.template import Template
+
+    template = Template.load()
+    devices = {d.name: d for d in netlist.read(ROOT / "tests" / "cases" / "unequal_widths.cdl").devices}
+    if order == "narrow first":
+        slots = {"MN1": (0, True), "MN2": (1, True), "MP1": (0, True), "MP2": (1, True)}
+    else:
+        slots = {"MN2": (0, False), "MN1": (1, False), "MP2": (0, False), "MP1": (1, False)}
+    placed = [Placed(devices[name], slot, flip) for name, (slot, flip) in slots.items()]
+    frame = Frame(template, placed, 2, ["A", "B", "Y"], ("VDD", "VSS"))
+
+    def x(column):
+        return 1000 + column * frame.pitch
+
+    boxes = {p.device.name: box for p, box in zip(frame.placed, frame.activ_boxes(x))}
+    gate_half, gat_d = frame.t["gate_half"], frame.rule["Gat_d"]
+    for narrow, wide in (("MN1", "MN2"), ("MP1", "MP2")):
+        slot = next(p.slot for p in frame.placed if p.device.name == narrow)
+        gate = Box(x(2 * slot + 1) - gate_half, 0, x(2 * slot + 1) + gate_half, frame.height)
+        assert boxes[wide].distance(gate) == gat_d
+        assert boxes[narrow].overlaps(gate)
+
+    # the shared node takes its contacts within the narrower Activ
+    shared = next(site for site in frame.sites.values() if site.net == "n1")
+    assert shared.width == 420
+
+
+# LONG CHANNELS
+
+def long_channel_frame(first_length):
+    import dataclasses
+
+    from epoch_trim import netlist
+    from epoch_trim.frame import Frame
+    from epoch_trim.place import Placed
+    from epoch_trim.template import Template
+
+    case = ROOT / "tests" / "cases" / "cells" / "long_channel_pair" / "long_channel_pair.cdl"
+    devices = {d.name: d for d in netlist.read(case).devices}
+    for name in ("MN1", "MP1"):
+        devices[name] = dataclasses.replace(devices[name], length=first_length)
+    slots = {"MN1": (0, True), "MP1": (0, True), "MN2": (1, False), "MP2": (1, False)}
+    placed = [Placed(devices[name], slot, flip) for name, (slot, flip) in slots.items()]
+    return Frame(Template.load(), placed, 2, ["A", "Y"], ("VDD", "VSS"))
+
+
+@pytest.mark.parametrize("length", [0.13, 0.14, 0.50])
+def test_long_gate_keeps_cnt_f_to_its_contacts(length):
+    frame = long_channel_frame(length)
+    half, cnt_f, cont = round(length * 500), frame.rule["Cnt_f"], frame.rule["Cnt_a"] // 2
+
+    # the long gate at column 1 and the minimum one at column 3
+    assert frame.offset(1) - frame.offset(0) - cont - half == cnt_f
+    assert frame.offset(2) - frame.offset(1) - half - cont == cnt_f
+    assert frame.offset(3) - frame.offset(2) == frame.pitch
+    assert frame.offset(4) - frame.offset(3) == frame.pitch
+    assert frame.offset(6) - frame.offset(4) == 2 * frame.pitch
+    assert frame.pad_half(1) == max(frame.t["pad_half"], half)
+
+
+def test_gate_length_off_the_grid_fails_before_placement(tmp_path):
+    from epoch_trim.build import BuildError
+
+    source = ROOT / "tests" / "cases" / "cells" / "long_channel_pair"
+    cells = tmp_path / "cells"
+    (cells / "long_channel_pair").mkdir(parents=True)
+    (cells / "long_channel_pair" / "long_channel_pair.toml").write_text(
+        (source / "long_channel_pair.toml").read_text())
+    text = (source / "long_channel_pair.cdl").read_text()
+    for length, fails in (("0.135u", True), ("0.14u", False)):
+        (cells / "long_channel_pair" / "long_channel_pair.cdl").write_text(text.replace("0.50u", length))
+        if fails:
+            with pytest.raises(BuildError, match="by a multiple of 10 nm"):
+                build.check_inputs("long_channel_pair", cells / "long_channel_pair")
+        else:
+            build.check_inputs("long_channel_pair", cells / "long_channel_pair")
+
+
+# TIGHT PITCH
+
+def stacked_frame(ports=("A", "Y")):
+    from epoch_trim import netlist
+    from epoch_trim.frame import Frame
+    from epoch_trim.place import Placed
+    from epoch_trim.template import Template
+
+    devices = {d.name: d for d in netlist.read(ROOT / "cells" / "ep_holdbuf_1" / "ep_holdbuf_1.cdl").devices}
+    slots = {"MN2": (0, True), "MN1": (1, True), "MN3": (2, False),
+             "MP2": (0, True), "MP1": (1, True), "MP3": (2, False)}
+    placed = [Placed(devices[name], slot, flip) for name, (slot, flip) in slots.items()]
+    return Frame(Template.load(), placed, 3, list(ports), ("VDD", "VSS"))
+
+
+def test_uncontacted_stack_node_stands_tight():
+    frame = stacked_frame()
+    tight = frame.rule["Gat_a"] + frame.rule["Gat_b"]
+
+    assert frame.tight == [2]
+    assert frame.offset(3) - frame.offset(1) == tight
+    assert frame.offset(5) - frame.offset(3) == 2 * frame.pitch
+    assert frame.offset(6) == 6 * frame.pitch - (2 * frame.pitch - tight)
+
+
+def test_contacted_stack_node_keeps_the_contacted_pitch():
+    frame = stacked_frame(("A", "Y", "n1"))
+
+    assert frame.tight == []
+    assert frame.offset(3) - frame.offset(1) == 2 * frame.pitch
+
+
+def test_contacts_of_a_tight_pair_keep_cnt_b():
+    from ortools.sat.python import cp_model
+
+    from epoch_trim import route as router
+
+    frame = stacked_frame()
+    routing = router.Router(frame, 2400, frame.t["first_column"], 4, span=False)
+    routing.build()
+    pairs = {}
+    for (column, track), (net, literal) in routing.contact.items():
+        pairs.setdefault(track, {})[column] = literal
+    checked = 0
+    for track, by_column in pairs.items():
+        if 1 in by_column and 3 in by_column:
+            statuses = []
+            for forced in ((1,), (3,), (1, 3)):
+                model = routing.model.clone()
+                for column in forced:
+                    model.add(model.get_bool_var_from_proto_index(by_column[column].index) == 1)
+                solver = cp_model.CpSolver()
+                solver.parameters.num_workers = 1
+                solver.parameters.random_seed = 1
+                solver.parameters.max_deterministic_time = 10
+                statuses.append(solver.solve(model))
+            if cp_model.INFEASIBLE in statuses[:2]:
+                continue
+            assert statuses[2] == cp_model.INFEASIBLE
+            checked += 1
+    assert checked
+
+    # 0.31 um apart the cuts come Cnt_b - 0.03 um close; at the contacted pitch they would clear it
+    assert frame.offset(3) - frame.offset(1) - frame.rule["Cnt_a"] < frame.rule["Cnt_b"]
+    assert 2 * frame.pitch - frame.rule["Cnt_a"] >= frame.rule["Cnt_b"]

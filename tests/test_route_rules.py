@@ -11,7 +11,9 @@ from epoch_trim.template import Template
 @pytest.fixture(scope="module")
 def frame():
     template = Template.load()
+    pitch = nm(template.values["column"])
     return SimpleNamespace(
+        offset=lambda column: column * pitch,
         t={key: nm(value) for key, value in template.values.items()},
         rule={key: nm(value) for key, value in template.r.items()},
         tracks=[nm(y) for y in template.tracks_y],

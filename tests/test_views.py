@@ -105,6 +105,13 @@ def test_directions_by_terminal():
     }
 
 
+def test_pass_input_on_diffusion_is_an_input():
+    case = netlist.read(DIRECTIONS_CASE)
+
+    kinds = directions(case, SUPPLIES, pass_inputs=("Z",))
+    assert (kinds["Z"], kinds["Y"], kinds["F"]) == ("INPUT", "OUTPUT", "OUTPUT")
+
+
 # LEF OF EP_HOLDBUF_1
 
 def test_lef_pins_in_port_order(lef_text, schematic):

@@ -9,8 +9,8 @@ module ep_celem2_1 (A, B, Y);
   assign Y = (A & B) | (Y & (A | B));
 
   specify
-    (A => Y) = (0.2046, 0.2208);
-    (B => Y) = (0.2057, 0.2271);
+    (A => Y) = (0.2068, 0.2200);
+    (B => Y) = (0.2081, 0.2209);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module ep_dly4_1 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.3158, 0.3054);
+    (A => Y) = (0.3157, 0.3053);
   endspecify
 endmodule
 `endcelldefine

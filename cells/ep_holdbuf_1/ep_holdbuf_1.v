@@ -8,7 +8,7 @@ module ep_holdbuf_1 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.1810, 0.1875);
+    (A => Y) = (0.1805, 0.1870);
   endspecify
 endmodule
 `endcelldefine

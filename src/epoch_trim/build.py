@@ -9,7 +9,8 @@ from pathlib import Path
 from . import brute, netlist, rules
 from .draw import draw, write_gds
 from .frame import Frame, FrameError
-from .place import Placed, PlacementsExhausted, place_slice
+from .geometry import nm
+from .place import Pitch, Placed, PlacementsExhausted, inner_nets, place_slice
 from .route import route
 from .solve import Log, SolveError
 from .template import Template, TemplateError, read_macro_size
@@ -37,6 +38,11 @@ def read_options(path):
     for key in ("place_limit", "route_limit", "access_cap", "extra_sites", "place_tries"):
         if key not in options["solver"]:
             raise BuildError(f"{path}: no '{key}' in [solver]")
+    unequal = options["solver"].get("unequal_widths", True)
+    if not isinstance(unequal, bool):
+        raise BuildError(f"{path}: unequal_widths in [solver] must be true or false")
+    if not unequal and not str(options["solver"].get("unequal_widths_reason", "")).strip():
+        raise BuildError(f"{path}: unequal_widths = false needs an unequal_widths_reason in [solver]")
     for number, entry in enumerate(options["slice"], 1):
         for key in ("name", "devices"):
             if key not in entry:
@@ -87,6 +93,11 @@ def check_inputs(name, folder, template=None):
         if device.length < limit["Gat_a"] - 1e-9:
             raise BuildError(f"{name}: {device.name} is {device.length:g} um long, under the kit's minimum "
                              f"gate length Gat_a ({limit['Gat_a']:g} um)")
+        # half the extra length moves each neighbouring column, which must stay on the 5 nm grid
+        extra = round((device.length - limit["Gat_a"]) * 1000, 6)
+        if extra != int(extra) or int(extra) % 10:
+            raise BuildError(f"{name}: {device.name} is {device.length:g} um long; a long channel must exceed "
+                             f"Gat_a ({limit['Gat_a']:g} um) by a multiple of 10 nm")
 
     # SUPPLIES AND FUNCTION
     supplies = options["supplies"]
@@ -95,10 +106,24 @@ def check_inputs(name, folder, template=None):
     for supply in supplies:
         if supply not in schematic.ports:
             raise BuildError(f"{name}: supply {supply} is not a port of .SUBCKT {name}")
-    outputs = [port for port, kind in directions(schematic, tuple(supplies)).items() if kind == "OUTPUT"]
+    pass_inputs = options.get("pass_inputs", [])
+    if not isinstance(pass_inputs, list):
+        raise BuildError(f"{name}: pass_inputs must be a list of ports")
+    for port in pass_inputs:
+        if port not in schematic.ports or port in supplies:
+            raise BuildError(f"{name}: pass input {port} is not a signal port")
+        if not any(port in (d.drain, d.source) for d in schematic.devices):
+            raise BuildError(f"{name}: pass input {port} touches no diffusion; it is an ordinary input")
+        if port in options["function"]:
+            raise BuildError(f"{name}: pass input {port} has an entry in [function]")
+    outputs = [port for port, kind in directions(schematic, tuple(supplies), pass_inputs).items()
+               if kind == "OUTPUT"]
     for port in outputs:
         if port not in options["function"]:
             raise BuildError(f"{name}: output {port} has no entry in [function]")
+    for port in options["function"]:
+        if port not in outputs:
+            raise BuildError(f"{name}: [function] names {port}, which is no output port")
 
     # NEAREST KIT CELL
     nearest = options["nearest"]
@@ -133,16 +158,18 @@ def slices_of(options, devices, where):
     return result
 
 
-def slice_row(cell, slice_name, group, result):
-    """A slice's figures; the brute force must agree with the solver where it can run."""
+def slice_row(cell, slice_name, group, result, unequal=True, pitch=None, first=True):
+    """A slice's figures; the brute force must agree with the solver where it can run, on the
+    first placement (later ones are the best left after cuts that the brute force does not know)."""
     row = {"name": slice_name, "devices": len(group), "breaks": result.breaks, "slots": result.slots,
-           "brute": None, "brute_slots": None}
+           "extent": result.extent, "tight": result.tight, "brute": None, "brute_slots": None,
+           "brute_extent": None}
     if len(group) <= brute.LIMIT:
-        breaks, slots = brute.enumerate_slice(group)
-        row["brute"], row["brute_slots"] = breaks, slots
-        if breaks != result.breaks:
-            raise BuildError(f"{cell}: slice {slice_name}: the solver found {result.breaks} breaks "
-                             f"and the brute force {breaks}")
+        breaks, slots, extent = brute.enumerate_slice(group, unequal, pitch)
+        row["brute"], row["brute_slots"], row["brute_extent"] = breaks, slots, extent
+        if first and (breaks, extent) != (result.breaks, result.extent):
+            raise BuildError(f"{cell}: slice {slice_name}: the solver found {result.breaks} breaks over "
+                             f"{result.extent} nm and the brute force {breaks} over {extent} nm")
     return row
 
 
@@ -160,10 +187,14 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
             raise BuildError(f"{name}: {device.name} has its bulk on {device.bulk}, not on {bulk}; "
                              f"every device sits in the row's own well or substrate")
     solver = options["solver"]
+    unequal = solver.get("unequal_widths", True)
     log = Log()
 
     devices = netlist.fold(schematic.devices, template.n_max(), template.p_max())
     slices = slices_of(options, devices, f"{folder}/{name}.toml")
+    rule = template.r
+    pitch = Pitch(2 * nm(template.values["column"]), nm(rule["Gat_a"] + rule["Gat_b"]), rule["Gat_a"],
+                  inner_nets(devices, set(supplies), schematic.ports, rule["Gat_a"]))
     tried = {slice_name: [] for slice_name, _ in slices}
     routing = None
     attempts = 0
@@ -171,16 +202,20 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         placed, offset, slice_rows = [], 0, []
         try:
             results = [place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log,
-                                   excluded=tried[slice_name][:attempt]) for slice_name, group in slices]
+                                   excluded=tried[slice_name][:attempt], unequal=unequal, pitch=pitch)
+                       for slice_name, group in slices]
         except PlacementsExhausted:
             break
         for (slice_name, group), result in zip(slices, results):
             if attempt == len(tried[slice_name]):
                 tried[slice_name].append(result)
-            slice_rows.append(slice_row(name, slice_name, group, result))
+            slice_rows.append(slice_row(name, slice_name, group, result, unequal, pitch, attempt == 0))
             placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
             offset += result.slots + 1
         frame = Frame(template, placed, offset - 1, schematic.ports, supplies)
+        if len(frame.tight) != sum(result.tight for result in results):
+            raise BuildError(f"{name}: placement counted {sum(result.tight for result in results)} tight "
+                             f"pairs and the frame drew {len(frame.tight)}")
         routing = route(frame, name, solver["route_limit"], log, solver["access_cap"], solver["extra_sites"])
         attempts = attempt + 1
         if routing is not None:
@@ -205,7 +240,8 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         area=f"{routing.width * frame.height / 1e6:.2f}",
         kit=kit, kit_width=f"{kit_w:g}", kit_area=f"{kit_w * kit_h:.2f}",
         slices=slice_rows, stages=log.records, access=routing.access, attempts=attempts,
-        metal2=metal2, vias=sum(len(v) for v in routing.vias.values()), um=um)
+        metal2=metal2, vias=sum(len(v) for v in routing.vias.values()), um=um,
+        contacted=um(pitch.contacted), tight=um(pitch.tight))
     solved = json.dumps({"cell": name, "slices": slice_rows, "stages": [asdict(r) for r in log.records],
                          "width_um": routing.width / 1000}, indent=1)
 
@@ -217,8 +253,9 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         path.parent.mkdir(parents=True, exist_ok=True)
     try:
         write_gds(drawing, partial[gds])
-        write_lef(drawing, schematic, supplies, "CoreSite", partial[lef])
-        write_verilog(name, schematic, supplies, options["function"], partial[verilog])
+        write_lef(drawing, schematic, supplies, "CoreSite", partial[lef], options.get("pass_inputs", ()))
+        write_verilog(name, schematic, supplies, options["function"], partial[verilog],
+                      pass_inputs=options.get("pass_inputs", ()))
         for path in reports:
             partial[path].write_text(report)
         partial[record].write_text(solved)

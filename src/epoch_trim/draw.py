@@ -33,10 +33,9 @@ def draw(frame, routing, name, pins):
     f, t, rule = frame, frame.t, frame.rule
     width, height = routing.width, f.height
     d = Drawing(name, width, height)
-    pitch = f.pitch
 
     def x(column):
-        return routing.origin + column * pitch
+        return routing.origin + f.offset(column)
 
     # ROWS, TIES AND WELLS
     d.add("prBoundary", Box(0, 0, width, height))
@@ -57,10 +56,8 @@ def draw(frame, routing, name, pins):
         cx += f.site_width
 
     # DIFFUSION
-    for p in f.placed:
-        bottom, top = f.activ_range(p.device.kind, frame_width(p.device))
-        left, right = x(2 * p.slot), x(2 * p.slot + 2)
-        d.add("Activ", Box(left - t["act_half"], bottom, right + t["act_half"], top))
+    for box in f.activ_boxes(x):
+        d.add("Activ", box)
 
     # GATES, each line reaching the pads and bridges that meet it
     pad = t["pad_half"]
@@ -78,12 +75,12 @@ def draw(frame, routing, name, pins):
             ends.append(t["n_bottom"] - t["gate_end"])
         if "p" in gate.rows:
             ends.append(t["p_top_max"] + t["gate_end"])
-        d.add("GatPoly", Box(x(column) - t["gate_half"], min(ends), x(column) + t["gate_half"], max(ends)))
+        d.add("GatPoly", Box(x(column) - gate.half, min(ends), x(column) + gate.half, max(ends)))
     for (column, track), net in routing.bridges.items():
         d.add("GatPoly", f.bridge_box(column, x, f.tracks[track]))
     for (column, track), net in routing.gate_contacts.items():
         y = f.tracks[track]
-        d.add("GatPoly", Box.around(x(column), y, pad, pad))
+        d.add("GatPoly", Box.around(x(column), y, f.pad_half(column), pad))
         d.add("Cont", Box.around(x(column), y, size // 2, size // 2))
 
     # SUPPLY STRAPS AND SIGNAL CONTACTS
@@ -104,6 +101,9 @@ def draw(frame, routing, name, pins):
     for net, nodes in routing.metal1.items():
         for (c, k) in nodes:
             d.add("Metal1", Box.around(x(c), f.tracks[k], hx, hy), net)
+            # places either side of a long gate stand apart, and the router takes them as joined
+            if (c + 1, k) in nodes and x(c + 1) - x(c) > 2 * hx:
+                d.add("Metal1", Box(x(c), f.tracks[k] - hy, x(c + 1), f.tracks[k] + hy), net)
             if (c, k + 1) in nodes:
                 d.add("Metal1", Box(x(c) - hx, f.tracks[k], x(c) + hx, f.tracks[k + 1]), net)
     m2x, m2y = t["m2_hx"], t["m2_hy"]
@@ -140,10 +140,6 @@ def draw(frame, routing, name, pins):
                 lx, ly = first.x, first.y
             d.labels.append(("Metal1.text", port, lx, ly))
     return d
-
-
-def frame_width(device):
-    return int(round(device.width * 1000))
 
 
 def polygon_boxes(polygon):

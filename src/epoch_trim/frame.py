@@ -16,13 +16,20 @@ class Site:
     width: int          # Activ height, nm
     contacted: bool = False
     tracks: tuple = ()  # tracks a single contact fits on
+    shared: bool = False
+    stepped: bool = False   # shared by devices of unequal width
 
 
 @dataclass
 class Gate:
     column: int
     net: str
+    length: int         # nm
     rows: dict = field(default_factory=dict)   # row -> Activ height, nm
+
+    @property
+    def half(self):
+        return self.length // 2
 
 
 class Frame:
@@ -47,26 +54,34 @@ class Frame:
         self.sites = {}
         self.gates = {}
         self._collect()
+        self._offsets()
 
     # DEVICES ON COLUMNS
     def _collect(self):
         for p in self.placed:
             device = p.device
-            if abs(device.length - 0.13) > 1e-9:
-                raise FrameError(f"{device.name}: only l=0.13u is drawn")
+            length = nm(device.length)
+            if length < self.rule["Gat_a"] or (length - self.rule["Gat_a"]) % 10:
+                raise FrameError(f"{device.name}: l={device.length:g}u is not Gat_a or more on a 10 nm step")
             width = nm(device.width)
             gate_column = 2 * p.slot + 1
             for column, net in ((2 * p.slot, p.left), (2 * p.slot + 2, p.right)):
                 key = (column, device.kind)
                 if key in self.sites:
                     site = self.sites[key]
-                    if site.net != net or site.width != width:
+                    if site.net != net:
                         raise FrameError(f"{device.name}: diffusion at column {column} is shared wrongly")
+                    # contacts go where both devices' Activ is
+                    site.stepped = site.width != width
+                    site.width = min(site.width, width)
+                    site.shared = True
                 else:
                     self.sites[key] = Site(column, device.kind, net, width)
-            gate = self.gates.setdefault(gate_column, Gate(gate_column, device.gate))
+            gate = self.gates.setdefault(gate_column, Gate(gate_column, device.gate, length))
             if gate.net != device.gate:
                 raise FrameError(f"column {gate_column} holds gates of {gate.net} and {device.gate}")
+            if gate.length != length:
+                raise FrameError(f"column {gate_column} holds gates {gate.length} and {length} nm long")
             if device.kind in gate.rows:
                 raise FrameError(f"column {gate_column} holds two {device.kind} devices")
             gate.rows[device.kind] = width
@@ -94,6 +109,47 @@ class Frame:
     def device_columns(self):
         return 2 * self.slots
 
+    # COLUMN POSITIONS
+    def _offsets(self):
+        """A long gate moves its own column and everything right of it by half its extra
+        length a side, so that its diffusion contacts keep Cnt_f. Two gates of one net at a
+        tight diffusion column come Gat_b apart, so the columns right of it move back."""
+        self.tight = [column for column in range(2, self.device_columns, 2) if self.is_tight(column)]
+        shrink = self.pitch - (self.rule["Gat_a"] + self.rule["Gat_b"]) // 2
+        self.grown = [0]
+        for column in range(self.device_columns):
+            step = 0
+            for gate_column in (column, column + 1):
+                if gate_column in self.gates:
+                    step += (self.gates[gate_column].length - self.rule["Gat_a"]) // 2
+            if column in self.tight or column + 1 in self.tight:
+                step -= shrink
+            self.grown.append(self.grown[-1] + step)
+
+    def is_tight(self, column):
+        """A diffusion column that is the uncontacted inner node of a stack in both rows, shared
+        at equal widths, between two gates of one net and the minimum length."""
+        sites = [self.sites.get((column, row)) for row in ("n", "p")]
+        if any(site is None or not site.shared or site.contacted or site.stepped for site in sites):
+            return False
+        left, right = self.gates.get(column - 1), self.gates.get(column + 1)
+        if left is None or right is None or left.net != right.net:
+            return False
+        return left.length == right.length == self.rule["Gat_a"]
+
+    def offset(self, column):
+        """x of a column from column 0, in nm."""
+        inside = min(max(column, 0), self.device_columns)
+        return column * self.pitch + self.grown[inside]
+
+    def gate_half(self, column):
+        gate = self.gates.get(column)
+        return gate.half if gate else self.t["gate_half"]
+
+    def pad_half(self, column):
+        """A contact pad is at least as wide as its gate."""
+        return max(self.t["pad_half"], self.gate_half(column))
+
     # FIXED SHAPES, in device-relative columns; x comes from the lattice
     def activ_range(self, row, width):
         """n devices stand on the n row's bottom, p devices hang from the p row's top."""
@@ -102,11 +158,20 @@ class Frame:
         return self.t["p_top_max"] - width, self.t["p_top_max"]
 
     def activ_boxes(self, x):
+        """A device's Activ covers its diffusion columns; where it shares one with a narrower
+        device, it stops Gat_d short of that device's gate, and the step lies there."""
         boxes = []
         for p in self.placed:
-            bottom, top = self.activ_range(p.device.kind, int(round(p.device.width * 1000)))
-            boxes.append(Box(x(2 * p.slot) - self.t["act_half"], bottom,
-                             x(2 * p.slot + 2) + self.t["act_half"], top))
+            width = int(round(p.device.width * 1000))
+            bottom, top = self.activ_range(p.device.kind, width)
+            left, right = 2 * p.slot, 2 * p.slot + 2
+            x1 = x(left) - self.t["act_half"]
+            x2 = x(right) + self.t["act_half"]
+            if self.sites[left, p.device.kind].width < width and left - 1 in self.gates:
+                x1 = x(left - 1) + self.gate_half(left - 1) + self.rule["Gat_d"]
+            if self.sites[right, p.device.kind].width < width and right + 1 in self.gates:
+                x2 = x(right + 1) - self.gate_half(right + 1) - self.rule["Gat_d"]
+            boxes.append(Box(x1, bottom, x2, top))
         return boxes
 
     def bridge_box(self, column, x, y):

@@ -31,28 +31,78 @@ class SlicePlacement:
     slots: int
     breaks: int
     span: int
+    extent: int = 0     # nm, the slots at their pitches
+    tight: int = 0      # slot boundaries at the tight pitch
 
 
-def shares(left, right, flip_left, flip_right):
-    """Whether two devices side by side may share their touching diffusion."""
-    if left.kind != right.kind or abs(left.width - right.width) > 1e-9:
+@dataclass(frozen=True)
+class Pitch:
+    """Gate pitches in nm: contacted, and tight for two gates of one net whose shared diffusion
+    is the inner node of a stack in both rows. Gates of other lengths stand only at the
+    contacted pitch."""
+    contacted: int
+    tight: int
+    length: float       # um, the gate length that the tight pitch is drawn for
+    inner: frozenset = frozenset()
+
+
+def inner_nets(devices, supplies, ports, length):
+    """Nets that are only the shared node of two devices of one row, of equal width and of the
+    given length: no gate, port or supply. A step in Activ between gates at the tight pitch
+    would leave the wider device less than Act_c of diffusion past its gate."""
+    ends, gates = {}, {device.gate for device in devices}
+    for device in devices:
+        for net in (device.source, device.drain):
+            ends.setdefault(net, []).append(device)
+    return frozenset(net for net, pair in ends.items()
+                     if len(pair) == 2 and pair[0].kind == pair[1].kind
+                     and abs(pair[0].width - pair[1].width) <= 1e-9
+                     and all(abs(device.length - length) <= 1e-9 for device in pair)
+                     and net not in gates and net not in supplies and net not in ports)
+
+
+def extra_length(device, pitch):
+    """nm that a gate longer than the tight pitch's length adds to the extent."""
+    return int(round((device.length - pitch.length) * 1000)) if pitch is not None else 0
+
+
+def tight_boundary(left_n, right_n, left_p, right_p, pitch):
+    """Whether the gates of two neighbouring slots stand at the tight pitch: each given as
+    (device, flip), both rows sharing an inner node, one gate net and the short length."""
+    devices = [left_n[0], right_n[0], left_p[0], right_p[0]]
+    if any(abs(device.length - pitch.length) > 1e-9 for device in devices):
+        return False
+    if len({left_n[0].gate, left_p[0].gate}) != 1 or len({right_n[0].gate, right_p[0].gate, left_n[0].gate}) != 1:
+        return False
+    for (left, flip_left), (right, flip_right) in ((left_n, right_n), (left_p, right_p)):
+        touching_left = left.source if flip_left else left.drain
+        touching_right = right.drain if flip_right else right.source
+        if touching_left != touching_right or touching_left not in pitch.inner:
+            return False
+    return True
+
+
+def shares(left, right, flip_left, flip_right, unequal=True):
+    """Whether two devices side by side may share their touching diffusion: the touching
+    terminals on one net, at any widths where unequal is set (the frame steps the Activ)."""
+    if left.kind != right.kind or (not unequal and abs(left.width - right.width) > 1e-9):
         return False
     touching_left = left.source if flip_left else left.drain
     touching_right = right.drain if flip_right else right.source
     return touching_left == touching_right
 
 
-def row_breaks(row):
+def row_breaks(row, unequal=True):
     """Breaks of one row given as [(device, flip)] in order, under the column rules."""
     breaks = 0
     for (left, flip_left), (right, flip_right) in zip(row, row[1:]):
-        if not shares(left, right, flip_left, flip_right):
+        if not shares(left, right, flip_left, flip_right, unequal):
             breaks += 1
     return breaks
 
 
-def trail_bound(row):
-    """Least islands of one row: Euler's bound over equal-width groups.
+def trail_bound(row, unequal=True):
+    """Least islands of one row: Euler's bound, over groups of one width unless unequal.
 
     Devices are edges between their source and drain nets, an island is a
     trail, and a connected group with k odd nets needs max(1, k / 2) trails.
@@ -67,7 +117,8 @@ def trail_bound(row):
 
     degree = {}
     for device in row:
-        ends = [(device.width, device.source), (device.width, device.drain)]
+        width = None if unequal else device.width
+        ends = [(width, device.source), (width, device.drain)]
         for end in ends:
             degree[end] = degree.get(end, 0) + 1
         parent[find(ends[0])] = find(ends[1])
@@ -91,7 +142,7 @@ def pattern(placement, mirror=False):
     return placement.slots, slots
 
 
-def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
+def place_slice(cell, name, devices, supplies, limit, log, excluded=(), unequal=True, pitch=None):
     """Place one slice in two rows, proving fewest breaks, then slots, channel density and span.
 
     Placements in excluded are cut away by what their slots hold, so the next
@@ -123,7 +174,7 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
                 if left is right:
                     continue
                 allowed = [(a, b) for a in (False, True) for b in (False, True)
-                           if shares(left, right, a, b)]
+                           if shares(left, right, a, b, unequal)]
                 for k in range(slots - 1):
                     pair = [at[left.name, k].Not(), at[right.name, k + 1].Not()]
                     for a in (False, True):
@@ -137,10 +188,10 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
     # NO EMPTY FIRST SLOT, so that a shifted copy is no new placement
     model.add_bool_or([occupied[kind, 0] for kind, row in rows.items() if row])
 
-    # ONE GATE NET A COLUMN
+    # ONE GATE NET AND LENGTH A COLUMN
     for n_device in rows["n"]:
         for p_device in rows["p"]:
-            if n_device.gate != p_device.gate:
+            if n_device.gate != p_device.gate or abs(n_device.length - p_device.length) > 1e-9:
                 for k in range(slots):
                     model.add_bool_or([at[n_device.name, k].Not(), at[p_device.name, k].Not()])
 
@@ -159,13 +210,74 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
             starts.append(start)
     islands = sum(1 for row in rows.values() if row)
     breaks = sum(starts) - islands
-    model.add(sum(starts) >= sum(trail_bound(row) for row in rows.values() if row))
+    model.add(sum(starts) >= sum(trail_bound(row, unequal) for row in rows.values() if row))
 
     # COLUMNS
     width = model.new_int_var(1, slots, "slots_used")
     for kind in rows:
         for k in range(slots):
             model.add(width >= k + 1).only_enforce_if(occupied[kind, k])
+
+    # TIGHT BOUNDARIES, reified so that the frame draws exactly the ones counted here
+    tight = []
+    if pitch is not None and pitch.inner and rows["n"] and rows["p"]:
+        right_inner, gate_at = {}, {}
+        for kind, row in rows.items():
+            for k in range(slots):
+                terms = []
+                for device in row:
+                    if abs(device.length - pitch.length) > 1e-9:
+                        continue
+                    for f in (False, True):
+                        if (device.source if f else device.drain) not in pitch.inner:
+                            continue
+                        turned = flip[device.name] if f else flip[device.name].Not()
+                        both = model.new_bool_var("")
+                        model.add_bool_and([at[device.name, k], turned]).only_enforce_if(both)
+                        model.add_bool_or([at[device.name, k].Not(), turned.Not(), both])
+                        terms.append(both)
+                right_inner[kind, k] = model.new_bool_var("")
+                if terms:
+                    model.add_max_equality(right_inner[kind, k], terms)
+                else:
+                    model.add(right_inner[kind, k] == 0)
+        short_at = {}
+        for kind, row in rows.items():
+            for k in range(slots):
+                short_at[kind, k] = model.new_bool_var("")
+                model.add_max_equality(short_at[kind, k], [at[d.name, k] for d in row
+                                                           if abs(d.length - pitch.length) <= 1e-9] or [0])
+        for k in range(slots):
+            for net in sorted({device.gate for device in rows["n"]}):
+                gate_at[k, net] = model.new_bool_var("")
+                model.add_max_equality(gate_at[k, net], [at[d.name, k] for d in rows["n"] if d.gate == net])
+        for k in range(slots - 1):
+            pairs = []
+            for net in sorted({device.gate for device in rows["n"]}):
+                pair = model.new_bool_var("")
+                model.add_min_equality(pair, [gate_at[k, net], gate_at[k + 1, net]])
+                pairs.append(pair)
+            same_gate = model.new_bool_var("")
+            model.add_max_equality(same_gate, pairs)
+            boundary = model.new_bool_var(f"tight_{k}")
+            model.add_min_equality(boundary, [right_inner["n", k], short_at["n", k + 1], right_inner["p", k],
+                                              short_at["p", k + 1], same_gate])
+            tight.append(boundary)
+    contacted = pitch.contacted if pitch is not None else 1
+    saving = contacted - pitch.tight if tight else 0
+
+    # a long gate widens its slot by its extra length, as the frame draws it
+    longest = max([extra_length(device, pitch) for device in devices] + [0])
+    grown = []
+    if longest:
+        for k in range(slots):
+            slot = model.new_int_var(0, longest, f"grown_{k}")
+            for device in devices:
+                if extra_length(device, pitch):
+                    model.add(slot >= extra_length(device, pitch)).only_enforce_if(at[device.name, k])
+            grown.append(slot)
+    extent = model.new_int_var(0, slots * (contacted + longest), "extent")
+    model.add(extent == contacted * width - saving * sum(tight) + sum(grown))
 
     # METAL1 SPAN over signal nets, in half-slot columns
     slot_of = {}
@@ -246,9 +358,11 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
         raise
     best_breaks = solver.objective_value
     fix_and_hint(model, solver, variables, breaks, best_breaks)
-    solver = solve_stage(model, cell, name, "columns", limit, log, width)
-    best_width = solver.objective_value
-    fix_and_hint(model, solver, variables, width, best_width)
+    solver = solve_stage(model, cell, name, "columns", limit, log, extent)
+    best_extent = solver.objective_value
+    fix_and_hint(model, solver, variables, extent, best_extent)
+    best_width = solver.value(width)
+    model.add(width == best_width)
     if spans:
         solver = solve_stage(model, cell, name, "density", limit, log, density)
         fix_and_hint(model, solver, variables, density, solver.objective_value)
@@ -262,4 +376,5 @@ def place_slice(cell, name, devices, supplies, limit, log, excluded=()):
         slot = next(k for k in range(slots) if solver.value(at[device.name, k]))
         placed.append(Placed(device, slot, bool(solver.value(flip[device.name]))))
     placed.sort(key=lambda p: (p.device.kind, p.slot))
-    return SlicePlacement(name, placed, int(round(best_width)), int(round(best_breaks)), best_span)
+    return SlicePlacement(name, placed, int(round(best_width)), int(round(best_breaks)), best_span,
+                          int(round(best_extent)), sum(int(solver.value(boundary)) for boundary in tight))

@@ -28,9 +28,6 @@ class Routing:
     access: dict                # port -> [(x, y)]
     stages: list = field(default_factory=list)
 
-    def x(self, column, pitch):
-        return self.origin + column * pitch
-
 
 def touching_places(shape, nodes, boxes):
     return [v for v in nodes if boxes[v].distance(shape) == 0]
@@ -61,7 +58,9 @@ class Router:
         self.pitch = frame.pitch
         low = t["edge_node"]
         first = -((origin - low) // self.pitch)
-        last = (width - low - origin) // self.pitch
+        last = first
+        while self.x(last + 1) <= width - low:
+            last += 1
         self.columns = list(range(first, last + 1))
         self.ntracks = len(frame.tracks)
         self.nets = list(frame.routed)
@@ -74,7 +73,7 @@ class Router:
             gx += x_pitch
 
     def x(self, column):
-        return self.origin + column * self.pitch
+        return self.origin + self.f.offset(column)
 
     @property
     def part(self):
@@ -163,6 +162,7 @@ class Router:
         # SPACING between Metal1 places of different nets
         self.conflicts(nodes1, boxes1, x1, rule["M1_b"])
         self.conflicts(nodes2, boxes2, x2, rule["Mn_b"])
+        self.notches(nodes1, boxes1, x1, rule["M1_b"])
 
         # SIGNAL DIFFUSION: one contact on any track it covers, or several
         self.site_contacts = {}
@@ -211,6 +211,24 @@ class Router:
                     if others:
                         m.add(used[n, u] + sum(others) <= 1)
 
+    def notches(self, nodes, boxes, used, space):
+        """Two places of one net on a track that come closer than space without touching (two
+        columns apart beside a tight pair) hold every place between them."""
+        grid = set(nodes)
+        for c, k in nodes:
+            step = 2
+            while (c + step, k) in grid:
+                gap = boxes[c, k].distance(boxes[c + step, k])
+                if gap >= space:
+                    break
+                if gap > 0:
+                    between = [(c + i, k) for i in range(1, step)]
+                    for n in self.nets:
+                        for v in between:
+                            self.model.add_bool_or([used[n, (c, k)].Not(), used[n, (c + step, k)].Not(),
+                                                    used[n, v]])
+                step += 1
+
     # GATE CONTACTS on any track where the pad clears the diffusion
     def gates_and_bridges(self, x1):
         f, t, rule, m = self.f, self.f.t, self.f.rule, self.model
@@ -239,28 +257,46 @@ class Router:
                 y = f.tracks[k]
                 # the gate lines that reach the bridge run its full height, on their full width
                 reach = f.bridge_box(c, self.x, y)
-                reach = Box(reach.x1 - (t["gate_half"] if c - 1 in gates else 0), reach.y1,
-                            reach.x2 + (t["gate_half"] if c + 1 in gates else 0), reach.y2)
+                reach = Box(reach.x1 - (f.gate_half(c - 1) if c - 1 in gates else 0), reach.y1,
+                            reach.x2 + (f.gate_half(c + 1) if c + 1 in gates else 0), reach.y2)
                 if not clear(reach):
                     continue
                 bridge = m.new_bool_var(f"bridge_{c}_{k}")
                 self.bridge[c, k] = (net, bridge)
-                if clear(Box.around(self.x(c), y, pad, pad), y, self.x(c)):
+                if clear(Box.around(self.x(c), y, f.pad_half(c), pad), y, self.x(c)):
                     literal = m.new_bool_var(f"cont_{c}_{k}")
                     m.add_implication(literal, bridge)
                     self.contact[c, k] = (net, literal)
         for c, gate in gates.items():
             for k in tracks:
                 y = f.tracks[k]
-                if clear(Box.around(self.x(c), y, pad, pad), y, self.x(c)):
+                if clear(Box.around(self.x(c), y, f.pad_half(c), pad), y, self.x(c)):
                     self.contact[c, k] = (gate.net, m.new_bool_var(f"cont_{c}_{k}"))
         for (c, k), (net, literal) in self.contact.items():
             if (c, k) not in self.boxes1:
                 m.add(literal == 0)
                 continue
             m.add_implication(literal, x1[net, (c, k)])
-            if (c + 1, k) in self.contact:
-                m.add_bool_or([literal.Not(), self.contact[c + 1, k][1].Not()])
+
+        # a pad on a gate of a tight pair reaches within Gat_b of the other gate's line, so it
+        # stands only where the bridge between the two fills the gap on its track
+        for column in f.tight:
+            for gate in (column - 1, column + 1):
+                for k in tracks:
+                    if (gate, k) not in self.contact:
+                        continue
+                    literal = self.contact[gate, k][1]
+                    if (column, k) in self.bridge:
+                        m.add_implication(literal, self.bridge[column, k][1])
+                    else:
+                        m.add(literal == 0)
+
+        # contacts on one track keep Cnt_b, which at a tight pair holds two gates of one net apart
+        on_track = sorted(self.contact)
+        for i, (c, k) in enumerate(on_track):
+            for d, k2 in on_track[i + 1:]:
+                if k2 == k and abs(self.x(d) - self.x(c)) - rule["Cnt_a"] < rule["Cnt_b"]:
+                    m.add_bool_or([self.contact[c, k][1].Not(), self.contact[d, k][1].Not()])
 
         # one pad track for the poly that meets a gate column
         for c in gates:
@@ -318,7 +354,14 @@ class Router:
     def wide_metal(self, nodes1, x1):
         t, rule, m, nets = self.f.t, self.f.rule, self.model, self.nets
         across = run_length(t["track_pitch"], t["node_hy"], rule["M1_e_w"])
-        along = run_length(self.pitch, t["node_hx"], rule["M1_e_cr"] + 1)
+
+        # columns grow apart at long gates, so a run's length is measured from where it starts
+        def along_from(c):
+            count = 1
+            while self.x(c + count - 1) - self.x(c) + 2 * t["node_hx"] < rule["M1_e_cr"] + 1:
+                count += 1
+            return count
+
         if max(2 * t["node_hy"], 2 * t["node_hx"]) >= rule["M1_e_w"]:
             raise SolveError("a single Metal1 place is already wide metal; the model does not cover it")
         if t["track_pitch"] - 2 * t["node_hy"] >= rule["M1_e"]:
@@ -326,7 +369,7 @@ class Router:
         grid = set(nodes1)
         runs = {}
         for c in self.columns:
-            window = [c + i for i in range(along)]
+            window = [c + i for i in range(along_from(c))]
             for k in range(self.ntracks):
                 row = [(cc, k) for cc in window]
                 if not all(v in grid for v in row):
@@ -337,7 +380,7 @@ class Router:
                     runs[n, c, k] = run
         for c in self.columns:
             for k in range(self.ntracks - across + 1):
-                block = [(c + i, k + j) for i in range(along) for j in range(across)]
+                block = [(c + i, k + j) for i in range(along_from(c)) for j in range(across)]
                 if not all(v in grid for v in block):
                     continue
                 for n in nets:
@@ -354,14 +397,23 @@ class Router:
         tall = 2 * t["node_hx"] * (t["track_pitch"] + 2 * t["node_hy"])
         if tall < rule["M1_d"] * 1000:
             raise SolveError("two Metal1 places on neighbouring tracks are under M1_d")
-        along = 1
-        while ((along - 1) * self.pitch + 2 * t["node_hx"]) * 2 * t["node_hy"] < rule["M1_d"] * 1000:
-            along += 1
+        # columns stand closer at a tight pair, so a run's area is measured from where it starts
+        def along_from(start):
+            count = 1
+            while ((self.x(start + count - 1) - self.x(start) + 2 * t["node_hx"]) * 2 * t["node_hy"]
+                   < rule["M1_d"] * 1000):
+                count += 1
+            return count
+
+        longest = max(along_from(c) for c in self.columns)
         grid1 = set(nodes1)
         for n in nets:
             for c, k in nodes1:
                 ways = [x1[n, u] for u in ((c, k - 1), (c, k + 1)) if u in grid1]
-                for start in range(c - along + 1, c + 1):
+                for start in range(c - longest + 1, c + 1):
+                    along = along_from(start)
+                    if start + along - 1 < c:
+                        continue
                     row = [(start + i, k) for i in range(along)]
                     if along > 1 and all(u in grid1 for u in row):
                         ways.append(self.both([x1[n, u] for u in row if u != (c, k)]))
@@ -417,6 +469,16 @@ class Router:
             c, k = v
             joins = [x1[net, u] for u in ((c - 1, k), (c + 1, k), (c, k - 1), (c, k + 1)) if u in touched]
             m.add_bool_or(joins + [literal.Not(), x1[net, v].Not()])
+
+        # the wire drawn between two tracks of one column must not leave a notch either, as the
+        # landing stands taller than a track's wire
+        grid, hx = set(nodes1), self.f.t["node_hx"]
+        for c, k in nodes1:
+            if (c, k + 1) not in grid:
+                continue
+            join = Box(self.x(c) - hx, self.f.tracks[k], self.x(c) + hx, self.f.tracks[k + 1])
+            if 0 < join.distance(metal1) < rule["M1_b"]:
+                m.add_bool_or([literal.Not(), x1[net, (c, k)].Not(), x1[net, (c, k + 1)].Not()])
 
     def keep_clear(self, literal, net, metal1, nodes1, boxes1, x1):
         """Other nets keep M1_b from a Via1 landing, which is taller than a track's wire and
@@ -727,7 +789,7 @@ def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS):
     Returns None when every width and origin is proven unroutable.
     """
     t = frame.t
-    device_span = frame.device_columns * frame.pitch
+    device_span = frame.offset(frame.device_columns)
     first = t["first_column"]
     minimum = first + device_span + t["act_half"] + t["edge_act"]
     width = -(-minimum // frame.site_width) * frame.site_width

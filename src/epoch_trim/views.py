@@ -29,21 +29,22 @@ def region_rects(region):
     return [rect(b) for b in sorted(boxes, key=lambda b: (b.y1, b.x1, b.y2, b.x2))]
 
 
-def directions(schematic, supplies):
-    """INPUT for ports on gates only, OUTPUT for ports on diffusion."""
+def directions(schematic, supplies, pass_inputs=()):
+    """INPUT for ports on gates only and for the pass inputs named, OUTPUT for other ports on
+    diffusion."""
     result = {}
     for port in schematic.ports:
         if port in supplies:
             result[port] = "INOUT"
             continue
         on_diffusion = any(port in (d.drain, d.source) for d in schematic.devices)
-        result[port] = "OUTPUT" if on_diffusion else "INPUT"
+        result[port] = "OUTPUT" if on_diffusion and port not in pass_inputs else "INPUT"
     return result
 
 
-def write_lef(drawing, schematic, supplies, site, path):
+def write_lef(drawing, schematic, supplies, site, path, pass_inputs=()):
     power, ground = supplies
-    kinds = directions(schematic, supplies)
+    kinds = directions(schematic, supplies, pass_inputs)
     pins = []
     pinned = kdb.Region()
     for port in schematic.ports:
@@ -68,9 +69,9 @@ def write_lef(drawing, schematic, supplies, site, path):
     Path(path).write_text(text)
 
 
-def write_verilog(name, schematic, supplies, functions, path, delays=None, source=""):
+def write_verilog(name, schematic, supplies, functions, path, delays=None, source="", pass_inputs=()):
     """Functional model; with delays {(input, output): (rise, fall) in ns}, a specify block too."""
-    kinds = directions(schematic, supplies)
+    kinds = directions(schematic, supplies, pass_inputs)
     ports = [p for p in schematic.ports if p not in supplies]
     missing = [p for p in ports if kinds[p] == "OUTPUT" and p not in functions]
     if missing:
@@ -148,7 +149,7 @@ def main(argv=None):
         out = Path(args.out) / name
         out.mkdir(parents=True, exist_ok=True)
         write_verilog(name, schematic, tuple(options["supplies"]), options["function"], out / f"{name}.v",
-                      delays, f" and the {TYPICAL} characterisation")
+                      delays, f" and the {TYPICAL} characterisation", options.get("pass_inputs", ()))
     return 0
 
 

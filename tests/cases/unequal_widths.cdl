@@ -1,4 +1,4 @@
-* series devices in both rows meet on one net but differ in width, so neither row may share diffusion
+* series devices in both rows meet on one net but differ in width; each row shares that diffusion with a step in Activ
 .SUBCKT unequal_widths A B Y VDD VSS
 MN1 Y A n1 VSS sg13_lv_nmos w=0.42u l=0.13u
 MN2 n1 B VSS VSS sg13_lv_nmos w=0.50u l=0.13u

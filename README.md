@@ -10,9 +10,9 @@ The cells sit in the kit's CoreSite rows (3.78 um high) beside its own cells, wi
 
 | cell | function | width × height (um) | area (um²) | sign-off |
 |---|---|---|---|---|
-| [ep_holdbuf_1](cells/ep_holdbuf_1/ep_holdbuf_1.md) | Hold-fix buffer, Y = A. | 2.88 × 3.78 | 10.89 | nothing pending |
-| [ep_dly4_1](cells/ep_dly4_1/ep_dly4_1.md) | Delay cell, Y = A, four inverting stages. | 4.8 × 3.78 | 18.14 | nothing pending |
-| [ep_celem2_1](cells/ep_celem2_1/ep_celem2_1.md) | Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x. | 4.32 × 3.78 | 16.33 | nothing pending |
+| [ep_holdbuf_1](cells/ep_holdbuf_1/ep_holdbuf_1.md) | Hold-fix buffer, Y = A. | 2.4 × 3.78 | 9.07 | nothing pending |
+| [ep_dly4_1](cells/ep_dly4_1/ep_dly4_1.md) | Delay cell, Y = A, four inverting stages. | 4.32 × 3.78 | 16.33 | nothing pending |
+| [ep_celem2_1](cells/ep_celem2_1/ep_celem2_1.md) | Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x. | 3.84 × 3.78 | 14.52 | nothing pending |
 
 <!-- End of the table from epoch_trim.readme. -->
 

@@ -4,17 +4,21 @@ A cell is built from its schematic (cells/NAME/NAME.cdl) and its options (NAME.t
 
 ## Placement
 
-The devices of a slice are placed in an n row and a p row of gate slots, 0.51 um apart. Each device takes a slot and an orientation. Two devices in neighbouring slots of a row share their diffusion, which needs the touching terminals on one net and equal widths, because a step in Activ at a shared diffusion would bring the narrower device's gate within Gat_d of the wider Activ. Otherwise at least one slot is left empty, which is a break. An n and a p device in one slot must have the same gate net, so that every gate column carries one poly line and one contact.
+The devices of a slice are placed in an n row and a p row of gate slots, 0.51 um apart at the contacted pitch. Each device takes a slot and an orientation. Two devices in neighbouring slots of a row share their diffusion when the touching terminals are on one net, at any widths. Where the widths differ, the wider device's Activ stops Gat_d short of the narrower device's gate, so the step lies in the shared diffusion as in the kit's sg13g2_buf_1, and the shared node takes its contacts only where both devices' Activ is. Otherwise at least one slot is left empty, which is a break. Breaks come first, so a share at unequal widths is taken wherever it saves a break, even where its step takes gate-pad places from the channel. In ep_dly4_1 that gained no width and cost the router long proofs. The aoi_mux2 case, placed with such steps and routed under the landing rule of design review 35, no longer builds, and it stands in signoff/pending. A cell may therefore forbid sharing at unequal widths in its options (`unequal_widths = false`, with a reason that the report prints); ep_dly4_1 does.
 
-The stages are fewest breaks, then fewest slots with the breaks held, then the least channel density (the most signal nets whose terminals span one column boundary, which bounds the tracks the router needs between the rows), then the least Metal1 span (the sum over signal nets of the column span of their terminals). The first stage carries Euler's bound as a cut: the devices of one width form a graph with nets as vertices, an island of shared diffusion is a trail, and a connected group with k odd vertices needs max(1, k/2) trails. This lets the solver prove the optimum at once instead of searching for a lower bound.
+Two neighbouring gates of one net stand at the tight pitch, Gat_a + Gat_b (0.31 um), where the diffusion between them is in both rows the inner node of a stack that nothing else touches, so it needs no contact. The stacked inverters of the delay and hold cells are such pairs. The second placement stage minimises the extent, the slots at their pitches, instead of the slot count, and the brute force takes the same rule. Gates of two nets stay at the contacted pitch: at 0.31 um each one's pad would come within Gat_b of the other's line, and pads moved to a staggered or outer place are not built yet. Gate contacts on one track keep Cnt_b by their drawn distance, which excludes the two contacts of a tight pair on one track.
 
-Slices are placed on their own and set side by side with one empty slot between them, so the minimum is proven per slice. A brute force (epoch_trim.brute) tries every order and orientation of both rows, with one to three empty slots at each break, for slices of up to six devices. Its break count must equal the solver's, or the build stops.
+Gates may be longer than Gat_a, by a multiple of 10 nm. A long gate moves its own column and every column to its right by half its extra length on each side, so its diffusion contacts keep Cnt_f and the 5 nm grid, and its contact pad is at least as wide as the gate. The slot count that the columns stage minimises is then no longer the width itself, and the report's width is the router's. An n and a p device in one slot must have the same gate net and length, so that every gate column carries one poly line and one contact.
+
+The stages are fewest breaks, then the least extent with the breaks held, then the least channel density (the most signal nets whose terminals span one column boundary, which bounds the tracks the router needs between the rows), then the least Metal1 span (the sum over signal nets of the column span of their terminals). The first stage carries Euler's bound as a cut: the devices of a row form a graph with nets as vertices, an island of shared diffusion is a trail, and a connected group with k odd vertices needs max(1, k/2) trails. This lets the solver prove the optimum at once instead of searching for a lower bound.
+
+Slices are placed on their own and set side by side with one empty slot between them, so the minimum is proven per slice. A brute force (epoch_trim.brute) tries every order and orientation of both rows, with one to three empty slots at each break, for slices of up to six devices. Its break count and extent must equal the solver's, or the build stops.
 
 A placement that is proven unroutable at every width and origin is cut away by what its slots hold (the nets and width at each slot, so that swapping identical devices does not count as new), and the slice is placed again. The first slot must hold a device in one of the rows, so that a copy shifted by a slot is not new either. Its mirror image is not cut, because the router's origins and the access grid are not mirror-symmetric, so a proof on one does not cover the other. The next placement is then the best left in the same order of breaks, slots, density and span. The options file bounds the number of placements tried (`place_tries`), and the build stops when they are used up or none is left. The report says how many placements were proven unroutable before the one drawn. With several slices, every slice moves to its next placement together, so combinations of slice placements are not searched; no cell has several slices yet.
 
 ## Routing
 
-The router works on Metal1 grid places on eight tracks (y = 0.66 to 3.04 um, at the kit's Metal1 pitch of 0.34 um) and on every diffusion and gate column (0.255 um apart), and on Metal2 places on the block's Metal2 tracks (x = 0.48 k) at the same track heights, joined to Metal1 by the kit's Via1_XY. Metal1 runs over the diffusion as well as between the rows, so a net can cross a device on any track that the device's own contacts leave free. The fixed shapes are the rails and the supply straps. The rows are placed so that every diffusion contact is centred on a track (n Activ from 0.51 um, p Activ up to 3.19 um).
+The router works on Metal1 grid places on eight tracks (y = 0.66 to 3.04 um, at the kit's Metal1 pitch of 0.34 um) and on every diffusion and gate column (0.255 um apart at the contacted pitch, 0.155 um at a tight pair, further at a long gate), and on Metal2 places on the block's Metal2 tracks (x = 0.48 k) at the same track heights, joined to Metal1 by the kit's Via1_XY. Metal1 runs over the diffusion as well as between the rows, so a net can cross a device on any track that the device's own contacts leave free. The fixed shapes are the rails and the supply straps. The rows are placed so that every diffusion contact is centred on a track (n Activ from 0.51 um, p Activ up to 3.19 um).
 
 The constraints are:
 
@@ -22,7 +26,9 @@ The constraints are:
 - a supply strap runs from its rail to its last contact and ends flush with it, so it blocks only the places it covers; it keeps all its contacts or only the one nearest the rail, which is a choice of the model,
 - a signal diffusion takes a contact on any track it covers, at least one, and every contact it takes is a place of its net; the diffusion itself joins its contacts,
 - every gate column is contacted on any track where the poly pad keeps Gat_d and the contact keeps Cnt_e from all Activ (for a bridge, the gate lines that reach it are checked on their full width), on its own column, or on a neighbouring diffusion column through a poly bridge where both neighbouring gates carry the same net, or through such a bridge at the next gate column of the same net; the poly that meets one gate column stays on one track, and contacts on neighbouring columns of one track are exclusive (Cnt_b),
-- a Via1 takes its Metal1 landing (0.29 x 0.21 um) from the kit's definition; the landing touches its net, keeps M1_b from other nets and from supply metal, which blocks both neighbouring tracks, and a place of its own net that comes closer than M1_b must join a place that touches the landing, so no notch is left; Via1 cuts keep V1_b,
+- a Via1 takes its Metal1 landing (0.29 x 0.21 um) from the kit's definition; the landing touches its net, keeps M1_b from other nets and from supply metal, which blocks both neighbouring tracks, and a place of its own net that comes closer than M1_b must join a place that touches the landing, so no notch is left, while a wire of its own net drawn between two tracks may not come closer than M1_b without touching it; Via1 cuts keep V1_b,
+- two places of one net on a track that come closer than M1_b without touching (two columns apart beside a tight pair) hold every place between them,
+- a contact pad on a gate of a tight pair stands only where the bridge between the two gates fills the gap on its track,
 - every Metal1 place has a place of its net on a neighbouring track or lies in a run of three on its track, and every Metal2 place lies in a run of three tracks, which keeps every piece above M1_d and Mn_d,
 - a block of one net two tracks high and four columns long (wider than M1_e_w and longer than M1_e_cr) keeps another net from holding the four places of the track just above or below it (M1_e),
 - a net with terminals on both sides of a column boundary holds the two places of some track across it, a poly bridge there, or a Via1 whose landing touches places on both sides, because Metal2 runs only vertically,
@@ -37,8 +43,8 @@ The router starts at the narrowest width the placement needs and the leftmost or
 
 Every device's bulk must be the row's own supply (VSS for n, VDD for p), because all p devices share the row's NWell; the build stops otherwise.
 
-Minimality is claimed under these rules. The rule that Metal2 runs only vertically and the limits on gate contacts are choices of the model, so a width proven unroutable here may still route with a horizontal Metal2 jog or a longer poly chain.
+Minimality is claimed under these rules (the placement rules above, and the routing model here). The rule that Metal2 runs only vertically and the limits on gate contacts are choices of the model, so a width proven unroutable here may still route with a horizontal Metal2 jog or a longer poly chain.
 
 ## Drawing and views
 
-klayout.db draws Activ, GatPoly, Cont, Metal1, Via1, Metal2, the ties, wells, implants, pins (Metal1 pin purpose and a label) and prBoundary, on a 5 nm grid. The LEF lists pins in the schematic's port order with SITE CoreSite; the supply pins carry their rails and straps, as the kit's cells do, and all other Metal1 and Metal2 is OBS. The report gives the area beside the kit's nearest cell, the slices, every solver stage with its deterministic time against the limit, and the access points of each pin.
+klayout.db draws Activ, GatPoly, Cont, Metal1, Via1, Metal2, the ties, wells, implants, pins (Metal1 pin purpose and a label) and prBoundary, on a 5 nm grid. A port on gates only is an input, and a port on diffusion an output, unless the options name it in `pass_inputs` (the data input of a transmission gate); every output needs an entry in [function], and [function] names outputs only. The LEF lists pins in the schematic's port order with SITE CoreSite; the supply pins carry their rails and straps, as the kit's cells do, and all other Metal1 and Metal2 is OBS. The report gives the area beside the kit's nearest cell, the slices, every solver stage with its deterministic time against the limit, and the access points of each pin.

@@ -5,16 +5,16 @@ Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x
 
 | | ep_celem2_1 | sg13g2_a21o_1 |
 |---|---|---|
-| width (um) | 4.32 | 3.36 |
+| width (um) | 3.84 | 3.36 |
 | height (um) | 3.78 | 3.78 |
-| area (um²) | 16.33 | 12.70 |
+| area (um²) | 14.52 | 12.70 |
 
 The kit's figures are read from its LEF. Ours come from the generator run that wrote this file (`make views`, epoch_trim.build).
 
 | width (um) | ep_celem2_1 | sg13g2_a21o_1 |
 |---|---|---|
-| router on the 0.42 um grid (35d3a48) | no placement routed | 3.36 |
-| this run | 4.32 | 3.36 |
+| diffusion shared at equal widths only (74c56b0) | 4.32 | 3.36 |
+| this run | 3.84 | 3.36 |
 
 ## Devices
 
@@ -35,11 +35,13 @@ The kit's figures are read from its LEF. Ours come from the generator run that w
 
 ## Placement
 
-Each slice is placed on its own, so the minimum is proven per slice. The brute force tries every order and orientation of both rows for slices of up to six devices.
+Each slice is placed on its own, so the minimum is proven per slice. The brute force tries every order and orientation of both rows for slices of up to six devices. Devices of unequal width share diffusion, with a step in Activ.
 
-| slice | devices | breaks (solver) | breaks (brute force) | slots (solver) | slots (brute force) |
-|---|---|---|---|---|---|
-| main | 12 | 2 | over six devices | 7 | over six devices |
+| slice | devices | breaks (solver) | breaks (brute force) | slots | extent, um (solver) | extent, um (brute force) |
+|---|---|---|---|---|---|---|
+| main | 12 | 0 | over six devices | 6 | 3.06 | over six devices |
+
+The extent is the slots at their gate pitch: 0.51 um, or 0.31 um between two gates of one net whose shared diffusion is the uncontacted inner node of a stack in both rows at equal widths, plus the extra length of long gates.
 
 The first placement routed.
 
@@ -49,15 +51,17 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 
 | part | stage | status | objective | deterministic time | limit | solves |
 |---|---|---|---|---|---|---|
-| main | breaks | OPTIMAL | 2 | 0.077 | 30 | 1 |
-| main | columns | OPTIMAL | 7 | 0.079 | 30 | 1 |
-| main | density | OPTIMAL | 4 | 0.042 | 30 | 1 |
-| main | span | OPTIMAL | 32 | 0.057 | 30 | 1 |
-| route w=4.32 x0=0.260 | legal | OPTIMAL | 0 | 5.987 | 120 | 42 |
-| route w=4.32 x0=0.260 | metal2 | OPTIMAL | 8 | 0.223 | 120 | 1 |
-| route w=4.32 x0=0.260 | access | OPTIMAL | 7 | 0.215 | 120 | 1 |
-| route w=4.32 x0=0.260 | contacts | OPTIMAL | 11 | 1.926 | 120 | 10 |
-| route w=4.32 x0=0.260 | metal1 | OPTIMAL | 75 | 0.678 | 120 | 3 |
+| main | breaks | OPTIMAL | 0 | 0.066 | 30 | 1 |
+| main | columns | OPTIMAL | 3060 | 0.100 | 30 | 1 |
+| main | density | OPTIMAL | 4 | 0.049 | 30 | 1 |
+| main | span | OPTIMAL | 32 | 0.034 | 30 | 1 |
+| route w=3.84 x0=0.260 | legal | INFEASIBLE | 0 | 1.232 | 120 | 15 |
+| route w=3.84 x0=0.260 unbounded | legal | INFEASIBLE | 0 | 1.315 | 120 | 13 |
+| route w=3.84 x0=0.515 | legal | OPTIMAL | 0 | 3.629 | 120 | 47 |
+| route w=3.84 x0=0.515 | metal2 | OPTIMAL | 9 | 0.879 | 120 | 3 |
+| route w=3.84 x0=0.515 | access | OPTIMAL | 8 | 0.274 | 120 | 1 |
+| route w=3.84 x0=0.515 | contacts | OPTIMAL | 13 | 0.259 | 120 | 1 |
+| route w=3.84 x0=0.515 | metal1 | OPTIMAL | 64 | 0.363 | 120 | 1 |
 
 ## Pin access
 
@@ -65,18 +69,18 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 3 | (2.4, 2.1), (2.88, 2.1), (3.36, 2.1) |
-| B | 2 | (3.84, 1.26), (3.84, 2.52) |
-| Y | 2 | (0.96, 1.68), (0.96, 2.1) |
+| A | 2 | (3.36, 1.68), (3.36, 2.1) |
+| B | 3 | (1.44, 2.1), (2.4, 2.1), (2.88, 2.1) |
+| Y | 3 | (0.48, 1.26), (0.96, 1.26), (1.44, 1.26) |
 
-In-cell Metal2: 6 grid places and 2 Via1.
+In-cell Metal2: 7 grid places and 2 Via1.
 
 ## Function and pins
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 3.50 |
-| B | input | 3.78 |
+| A | input | 3.82 |
+| B | input | 3.28 |
 | Y | output, Y = (A & B) \| (Y & (A \| B)) | |
 
 ## Timing and energy beside kit_celem2
@@ -85,11 +89,11 @@ At the kit's grid point: input transition 96.6 ps (20% to 80%), load 23.4 fF, de
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy (fJ) | leakage (pW) | input cap (fF) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | ep_celem2_1 | 205.7 | 227.1 | 115.0 | 96.5 | 18.62 | 139.0 | 3.68 |
+| typ_1p20V_25C | ep_celem2_1 | 208.1 | 220.9 | 116.8 | 98.1 | 19.10 | 139.0 | 3.69 |
 | | kit_celem2 | 236.5 | 293.1 | 112.8 | 92.5 | 39.76 | 384.3 | 5.06 |
-| slow_1p08V_125C | ep_celem2_1 | 313.4 | 344.8 | 179.2 | 157.5 | 15.15 | 602.0 | 3.59 |
+| slow_1p08V_125C | ep_celem2_1 | 317.2 | 336.7 | 182.0 | 160.1 | 15.46 | 602.0 | 3.57 |
 | | kit_celem2 | 359.1 | 449.6 | 173.7 | 150.6 | 31.36 | 1887.5 | 4.78 |
-| fast_1p32V_m40C | ep_celem2_1 | 146.1 | 156.2 | 74.7 | 65.0 | 22.73 | 321.9 | 3.78 |
+| fast_1p32V_m40C | ep_celem2_1 | 147.5 | 152.5 | 75.8 | 66.1 | 23.23 | 321.9 | 3.82 |
 | | kit_celem2 | 162.5 | 196.2 | 73.1 | 63.2 | 49.96 | 817.7 | 5.37 |
 
 Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit has no C-element, so kit_celem2 is one built from its gates (sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21o_1; cells/ep_celem2_1/kit_celem2.spice), characterised by the same `make characterise` run on the kit's schematic netlists (sg13g2_stdcell.spice, with no wiring parasitics). Its area is the sum of the three cells' LEF sizes: 30.84 um².

@@ -5,16 +5,16 @@ Delay cell, Y = A, four inverting stages. The two inner stages are two-high stac
 
 | | ep_dly4_1 | sg13g2_dlygate4sd1_1 |
 |---|---|---|
-| width (um) | 4.8 | 3.84 |
+| width (um) | 4.32 | 3.84 |
 | height (um) | 3.78 | 3.78 |
-| area (um²) | 18.14 | 14.52 |
+| area (um²) | 16.33 | 14.52 |
 
 The kit's figures are read from its LEF. Ours come from the generator run that wrote this file (`make views`, epoch_trim.build).
 
 | width (um) | ep_dly4_1 | sg13g2_dlygate4sd1_1 |
 |---|---|---|
-| router on the 0.42 um grid (35d3a48) | 5.28 | 3.84 |
-| this run | 4.8 | 3.84 |
+| diffusion shared at equal widths only (74c56b0) | 4.80 | 3.84 |
+| this run | 4.32 | 3.84 |
 
 ## Devices
 
@@ -35,11 +35,13 @@ The kit's figures are read from its LEF. Ours come from the generator run that w
 
 ## Placement
 
-Each slice is placed on its own, so the minimum is proven per slice. The brute force tries every order and orientation of both rows for slices of up to six devices.
+Each slice is placed on its own, so the minimum is proven per slice. The brute force tries every order and orientation of both rows for slices of up to six devices. Devices share diffusion only at equal widths in this cell, because a trial build with unequal widths shared (2 breaks, 7 slots) gained no width: the router proved 4.32 um unroutable (83 deterministic units, 172 solves) and 4.80 um at its first origin (170 units) before it routed at 4.80 um, the width this cell has without the steps, and the build took about 25 minutes instead of 2.
 
-| slice | devices | breaks (solver) | breaks (brute force) | slots (solver) | slots (brute force) |
-|---|---|---|---|---|---|
-| main | 12 | 4 | over six devices | 8 | over six devices |
+| slice | devices | breaks (solver) | breaks (brute force) | slots | extent, um (solver) | extent, um (brute force) |
+|---|---|---|---|---|---|---|
+| main | 12 | 4 | over six devices | 8 | 3.68 | over six devices |
+
+The extent is the slots at their gate pitch: 0.51 um, or 0.31 um between two gates of one net whose shared diffusion is the uncontacted inner node of a stack in both rows at equal widths, plus the extra length of long gates.
 
 The first placement routed.
 
@@ -49,15 +51,15 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 
 | part | stage | status | objective | deterministic time | limit | solves |
 |---|---|---|---|---|---|---|
-| main | breaks | OPTIMAL | 4 | 0.074 | 30 | 1 |
-| main | columns | OPTIMAL | 8 | 0.103 | 30 | 1 |
-| main | density | OPTIMAL | 1 | 0.058 | 30 | 1 |
-| main | span | OPTIMAL | 13 | 0.042 | 30 | 1 |
-| route w=4.80 x0=0.260 | legal | OPTIMAL | 0 | 0.153 | 300 | 22 |
-| route w=4.80 x0=0.260 | metal2 | OPTIMAL | 0 | 0.062 | 300 | 4 |
-| route w=4.80 x0=0.260 | access | OPTIMAL | 6 | 11.170 | 300 | 137 |
-| route w=4.80 x0=0.260 | contacts | OPTIMAL | 17 | 4.843 | 300 | 37 |
-| route w=4.80 x0=0.260 | metal1 | OPTIMAL | 56 | 3.750 | 300 | 1 |
+| main | breaks | OPTIMAL | 4 | 0.060 | 30 | 1 |
+| main | columns | OPTIMAL | 3680 | 0.141 | 30 | 1 |
+| main | density | OPTIMAL | 1 | 0.065 | 30 | 1 |
+| main | span | OPTIMAL | 13 | 0.052 | 30 | 1 |
+| route w=4.32 x0=0.260 | legal | OPTIMAL | 0 | 0.434 | 300 | 45 |
+| route w=4.32 x0=0.260 | metal2 | OPTIMAL | 0 | 0.003 | 300 | 1 |
+| route w=4.32 x0=0.260 | access | OPTIMAL | 5 | 0.020 | 300 | 1 |
+| route w=4.32 x0=0.260 | contacts | OPTIMAL | 12 | 0.020 | 300 | 1 |
+| route w=4.32 x0=0.260 | metal1 | OPTIMAL | 57 | 0.694 | 300 | 1 |
 
 ## Pin access
 
@@ -65,8 +67,8 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 2 | (0.48, 1.68), (0.48, 2.1) |
-| Y | 4 | (3.84, 0.84), (3.84, 1.26), (3.84, 2.1), (3.84, 2.94) |
+| A | 2 | (3.84, 1.68), (3.84, 2.1) |
+| Y | 3 | (0.48, 1.26), (0.48, 2.1), (0.96, 2.1) |
 
 In-cell Metal2: 0 grid places and 0 Via1.
 
@@ -74,7 +76,7 @@ In-cell Metal2: 0 grid places and 0 Via1.
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 2.22 |
+| A | input | 2.18 |
 | Y | output, Y = A | |
 
 ## Timing and energy beside sg13g2_dlygate4sd1_1
@@ -83,11 +85,11 @@ At the kit's grid point: input transition 96.6 ps (20% to 80%), load 23.4 fF, de
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy (fJ) | leakage (pW) | input cap (fF) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | ep_dly4_1 | 315.8 | 305.4 | 111.2 | 92.5 | 27.70 | 143.0 | 2.15 |
+| typ_1p20V_25C | ep_dly4_1 | 315.7 | 305.3 | 108.6 | 89.7 | 26.91 | 143.0 | 2.11 |
 | | sg13g2_dlygate4sd1_1 | 216.1 | 229.3 | 103.8 | 78.9 | 25.03 | 186.8 | 1.49 |
-| slow_1p08V_125C | ep_dly4_1 | 486.2 | 471.9 | 173.3 | 151.2 | 22.33 | 630.3 | 2.08 |
+| slow_1p08V_125C | ep_dly4_1 | 486.2 | 472.3 | 169.1 | 146.7 | 21.69 | 630.3 | 2.04 |
 | | sg13g2_dlygate4sd1_1 | 326.8 | 343.8 | 160.7 | 129.9 | 19.95 | 914.9 | 1.40 |
-| fast_1p32V_m40C | ep_dly4_1 | 213.4 | 207.7 | 72.0 | 62.3 | 34.24 | 336.7 | 2.22 |
+| fast_1p32V_m40C | ep_dly4_1 | 213.1 | 207.4 | 70.3 | 60.6 | 33.26 | 336.7 | 2.18 |
 | | sg13g2_dlygate4sd1_1 | 146.5 | 159.0 | 67.0 | 54.1 | 31.20 | 324.8 | 1.60 |
 
 Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit's figures come from its own Liberty (sg13g2_stdcell_CORNER.lib) at the same point; that file does not state how its internal energy is defined.

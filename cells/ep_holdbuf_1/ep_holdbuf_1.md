@@ -5,16 +5,16 @@ Hold-fix buffer, Y = A. A two-high stacked inverter sets the delay and a plain i
 
 | | ep_holdbuf_1 | sg13g2_buf_1 |
 |---|---|---|
-| width (um) | 2.88 | 1.92 |
+| width (um) | 2.4 | 1.92 |
 | height (um) | 3.78 | 3.78 |
-| area (um²) | 10.89 | 7.26 |
+| area (um²) | 9.07 | 7.26 |
 
 The kit's figures are read from its LEF. Ours come from the generator run that wrote this file (`make views`, epoch_trim.build).
 
 | width (um) | ep_holdbuf_1 | sg13g2_buf_1 |
 |---|---|---|
-| router on the 0.42 um grid (35d3a48) | 2.88 | 1.92 |
-| this run | 2.88 | 1.92 |
+| diffusion shared at equal widths only (74c56b0) | 2.88 | 1.92 |
+| this run | 2.4 | 1.92 |
 
 ## Devices
 
@@ -29,11 +29,13 @@ The kit's figures are read from its LEF. Ours come from the generator run that w
 
 ## Placement
 
-Each slice is placed on its own, so the minimum is proven per slice. The brute force tries every order and orientation of both rows for slices of up to six devices.
+Each slice is placed on its own, so the minimum is proven per slice. The brute force tries every order and orientation of both rows for slices of up to six devices. Devices of unequal width share diffusion, with a step in Activ.
 
-| slice | devices | breaks (solver) | breaks (brute force) | slots (solver) | slots (brute force) |
-|---|---|---|---|---|---|
-| main | 6 | 2 | 2 | 4 | 4 |
+| slice | devices | breaks (solver) | breaks (brute force) | slots | extent, um (solver) | extent, um (brute force) |
+|---|---|---|---|---|---|---|
+| main | 6 | 0 | 0 | 3 | 1.33 | 1.33 |
+
+The extent is the slots at their gate pitch: 0.51 um, or 0.31 um between two gates of one net whose shared diffusion is the uncontacted inner node of a stack in both rows at equal widths, plus the extra length of long gates.
 
 The first placement routed.
 
@@ -43,15 +45,17 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 
 | part | stage | status | objective | deterministic time | limit | solves |
 |---|---|---|---|---|---|---|
-| main | breaks | OPTIMAL | 2 | 0.005 | 20 | 1 |
-| main | columns | OPTIMAL | 4 | 0.006 | 20 | 1 |
-| main | density | OPTIMAL | 1 | 0.004 | 20 | 1 |
-| main | span | OPTIMAL | 5 | 0.005 | 20 | 1 |
-| route w=2.88 x0=0.260 | legal | OPTIMAL | 0 | 0.073 | 60 | 18 |
-| route w=2.88 x0=0.260 | metal2 | OPTIMAL | 0 | 0.019 | 60 | 1 |
-| route w=2.88 x0=0.260 | access | OPTIMAL | 8 | 0.013 | 60 | 1 |
-| route w=2.88 x0=0.260 | contacts | OPTIMAL | 9 | 0.044 | 60 | 4 |
-| route w=2.88 x0=0.260 | metal1 | OPTIMAL | 38 | 0.026 | 60 | 6 |
+| main | breaks | OPTIMAL | 0 | 0.003 | 20 | 1 |
+| main | columns | OPTIMAL | 1330 | 0.012 | 20 | 1 |
+| main | density | OPTIMAL | 2 | 0.003 | 20 | 1 |
+| main | span | OPTIMAL | 7 | 0.002 | 20 | 1 |
+| route w=1.92 x0=0.260 | legal | INFEASIBLE | 0 | 0.025 | 60 | 3 |
+| route w=1.92 x0=0.260 unbounded | legal | INFEASIBLE | 0 | 0.048 | 60 | 4 |
+| route w=2.40 x0=0.260 | legal | OPTIMAL | 0 | 0.122 | 60 | 8 |
+| route w=2.40 x0=0.260 | metal2 | OPTIMAL | 0 | 0.074 | 60 | 4 |
+| route w=2.40 x0=0.260 | access | OPTIMAL | 4 | 0.242 | 60 | 10 |
+| route w=2.40 x0=0.260 | contacts | OPTIMAL | 7 | 0.029 | 60 | 1 |
+| route w=2.40 x0=0.260 | metal1 | OPTIMAL | 36 | 0.037 | 60 | 1 |
 
 ## Pin access
 
@@ -59,8 +63,8 @@ Access points lie on the block router's grid (block/flow/make_tracks.tcl) where 
 
 | pin | access points | where (um) |
 |---|---|---|
-| A | 4 | (1.44, 2.1), (1.92, 2.1), (2.4, 1.26), (2.4, 2.1) |
-| Y | 4 | (0.48, 1.26), (0.48, 2.1), (0.48, 2.52), (0.96, 1.26) |
+| A | 2 | (0.96, 1.26), (1.44, 1.26) |
+| Y | 2 | (0.96, 2.52), (1.92, 1.68) |
 
 In-cell Metal2: 0 grid places and 0 Via1.
 
@@ -68,7 +72,7 @@ In-cell Metal2: 0 grid places and 0 Via1.
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 4.04 |
+| A | input | 4.18 |
 | Y | output, Y = A | |
 
 ## Timing and energy beside sg13g2_buf_1
@@ -77,11 +81,11 @@ At the kit's grid point: input transition 96.6 ps (20% to 80%), load 23.4 fF, de
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy (fJ) | leakage (pW) | input cap (fF) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | ep_holdbuf_1 | 181.0 | 187.5 | 107.3 | 87.9 | 12.48 | 90.4 | 3.87 |
+| typ_1p20V_25C | ep_holdbuf_1 | 180.5 | 187.0 | 107.0 | 87.0 | 12.22 | 90.4 | 4.01 |
 | | sg13g2_buf_1 | 149.2 | 142.1 | 104.0 | 80.3 | 11.56 | 110.3 | 2.26 |
-| slow_1p08V_125C | ep_holdbuf_1 | 266.1 | 277.8 | 167.1 | 144.1 | 10.34 | 399.4 | 3.74 |
+| slow_1p08V_125C | ep_holdbuf_1 | 265.4 | 277.4 | 166.3 | 142.7 | 10.15 | 399.4 | 3.88 |
 | | sg13g2_buf_1 | 217.9 | 208.1 | 160.4 | 131.2 | 9.37 | 531.7 | 2.12 |
-| fast_1p32V_m40C | ep_holdbuf_1 | 131.0 | 133.4 | 69.4 | 59.5 | 14.95 | 218.9 | 4.04 |
+| fast_1p32V_m40C | ep_holdbuf_1 | 130.6 | 133.1 | 69.1 | 58.9 | 14.61 | 218.9 | 4.18 |
 | | sg13g2_buf_1 | 103.5 | 99.6 | 67.5 | 55.6 | 14.66 | 203.4 | 2.45 |
 
 Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit's figures come from its own Liberty (sg13g2_stdcell_CORNER.lib) at the same point; that file does not state how its internal energy is defined.
