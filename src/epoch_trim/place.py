@@ -75,11 +75,15 @@ def tight_boundary(left_n, right_n, left_p, right_p, pitch):
     if len({left_n[0].gate, left_p[0].gate}) != 1 or len({right_n[0].gate, right_p[0].gate, left_n[0].gate}) != 1:
         return False
     for (left, flip_left), (right, flip_right) in ((left_n, right_n), (left_p, right_p)):
-        touching_left = left.source if flip_left else left.drain
-        touching_right = right.drain if flip_right else right.source
+        touching_left, touching_right = touching(left, right, flip_left, flip_right)
         if touching_left != touching_right or touching_left not in pitch.inner:
             return False
     return True
+
+
+def touching(left, right, flip_left, flip_right):
+    """The nets of the two terminals that meet between two devices side by side."""
+    return (left.source if flip_left else left.drain), (right.drain if flip_right else right.source)
 
 
 def shares(left, right, flip_left, flip_right, unequal=True):
@@ -87,8 +91,7 @@ def shares(left, right, flip_left, flip_right, unequal=True):
     terminals on one net, at any widths where unequal is set (the frame steps the Activ)."""
     if left.kind != right.kind or (not unequal and abs(left.width - right.width) > 1e-9):
         return False
-    touching_left = left.source if flip_left else left.drain
-    touching_right = right.drain if flip_right else right.source
+    touching_left, touching_right = touching(left, right, flip_left, flip_right)
     return touching_left == touching_right
 
 
@@ -143,7 +146,7 @@ def pattern(placement, mirror=False):
 
 
 def place_slice(cell, name, devices, supplies, limit, log, excluded=(), unequal=True, pitch=None):
-    """Place one slice in two rows, proving fewest breaks, then slots, channel density and span.
+    """Place one slice in two rows, proving fewest breaks, then extent, channel density and span.
 
     Placements in excluded are cut away by what their slots hold, so the next
     call gives the next placement in that order. A mirror image is not cut,
