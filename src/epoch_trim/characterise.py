@@ -160,15 +160,19 @@ class CellData:
 
 # CORNERS, PORTS AND FUNCTION
 
-def load_corners(path):
-    path = Path(path)
+def read_toml(path):
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise CharacteriseError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path}: {error}") from None
+
+
+def load_corners(path):
+    path = Path(path)
+    data = read_toml(path)
     corners = []
     for entry in data.get("corner", []):
         name = entry.get("name", "?")
@@ -230,12 +234,9 @@ def read_cell(cell, netlist_path, cells_dir="cells"):
     the kit's reference circuit named in its [reference] table, if it has one."""
     path = Path(cells_dir) / cell / f"{cell}.toml"
     try:
-        with open(path, "rb") as handle:
-            options = tomllib.load(handle)
-    except OSError as error:
-        raise CharacteriseError(f"{cell}: {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{cell}: {path}: {error}") from None
+        options = read_toml(path)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell}: {error}") from None
     functions = options.get("function", {})
     if len(functions) != 1:
         raise CharacteriseError(f"{cell}: {path}: [function] must hold exactly one output")

@@ -162,7 +162,7 @@ class Frame:
         device, it stops Gat_d short of that device's gate, and the step lies there."""
         boxes = []
         for p in self.placed:
-            width = int(round(p.device.width * 1000))
+            width = nm(p.device.width)
             bottom, top = self.activ_range(p.device.kind, width)
             left, right = 2 * p.slot, 2 * p.slot + 2
             x1 = x(left) - self.t["act_half"]
