@@ -83,7 +83,7 @@ def test_unroutable_placements_stop_the_build(tmp_path, monkeypatch):
     cells = copy_cell(tmp_path, "ep_holdbuf_1", lambda text: text.replace("place_tries = 12", "place_tries = 3"))
     calls = []
 
-    def unroutable(frame, cell, limit, log, access_cap, extra_sites):
+    def unroutable(frame, cell, limit, log, access_cap, extra_sites, **crossings):
         calls.append(tuple(sorted((p.device.name, p.slot, p.flip) for p in frame.placed)))
         return None
 

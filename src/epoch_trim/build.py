@@ -3,11 +3,11 @@ import json
 import os
 import sys
 import tomllib
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import brute, netlist, rules
-from .draw import draw, write_gds
+from .draw import draw, stack, write_gds
 from .frame import Frame, FrameError
 from .geometry import nm
 from .place import Pitch, Placed, PlacementsExhausted, inner_nets, place_slice
@@ -18,6 +18,11 @@ from .views import directions, environment, um, write_lef, write_verilog
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+DOUBLE_SITE = "ep_DoubleSite"
+EXIT_TRIES = 3                  # choices of crossings the second row of a double-height cell may refuse
+
+
+ROWS = ("bottom", "top")        # rows of a double-height cell, from VSS at y = 0
 
 
 class BuildError(Exception):
@@ -47,6 +52,12 @@ def read_options(path):
         for key in ("name", "devices"):
             if key not in entry:
                 raise BuildError(f"{path}: slice {number} has no '{key}'")
+    rows = [entry.get("row") for entry in options["slice"]]
+    if any(row is not None for row in rows):
+        if any(row not in ROWS for row in rows):
+            raise BuildError(f"{path}: in a double-height cell every slice needs a row, bottom or top")
+        if set(rows) != set(ROWS):
+            raise BuildError(f"{path}: a double-height cell needs slices in both rows")
     for device, reason in options["sizes"].items():
         if not isinstance(reason, str) or not reason.strip():
             raise BuildError(f"{path}: no reason given for the size of {device}")
@@ -173,6 +184,120 @@ def slice_row(cell, slice_name, group, result, unequal=True, pitch=None, first=T
     return row
 
 
+def pitch_of(template, devices, supplies, keep):
+    rule = template.r
+    return Pitch(2 * nm(template.values["column"]), nm(rule["Gat_a"] + rule["Gat_b"]), rule["Gat_a"],
+                 inner_nets(devices, set(supplies), keep, rule["Gat_a"]))
+
+
+def lay_row(name, template, slices, ports, supplies, solver, pitch, log, unequal, exits=(), fixed=None,
+            forbidden=(), least_width=0, row=""):
+    """Place the slices of one row side by side and route them; a placement proven unroutable
+    is cut and the slices placed again."""
+    tried = {slice_name: [] for slice_name, _ in slices}
+    routing = None
+    attempts = 0
+    for attempt in range(solver["place_tries"]):
+        placed, offset, slice_rows = [], 0, []
+        try:
+            results = [place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log,
+                                   excluded=tried[slice_name][:attempt], unequal=unequal, pitch=pitch)
+                       for slice_name, group in slices]
+        except PlacementsExhausted:
+            break
+        for (slice_name, group), result in zip(slices, results):
+            if attempt == len(tried[slice_name]):
+                tried[slice_name].append(result)
+            slice_rows.append(slice_row(name, slice_name, group, result, unequal, pitch, attempt == 0))
+            placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
+            offset += result.slots + 1
+        frame = Frame(template, placed, offset - 1, ports, supplies, exits)
+        if len(frame.tight) != sum(result.tight for result in results):
+            raise BuildError(f"{name}: placement counted {sum(result.tight for result in results)} tight "
+                             f"pairs and the frame drew {len(frame.tight)}")
+        routing = route(frame, name, solver["route_limit"], log, solver["access_cap"], solver["extra_sites"],
+                        exits=fixed, forbidden=forbidden, least_width=least_width, row=row)
+        attempts = attempt + 1
+        if routing is not None:
+            break
+    if routing is None:
+        where = f"{row} row: " if row else ""
+        raise SolveError(f"{name}: {where}the first {solver['place_tries']} placements, or all there are, are "
+                         f"each proven unroutable at every width and origin tried")
+    return frame, routing, slice_rows, attempts
+
+
+def lay_double(name, template, options, slices, schematic, supplies, solver, log, unequal):
+    """Two rows, the top one mirrored about the shared VDD rail. A net with devices in both rows
+    crosses the rail on Metal2 at one x, which the first row routed chooses and the second must
+    meet; where it cannot, that choice is forbidden and the first row routed again."""
+    row_of = {device: entry["row"] for entry in options["slice"] for device in entry["devices"]}
+    by_row = {row: [(slice_name, group) for (slice_name, group), entry in zip(slices, options["slice"])
+                    if entry["row"] == row] for row in ROWS}
+    nets = {row: set() for row in ROWS}
+    for device in schematic.devices:
+        nets[row_of[device.name]].update((device.drain, device.gate, device.source))
+    crossing = sorted((nets["bottom"] & nets["top"]) - set(supplies))
+    pin_row = options.get("pin_row", {})
+    pins = {row: [] for row in ROWS}
+    for port in schematic.ports:
+        if port in supplies:
+            continue
+        holders = [row for row in ROWS if port in nets[row]]
+        if len(holders) > 1:
+            if pin_row.get(port) not in ROWS:
+                raise BuildError(f"{name}: port {port} has devices in both rows; [pin_row] must name "
+                                 f"the row of its pin, bottom or top")
+            holders = [pin_row[port]]
+        pins[holders[0]].append(port)
+    pitch = pitch_of(template, [d for group in by_row.values() for _, g in group for d in g], supplies,
+                     list(schematic.ports) + crossing)
+
+    def lay(row, fixed=None, forbidden=(), least_width=0):
+        ports = [p for p in schematic.ports if p in pins[row] or p in supplies]
+        return lay_row(name, template, by_row[row], ports, supplies, solver, pitch, log, unequal,
+                       exits=crossing, fixed=fixed, forbidden=forbidden, least_width=least_width, row=row)
+
+    # the row with more devices is routed first, with its crossings free
+    first, second = sorted(ROWS, key=lambda row: -sum(len(g) for _, g in by_row[row]))
+    forbidden = []
+    laid = {}
+    for _ in range(EXIT_TRIES):
+        laid[first] = lay(first, forbidden=forbidden)
+        chosen = laid[first][1].exits
+        try:
+            laid[second] = lay(second, fixed=chosen, least_width=laid[first][1].width)
+            break
+        except SolveError as error:
+            if "proven unroutable" not in str(error):
+                raise
+            forbidden.append(chosen)
+    else:
+        raise SolveError(f"{name}: the {second} row met none of the first {EXIT_TRIES} choices of crossings "
+                         f"that the {first} row made")
+
+    width = max(routing.width for _, routing, _, _ in laid.values())
+    drawings = {}
+    for row, (frame, routing, _, _) in laid.items():
+        row_pins = [p for p in schematic.ports if p in pins[row] or p in supplies]
+        drawings[row] = draw(frame, replace(routing, width=width), name, row_pins)
+    drawing = stack(drawings["bottom"], drawings["top"], name)
+
+    slice_rows, layout_rows, access = [], [], {}
+    for row in ROWS:
+        frame, routing, rows_of_slices, attempts = laid[row]
+        for entry in rows_of_slices:
+            slice_rows.append(dict(entry, row=row))
+        layout_rows.append({"row": row, "width": routing.width, "attempts": attempts,
+                            "pins": pins[row], "exits": dict(sorted(routing.exits.items())),
+                            "metal2": sum(len(nodes) for nodes in routing.metal2.values()),
+                            "vias": sum(len(v) for v in routing.vias.values())})
+        for port, points in routing.access.items():
+            access[port] = [(x, y if row == "bottom" else drawing.height - y) for x, y in points]
+    attempts = max(row["attempts"] for row in layout_rows)
+    return drawing, laid[first][1], slice_rows, attempts, dict(sorted(access.items())), layout_rows, pitch
+
+
 def build_cell(name, out, template=None, cells=ROOT / "cells"):
     folder = Path(cells) / name
     template, options, schematic, (kit_w, kit_h) = check_inputs(name, folder, template)
@@ -193,37 +318,22 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
     devices = netlist.fold(schematic.devices, template.n_max(), template.p_max())
     slices = slices_of(options, devices, f"{folder}/{name}.toml")
     rule = template.r
-    pitch = Pitch(2 * nm(template.values["column"]), nm(rule["Gat_a"] + rule["Gat_b"]), rule["Gat_a"],
-                  inner_nets(devices, set(supplies), schematic.ports, rule["Gat_a"]))
-    tried = {slice_name: [] for slice_name, _ in slices}
-    routing = None
-    attempts = 0
-    for attempt in range(solver["place_tries"]):
-        placed, offset, slice_rows = [], 0, []
-        try:
-            results = [place_slice(name, slice_name, group, set(supplies), solver["place_limit"], log,
-                                   excluded=tried[slice_name][:attempt], unequal=unequal, pitch=pitch)
-                       for slice_name, group in slices]
-        except PlacementsExhausted:
-            break
-        for (slice_name, group), result in zip(slices, results):
-            if attempt == len(tried[slice_name]):
-                tried[slice_name].append(result)
-            slice_rows.append(slice_row(name, slice_name, group, result, unequal, pitch, attempt == 0))
-            placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
-            offset += result.slots + 1
-        frame = Frame(template, placed, offset - 1, schematic.ports, supplies)
-        if len(frame.tight) != sum(result.tight for result in results):
-            raise BuildError(f"{name}: placement counted {sum(result.tight for result in results)} tight "
-                             f"pairs and the frame drew {len(frame.tight)}")
-        routing = route(frame, name, solver["route_limit"], log, solver["access_cap"], solver["extra_sites"])
-        attempts = attempt + 1
-        if routing is not None:
-            break
-    if routing is None:
-        raise SolveError(f"{name}: the first {solver['place_tries']} placements, or all there are, are each "
-                         f"proven unroutable at every width and origin tried")
-    drawing = draw(frame, routing, name, schematic.ports)
+    rows = {entry["row"] for entry in options["slice"] if "row" in entry}
+    if not rows:
+        pitch = pitch_of(template, devices, supplies, schematic.ports)
+        frame, routing, slice_rows, attempts = lay_row(
+            name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal)
+        drawing = draw(frame, routing, name, schematic.ports)
+        height, access, site = frame.height, routing.access, "CoreSite"
+        metal2 = sum(len(nodes) for nodes in routing.metal2.values())
+        vias = sum(len(v) for v in routing.vias.values())
+        layout_rows = []
+    else:
+        drawing, routing, slice_rows, attempts, access, layout_rows, pitch = lay_double(
+            name, template, options, slices, schematic, supplies, solver, log, unequal)
+        height, site = drawing.height, DOUBLE_SITE
+        metal2 = sum(row["metal2"] for row in layout_rows) + sum(len(row["exits"]) for row in layout_rows[:1])
+        vias = sum(row["vias"] for row in layout_rows)
 
     out = Path(out)
     views = out / "views" / name
@@ -233,17 +343,17 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
     record = out / "solve" / f"{name}.json"
 
     kit = options["nearest"]
-    metal2 = sum(len(nodes) for nodes in routing.metal2.values())
     report = environment().get_template("cell.md.j2").render(
         name=name, options=options, schematic=schematic, devices=devices,
-        width=um(routing.width), height=um(frame.height),
-        area=f"{routing.width * frame.height / 1e6:.2f}",
+        width=um(drawing.width), height=um(height),
+        area=f"{drawing.width * height / 1e6:.2f}",
         kit=kit, kit_width=f"{kit_w:g}", kit_area=f"{kit_w * kit_h:.2f}",
-        slices=slice_rows, stages=log.records, access=routing.access, attempts=attempts,
-        metal2=metal2, vias=sum(len(v) for v in routing.vias.values()), um=um,
+        slices=slice_rows, stages=log.records, access=access, attempts=attempts,
+        metal2=metal2, vias=vias, um=um, rows=layout_rows,
         contacted=um(pitch.contacted), tight=um(pitch.tight))
     solved = json.dumps({"cell": name, "slices": slice_rows, "stages": [asdict(r) for r in log.records],
-                         "width_um": routing.width / 1000}, indent=1)
+                         "width_um": drawing.width / 1000, "height_um": height / 1000,
+                         "rows": layout_rows}, indent=1)
 
     # WRITE UNDER TEMPORARY NAMES
     # The GDS is renamed last because make takes it as the sign that the whole cell is built.
@@ -253,7 +363,7 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         path.parent.mkdir(parents=True, exist_ok=True)
     try:
         write_gds(drawing, partial[gds])
-        write_lef(drawing, schematic, supplies, "CoreSite", partial[lef], options.get("pass_inputs", ()))
+        write_lef(drawing, schematic, supplies, site, partial[lef], options.get("pass_inputs", ()))
         write_verilog(name, schematic, supplies, options["function"], partial[verilog],
                       pass_inputs=options.get("pass_inputs", ()))
         for path in reports:

@@ -112,6 +112,8 @@ def draw(frame, routing, name, pins):
             d.add("Metal2", Box.around(gx, f.tracks[k], m2x, m2y), net)
             if (gx, k + 1) in nodes:
                 d.add("Metal2", Box(gx - m2x, f.tracks[k], gx + m2x, f.tracks[k + 1]), net)
+    for net, gx in routing.exits.items():
+        d.add("Metal2", Box(gx - m2x, f.tracks[-1], gx + m2x, height), net)
     for net, nodes in routing.vias.items():
         for (gx, k) in nodes:
             shapes = f.vias[IN_CELL_VIA]
@@ -139,6 +141,36 @@ def draw(frame, routing, name, pins):
                 first = next(region.each()).bbox().center()
                 lx, ly = first.x, first.y
             d.labels.append(("Metal1.text", port, lx, ly))
+    return d
+
+
+def stack(bottom, top, name):
+    """A double-height cell: the top row's drawing mirrored about the shared VDD rail, over the
+    bottom row's. Shapes that both rows draw there (rail, well tie, its contacts) are kept once."""
+    height = bottom.height + top.height
+    d = Drawing(name, max(bottom.width, top.width), height)
+    seen = set()
+
+    def mirror(b):
+        return Box(b.x1, height - b.y2, b.x2, height - b.y1)
+
+    for drawing, move in ((bottom, lambda b: b), (top, mirror)):
+        nets = {}
+        for (layer, net), boxes in drawing.nets.items():
+            for b in boxes:
+                nets.setdefault((layer, b), []).append(net)
+        for layer, boxes in drawing.shapes.items():
+            for b in boxes:
+                owners = nets.get((layer, b)) or [None]
+                moved = move(b)
+                if (layer, moved) in seen:
+                    continue
+                seen.add((layer, moved))
+                d.add(layer, moved, owners[0])
+        for layer, text, lx, ly in drawing.labels:
+            label = (layer, text, lx, ly if drawing is bottom else height - ly)
+            if label not in d.labels:
+                d.labels.append(label)
     return d
 
 

@@ -27,6 +27,7 @@ class Routing:
     gate_contacts: dict         # (column, track) -> net
     access: dict                # port -> [(x, y)]
     stages: list = field(default_factory=list)
+    exits: dict = field(default_factory=dict)   # net -> x of its Metal2 over the VDD rail
 
 
 def touching_places(shape, nodes, boxes):
@@ -48,8 +49,12 @@ class Router:
     site grid's columns and the same tracks, joined to Metal1 by Via1.
     """
 
-    def __init__(self, frame, width, origin, access_cap, span=True):
+    def __init__(self, frame, width, origin, access_cap, span=True, exits=None, forbidden=(), row=""):
         self.f = frame
+        self.row = row
+        self.fixed_exits = dict(exits or {})      # net -> x, where another row has chosen it
+        self.forbidden = list(forbidden)            # {net: x} choices another row could not meet
+        self.exit = {}
         self.use_span = span
         self.width = width
         self.origin = origin
@@ -77,7 +82,8 @@ class Router:
 
     @property
     def part(self):
-        return f"route w={self.width / 1000:.2f} x0={self.origin / 1000:.3f}{'' if self.use_span else ' unbounded'}"
+        where = f"{self.row} row " if self.row else ""
+        return f"{where}route w={self.width / 1000:.2f} x0={self.origin / 1000:.3f}{'' if self.use_span else ' unbounded'}"
 
     def box1(self, node):
         c, k = node
@@ -121,7 +127,9 @@ class Router:
         for n in nets if self.use_span else ():
             columns = [s.column for s in f.sites.values() if s.net == n and s.contacted]
             columns += [g.column for g in f.gates.values() if g.net == n]
-            margin = PORT_MARGIN if n in f.ports else MARGIN
+            if n in self.fixed_exits:
+                columns += [c for c in self.columns if abs(self.x(c) - self.fixed_exits[n]) <= 2 * self.pitch]
+            margin = PORT_MARGIN if n in f.ports or n in f.exits else MARGIN
             low, high = min(columns) - margin, max(columns) + margin
             for v in nodes1:
                 if not low <= v[0] <= high:
@@ -133,6 +141,23 @@ class Router:
             m.add_at_most_one(x1[n, v] for n in nets)
         for v in nodes2:
             m.add_at_most_one(x2[n, v] for n in nets)
+
+        # EXITS: a net that the other row needs leaves on Metal2 from the track nearest VDD
+        top = self.ntracks - 1
+        for n in f.exits:
+            if n not in nets:
+                raise SolveError(f"exit net {n} is not routed in this row")
+            allowed = [gx for gx in self.m2_columns
+                       if n not in self.fixed_exits or gx == self.fixed_exits[n]]
+            literals = {gx: m.new_bool_var(f"exit_{n}_{gx}") for gx in allowed}
+            m.add_exactly_one(literals.values())
+            for gx, literal in literals.items():
+                m.add_implication(literal, x2[n, (gx, top)])
+            self.exit[n] = literals
+        for choice in self.forbidden:
+            clause = [self.exit[n][gx].Not() for n, gx in choice.items() if gx in self.exit.get(n, {})]
+            if len(clause) == len(choice):
+                m.add_bool_or(clause)
 
         # SUPPLY SHAPES: rails, and straps whose length is a choice
         supply = [(box, None) for box in f.rails(self.width).values()]
@@ -196,7 +221,8 @@ class Router:
         self.decision = (list(x1.values()) + list(x2.values()) + list(self.vias.values())
                          + [b for _, b in self.bridge.values()] + [c for _, c in self.contact.values()]
                          + [lit for _, lits in self.site_contacts.values() for lit in lits.values()]
-                         + [lit for lits in self.variant.values() for lit in lits.values()])
+                         + [lit for lits in self.variant.values() for lit in lits.values()]
+                         + [lit for lits in self.exit.values() for lit in lits.values()])
         for variable in list(x1.values()) + list(x2.values()) + list(self.vias.values()):
             m.add_hint(variable, 0)
 
@@ -433,6 +459,10 @@ class Router:
                     column = [(gx, start + j) for j in range(height)]
                     if all(u in grid2 for u in column):
                         ways.append(self.both([x2[n, u] for u in column if u != (gx, k)]))
+                # an exit runs on past the top track into the other row
+                if gx in self.exit.get(n, {}):
+                    above = [x2[n, (gx, j)] for j in range(k + 1, self.ntracks)]
+                    ways.append(self.both([self.exit[n][gx]] + above))
                 if ways:
                     m.add_bool_or(ways).only_enforce_if(x2[n, (gx, k)])
                 else:
@@ -548,6 +578,11 @@ class Router:
                 for (cc, k), (_, literal) in self.contact.items():
                     if cc == c:
                         edges.append((("gate", c), ("1", (c, k)), (literal,)))
+            if n in self.exit:
+                used["exit", n] = True
+                fixed.append(("exit", n))
+                for gx, literal in self.exit[n].items():
+                    edges.append((("exit", n), ("2", (gx, self.ntracks - 1)), (literal,)))
             for (d, k), (owner, bridge) in self.bridge.items():
                 if owner != n:
                     continue
@@ -779,11 +814,13 @@ class Router:
         gate_contacts = {c: net for c, (net, lit) in self.contact.items() if value(lit)}
         access = {port: [point for point, lit in points if value(lit)]
                   for port, points in self.access.items()}
+        exits = {n: next(gx for gx, lit in literals.items() if value(lit)) for n, literals in self.exit.items()}
         return Routing(self.width, self.origin, self.columns, variant, contacts, metal1, metal2, vias,
-                       bridges, gate_contacts, access)
+                       bridges, gate_contacts, access, exits=exits)
 
 
-def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS):
+def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS, exits=None, forbidden=(),
+          least_width=0, row=""):
     """Route at the narrowest width and leftmost origin that a proof does not rule out.
 
     Returns None when every width and origin is proven unroutable.
@@ -791,14 +828,15 @@ def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS):
     t = frame.t
     device_span = frame.offset(frame.device_columns)
     first = t["first_column"]
-    minimum = first + device_span + t["act_half"] + t["edge_act"]
+    minimum = max(first + device_span + t["act_half"] + t["edge_act"], least_width)
     width = -(-minimum // frame.site_width) * frame.site_width
     for extra in range(extra_sites + 1):
         origin = first
         while origin + device_span + t["act_half"] + t["edge_act"] <= width + extra * frame.site_width:
             # the span only narrows the search, so a width it rules out is proven without it
             for span in (True, False):
-                router = Router(frame, width + extra * frame.site_width, origin, access_cap, span)
+                router = Router(frame, width + extra * frame.site_width, origin, access_cap, span,
+                                exits, forbidden, row)
                 router.build()
                 if router.feasible(cell, limit, rounds, log):
                     return router.optimise(cell, limit, rounds, log)

@@ -53,8 +53,13 @@ def write_lef(drawing, schematic, supplies, site, path, pass_inputs=()):
             raise ValueError(f"{drawing.name}: port {port} has no pin shape")
         pinned += region
         use = "POWER" if port == power else "GROUND" if port == ground else "SIGNAL"
+        # a double-height cell's outer rails are apart inside it, so each is a port of its own
+        pieces = [region]
+        if port in supplies:
+            polygons = sorted(region.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+            pieces = [kdb.Region(polygon) for polygon in polygons]
         pins.append({"name": port, "direction": kinds[port], "use": use,
-                     "abutment": port in supplies, "rects": region_rects(region)})
+                     "abutment": port in supplies, "ports": [region_rects(piece) for piece in pieces]})
     obstructions = []
     for layer in ("Metal1", "Metal2"):
         region = drawing.region(layer)

@@ -48,3 +48,15 @@ Minimality is claimed under these rules (the placement rules above, and the rout
 ## Drawing and views
 
 klayout.db draws Activ, GatPoly, Cont, Metal1, Via1, Metal2, the ties, wells, implants, pins (Metal1 pin purpose and a label) and prBoundary, on a 5 nm grid. A port on gates only is an input, and a port on diffusion an output, unless the options name it in `pass_inputs` (the data input of a transmission gate); every output needs an entry in [function], and [function] names outputs only. The LEF lists pins in the schematic's port order with SITE CoreSite; the supply pins carry their rails and straps, as the kit's cells do, and all other Metal1 and Metal2 is OBS. The report gives the area beside the kit's nearest cell, the slices, every solver stage with its deterministic time against the limit, and the access points of each pin.
+
+## Double-height cells
+
+A cell whose slices each name a row (`row = "bottom"` or `row = "top"`) is drawn on ep_DoubleSite, 0.48 by 7.56 um, which lib/ep_sites.lef declares. The bottom row is the single-height template as it stands, VSS at y = 0 and VDD at 3.78. The top row is the same template mirrored about the VDD rail, so its p devices face the bottom row's across the rail and its VSS rail lies at 7.56. The two rows share one NWell, the VDD rail and its well tie, and the LEF gives VSS two ports, one for each outer rail.
+
+Each row is placed slice by slice and routed on its own, with the router and rules of a single-height cell. A net with devices in both rows leaves each row on Metal2, from a place on the track nearest VDD, and runs straight over the rail to the same place in the other row. In the row's model that place is a terminal of the net, and its Metal2 counts as running on out of the row, so it needs no run of three tracks of its own. The row with more devices is routed first and chooses the x of every such crossing. The other row is routed at that width or wider with the crossings held at those x. If it is proven unroutable at every width and origin tried, that choice of crossings is forbidden and the first row is routed again, three times at most. The cell takes the wider row's width, and the narrower row's rails, ties and wells are drawn to it.
+
+A port whose net has devices in both rows names the row of its pin in `[pin_row]`. Its net crosses the rail like any other, and the pin's access points are counted in its own row.
+
+Minimality is claimed per slice for placement and per row for routing, with the crossings as the first row chose them. A joint routing of both rows could find a narrower cell where the first row's choice suits the second row badly.
+
+The case tests/cases/cells/double_inverters, one inverter in each row, was built and run through `signoff run --only drc,abutment,lvs,lef,original` on a trial configuration that listed it with lib/ep_sites.lef and `library.abuts` naming sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dfrbpq_1. All five checks passed, with no DRC violation and 15 clean side-by-side junctions in rows of 7.56 um.
