@@ -28,6 +28,17 @@ def fails(match, path, name=None):
 
 # REAL CELLS
 
+def test_nets_that_differ_only_in_case(tmp_path):
+    fails("nets S1 and s1 differ only in case", write(
+        tmp_path, ".SUBCKT case A S1 Y VDD VSS", "MN1 s1 S1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u",
+        "MN2 Y s1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u", ".ENDS"))
+
+
+def test_the_programmable_delay_keeps_its_select_nets_apart():
+    schematic = netlist.read(CELLS / "ep_pdly4_2h" / "ep_pdly4_2h.cdl", "ep_pdly4_2h")
+    assert schematic.ports == ["A", "S0", "S1", "Y", "VDD", "VSS"]
+    assert len(schematic.devices) == 66
+
 @pytest.mark.parametrize("cell, count", [("ep_holdbuf_1", 6), ("ep_dly4_1", 12)])
 def test_real_cell(cell, count):
     schematic = netlist.read(CELLS / cell / f"{cell}.cdl", cell)

@@ -133,6 +133,15 @@ def read(path, name=None):
     names = [device.name for device in schematic.devices]
     if len(set(names)) != len(names):
         raise NetlistError(f"{path}: device names repeat")
+    # SPICE and the LVS deck fold case, so s1 and S1 would be one net there and two here
+    seen = {}
+    nets = set(schematic.ports)
+    for device in schematic.devices:
+        nets.update((device.drain, device.gate, device.source, device.bulk))
+    for net in sorted(nets):
+        other = seen.setdefault(net.lower(), net)
+        if other != net:
+            raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
     return schematic
 
 

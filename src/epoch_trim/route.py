@@ -55,6 +55,7 @@ class Router:
         self.fixed_exits = dict(exits or {})      # net -> x, where another row has chosen it
         self.forbidden = list(forbidden)            # {net: x} choices another row could not meet
         self.exit = {}
+        self.nearby = {}
         self.use_span = span
         self.width = width
         self.origin = origin
@@ -477,7 +478,7 @@ class Router:
         does, or it leaves a notch. Other nets' clearance is keep_clear's.
         """
         m, rule, nets = self.model, self.f.rule, self.nets
-        touching = touching_places(metal1, nodes1, boxes1)
+        touching, near, notches = self.around(metal1, nodes1, boxes1)
         if not touching:
             m.add(literal == 0)
             return
@@ -493,32 +494,43 @@ class Router:
             for o in nets:
                 if o != net:
                     m.add_implication(literal, x1[o, v].Not())
-        for v in nodes1:
-            if v in touched or boxes1[v].distance(metal1) >= rule["M1_b"]:
-                continue
+        for v in near:
             c, k = v
             joins = [x1[net, u] for u in ((c - 1, k), (c + 1, k), (c, k - 1), (c, k + 1)) if u in touched]
             m.add_bool_or(joins + [literal.Not(), x1[net, v].Not()])
 
         # the wire drawn between two tracks of one column must not leave a notch either, as the
         # landing stands taller than a track's wire
-        grid, hx = set(nodes1), self.f.t["node_hx"]
-        for c, k in nodes1:
-            if (c, k + 1) not in grid:
-                continue
-            join = Box(self.x(c) - hx, self.f.tracks[k], self.x(c) + hx, self.f.tracks[k + 1])
-            if 0 < join.distance(metal1) < rule["M1_b"]:
-                m.add_bool_or([literal.Not(), x1[net, (c, k)].Not(), x1[net, (c, k + 1)].Not()])
+        for c, k in notches:
+            m.add_bool_or([literal.Not(), x1[net, (c, k)].Not(), x1[net, (c, k + 1)].Not()])
 
     def keep_clear(self, literal, net, metal1, nodes1, boxes1, x1):
         """Other nets keep M1_b from a Via1 landing, which is taller than a track's wire and
         so reaches towards both neighbouring tracks."""
-        for v in nodes1:
-            if boxes1[v].distance(metal1) == 0 or boxes1[v].distance(metal1) >= self.f.rule["M1_b"]:
-                continue
+        _, near, _ = self.around(metal1, nodes1, boxes1)
+        for v in near:
             for o in self.nets:
                 if o != net:
                     self.model.add_implication(literal, x1[o, v].Not())
+
+    def around(self, metal1, nodes1, boxes1):
+        """Places that touch a landing, places that come within M1_b of it without touching, and
+        the columns and tracks whose join between two tracks does so; the same for every net."""
+        key = (metal1, len(nodes1))
+        if key not in self.nearby:
+            rule, hx = self.f.rule, self.f.t["node_hx"]
+            touching = [v for v in nodes1 if boxes1[v].distance(metal1) == 0]
+            near = [v for v in nodes1 if 0 < boxes1[v].distance(metal1) < rule["M1_b"]]
+            grid = set(nodes1)
+            notches = []
+            for c, k in nodes1:
+                if (c, k + 1) not in grid:
+                    continue
+                join = Box(self.x(c) - hx, self.f.tracks[k], self.x(c) + hx, self.f.tracks[k + 1])
+                if 0 < join.distance(metal1) < rule["M1_b"]:
+                    notches.append((c, k))
+            self.nearby[key] = (touching, near, notches)
+        return self.nearby[key]
 
     # VIA1 between Metal1 and the in-cell Metal2
     def in_cell_vias(self, nodes1, boxes1, x1, nodes2, x2):
