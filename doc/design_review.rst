@@ -283,6 +283,56 @@ Shared diffusion at unequal widths, the tight pitch and long channels changed th
      - The report takes them from the build, and the tests from the template.
      - The cell reports.
 
+Review of the double-height plan
+--------------------------------
+
+The double-height template and ep_pdly4_2h add a second row, crossings over the VDD rail and a programmable cell, so one fresh reviewer read only the requirements of the double-height issue and the plan (rows routed one after the other, crossing nets leaving each row on Metal2 at one x, the NAND tree mux, the select-swap patch), and hunted faults with the kit's LVS deck, ngspice on the schematic and OpenROAD. Its scripts ran on the schematic with no parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 38
+     - high
+     - The inverted S1 was a net named s1. SPICE and the LVS deck fold case, so it was the port S1: the select inverter had its input on its output, codes 0 and 1 held Y at 0 V at every corner, and a correct layout failed LVS against the schematic.
+     - The net is s1n, and the netlist reader stops on two nets that differ only in case.
+     - tests/test_netlist.py::test_nets_that_differ_only_in_case and ::test_the_programmable_delay_keeps_its_select_nets_apart; the pdly4 bench met its row on the mended schematic in a trial.
+   * - 39
+     - high
+     - The platform's power grid joins the Metal1 rails to TopMetal1 stripes with a via stack. In an OpenROAD run with a stripe over the cell, pdngen put a Via1 and its Metal2 pad on the middle VDD rail across the cell's Metal2 crossing, with no complaint from placement. The crossing and the grid's Metal2 then short.
+     - Open. Either the rows cross the rail below Metal1 (GatPoly through a gap in the well tie), or the block flow keeps the grid's vias off the middle rail of a double-height cell.
+     - Listed in signoff/pending (brief:generator:rail_crossing); a block run with a stripe over the cell, then DRC and LVS, must cover the fix.
+   * - 40
+     - high
+     - Track 7 lies over the p Activ, so every VDD strap of a p device holds it in its column. The first row routed cannot see which columns the other row's straps hold, and forbidding only the exact set of crossings it chose lets the next try fail the same way.
+     - Open. Place both rows first and offer a crossing only the columns free in both, or route the rows in one model with shared crossing variables.
+     - Listed in signoff/pending (brief:generator:crossing_choice); a routing case where the first row's best crossing lands on a strap of the other row.
+   * - 41
+     - medium
+     - With S0 and S1 swapped in the layout, the kit's LVS deck matches the netlists when top-level port names are ignored, because the swapped circuit has the same structure relabelled. After the swap S1, not S0, crosses the rows, so a build that names the crossing row of S0 stops before LVS runs.
+     - signoff's lvs compares ports by name and order. The crossing nets are found from the netlist, and the patch moves the pin row with the swap. The fault entries must show a build that succeeds and an LVS report of the port mismatch.
+     - The select-swap faults, which are not built yet (ep_pdly4_2h has no layout).
+   * - 42
+     - medium
+     - A change of S while A is high glitches Y. At the grid load of 23.4 fF Y stays above 1.07 V at the typical corner, but at 1 fF a fall of S1 (code 3 to 0 or 2 to 0) pulls Y to 0.40 V, below VDD/2 for 29 to 56 ps, and up to 98 ps at the slow corner. With A low there is no glitch. The Liberty has no S to Y arc.
+     - Listed as a miss. The datasheet says the code may change only while A is low; a consensus term in the mux would remove the glitch and is not built.
+     - Listed in signoff/pending (brief:case:pdly4_select_glitch). The pdly4 bench measures the glitch at its load.
+   * - 43
+     - medium
+     - The sign-off LEF list did not name lib/ep_sites.lef. Without it OpenROAD reports an unknown site and makes no double-height rows; with it the rows lie on VSS-bottom lines and the cell legalises in both orientations.
+     - The configuration lists lib/ep_sites.lef with the cell LEFs when the first double-height cell enters the library.
+     - signoff's lef and abutment checks once ep_pdly4_2h is listed.
+   * - 44
+     - low
+     - The codes do not differ by the chain alone: the steps on the schematic are 175, 187 and 146 ps at the typical corner, because the taps enter the NAND stacks at different heights and t3 drives a lighter load.
+     - The datasheet prints every step.
+     - The pdly4 bench prints each step; the locked row bounds only the least.
+
 Cases from a second review of the plan
 --------------------------------------
 
