@@ -315,7 +315,7 @@ The double-height template and ep_pdly4_2h add a second row, crossings over the 
    * - 41
      - medium
      - With S0 and S1 swapped in the layout, the kit's LVS deck matches the netlists when top-level port names are ignored, because the swapped circuit has the same structure relabelled. After the swap S1, not S0, crosses the rows, so a build that names the crossing row of S0 stops before LVS runs.
-     - signoff's lvs compares ports by name and order. The crossing nets are found from the netlist, and the patch moves the pin row with the swap. The fault entries must show a build that succeeds and an LVS report of the port mismatch.
+     - signoff's lvs compares ports by name and order. The build finds the crossing nets from the netlist (build.lay_double); the patch, when written, must move S1's pin row with the swap, and the fault entries must show a build that succeeds and an LVS report of the port mismatch.
      - The select-swap faults, which are not built yet (ep_pdly4_2h has no layout).
    * - 42
      - medium
