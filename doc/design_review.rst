@@ -321,7 +321,7 @@ The double-height template and ep_pdly4_2h add a second row, crossings over the 
      - medium
      - A change of S while A is high glitches Y. At the grid load of 23.4 fF Y stays above 1.07 V at the typical corner, but at 1 fF a fall of S1 (code 3 to 0 or 2 to 0) pulls Y to 0.40 V, below VDD/2 for 29 to 56 ps, and up to 98 ps at the slow corner. With A low there is no glitch. The Liberty has no S to Y arc.
      - Listed as a miss. The datasheet says the code may change only while A is low; a consensus term in the mux would remove the glitch and is not built.
-     - Listed in signoff/pending (brief:case:pdly4_select_glitch). The pdly4 bench measures the glitch at its load.
+     - Listed in signoff/pending (brief:case:pdly4_select_glitch). The pdly4 bench drives a second copy of the cell at 1 fF and prints the depth and the time past VDD/2 (glitch_high_1ff_mv, glitch_width_1ff_ps); on the schematic it gave 50.8, 94.0 and 29.0 ps at the typical, slow and fast corners, for code 3 to 0 with A high.
    * - 43
      - medium
      - The sign-off LEF list did not name lib/ep_sites.lef. Without it OpenROAD reports an unknown site and makes no double-height rows; with it the rows lie on VSS-bottom lines and the cell legalises in both orientations.
