@@ -33,6 +33,7 @@ def bare_router(frame, columns, nets=("a", "b")):
     router.model = cp_model.CpModel()
     router.supply = []
     router.exit = {}
+    router.nearby = {}
     nodes = [(c, k) for c in router.columns for k in range(router.ntracks)]
     boxes = {v: router.box1(v) for v in nodes}
     x1 = {(n, v): router.model.new_bool_var("") for n in nets for v in nodes}
