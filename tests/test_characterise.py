@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -303,4 +304,140 @@ def test_element_rises_when_both_inputs_are_high_and_falls_when_both_are_low(ext
         assert rising.cell_fall is None and falling.cell_rise is None
         assert all(value > 0 for row in rising.cell_rise + falling.cell_fall for value in row)
     assert one.sequential and len(one.leakage) == 6
+    assert all(value > 0 for value in one.leakage.values())
+
+
+# SELECT PINS
+
+SELECT_CELL = "ep_pdly4_2h"
+CODES = ("!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0")
+
+
+def runnable_schematic(folder):
+    """The programmable delay's schematic as ngspice reads it: the kit's devices are subcircuits,
+    so M becomes X."""
+    text = (ROOT / "cells" / SELECT_CELL / f"{SELECT_CELL}.cdl").read_text()
+    path = Path(folder) / f"{SELECT_CELL}.spice"
+    path.write_text(re.sub(r"^M", "XM", text, flags=re.M))
+    return path
+
+
+def select_model(folder):
+    return characterise.read_cell(SELECT_CELL, runnable_schematic(folder), ROOT / "cells")[0]
+
+
+def test_select_cell_has_a_run_for_each_code(corners, tmp_path):
+    jobs = characterise.cell_jobs(select_model(tmp_path), [corners[TYPICAL]], tmp_path / "work", SMALL_GRID)
+
+    assert [part for _, part in jobs] == [f"A->Y when {code}" for code in CODES] + ["pins"]
+    for code, levels in zip(CODES, ((0, 0), (0, 1), (1, 0), (1, 1))):
+        deck = jobs[TYPICAL, f"A->Y when {code}"].deck
+        for block, point in zip(deck.text.split("alter cload = ")[1:], deck.points):
+            lines = block.splitlines()
+            for pin, level in zip(("s1", "s0"), levels):
+                assert pwl(lines, pin) == pytest.approx([0, level * 1.2, point.end, level * 1.2])
+            assert pwl(lines, "a")[1] == 0 and len(point.starts) == 2
+
+
+def test_pins_run_covers_the_select_pins(corners, tmp_path):
+    jobs = characterise.cell_jobs(select_model(tmp_path), [corners[TYPICAL]], tmp_path / "work", SMALL_GRID)
+    deck = jobs[TYPICAL, "pins"].deck
+
+    assert [label for label in deck.names if label.startswith("capacitance")] == [
+        "capacitance_A", "capacitance_S0", "capacitance_S1"]
+    assert "meas tran charge_0 integ i(vs1)" in deck.text
+    assert deck.text.count("\nop\n") == 8
+
+
+SELECT_OPTIONS = """summary = "a select cell"
+[function]
+Y = "{function}"
+{select}
+"""
+
+
+@pytest.mark.parametrize("function, select, phrase", [
+    ("A", '[select]\npins = ["S1", "S2"]', "select pin S2 is not an input port"),
+    ("A", '[select]\npins = ["Y", "S0"]', "select pin Y is not an input port"),
+    ("A", '[select]\npins = ["S1", "S1"]', "a select pin is named twice"),
+    ("A & S0", '[select]\npins = ["S1", "S0"]', "select pin S0 is read by the function"),
+    ("A", '[select]\npins = []', "[select] pins is empty"),
+    ("A", '[select]\norder = ["S1", "S0"]', "[select] needs pins, a list of port names"),
+    ("A", '[select]\npins = "S1 S0"', "[select] needs pins, a list of port names"),
+    ("A", '', "reads no S0, S1"),
+], ids=["not a port", "the output", "twice", "in the function", "empty", "no pins", "not a list", "no table"])
+def test_garbled_select_fails(function, select, phrase, tmp_path):
+    folder = tmp_path / "cells" / SELECT_CELL
+    folder.mkdir(parents=True)
+    (folder / f"{SELECT_CELL}.toml").write_text(SELECT_OPTIONS.format(function=function, select=select))
+
+    with pytest.raises(CharacteriseError) as caught:
+        characterise.read_cell(SELECT_CELL, runnable_schematic(tmp_path), tmp_path / "cells")
+
+    assert str(caught.value).startswith(f"{SELECT_CELL}: ")
+    assert phrase in str(caught.value)
+
+
+def test_committed_schematic_has_no_nets_alike_but_for_case():
+    order = characterise.read_order(ROOT / "cells" / SELECT_CELL / f"{SELECT_CELL}.cdl", SELECT_CELL)
+    assert order == ("A", "S0", "S1", "Y", "VDD", "VSS")
+
+
+# An inverted select named s1 beside the port S1 is one net to ngspice, which holds Y low while S1 is low
+def test_inner_net_alike_a_port_but_for_case_fails(tmp_path):
+    schematic = runnable_schematic(tmp_path)
+    schematic.write_text(re.sub(r"\bs1n\b", "s1", schematic.read_text()))
+
+    with pytest.raises(CharacteriseError, match="nets S1 and s1 differ only in case, so ngspice would short them"):
+        characterise.read_cell(SELECT_CELL, schematic, ROOT / "cells")
+
+
+def test_nets_alike_but_for_case_fail(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt ep_fake_1 A Y VDD VSS\nXM1 y a VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                       "XM2 Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u\n.ends\n")
+    with pytest.raises(CharacteriseError, match="nets A and a; Y and y differ only in case"):
+        characterise.read_order(netlist, "ep_fake_1")
+
+
+# The codes' delays at one grid point: rise then fall, per code
+def code_arcs(delays):
+    return [characterise.Arc("A", "Y", code, "positive_unate", ["rise", "fall"],
+                             cell_rise=[[rise]], cell_fall=[[fall]])
+            for code, (rise, fall) in zip(CODES, delays)]
+
+
+def test_longer_codes_pass():
+    delays = [(0.30, 0.28), (0.50, 0.47), (0.70, 0.66), (0.70 + 1e-6, 0.66 + 1e-6)]
+    characterise.check_codes(code_arcs(delays), ("S1", "S0"), [0.0234], "where")
+
+
+@pytest.mark.parametrize("delays, phrase", [
+    ([(0.30, 0.28), (0.50, 0.47), (0.70, 0.66), (0.70, 0.80)],
+     "A->Y cell_rise of code 3 (S1&S0) is 0.7 ns at 0,0 (0.0234 pF), not longer than code 2's 0.7 ns"),
+    ([(0.30, 0.28), (0.50, 0.47), (0.70, 0.66), (0.80, 0.66)], "cell_fall of code 3 (S1&S0) is 0.66 ns"),
+    ([(0.50, 0.28), (0.30, 0.47), (0.70, 0.66), (0.80, 0.70)], "cell_rise of code 1 (!S1&S0) is 0.3 ns"),
+    ([(0.30, 0.28), (0.50, 0.47), (0.48, 0.66), (0.80, 0.70)], "cell_rise of code 2 (S1&!S0) is 0.48 ns"),
+], ids=["equal", "fall only", "swapped low", "swapped high"])
+def test_a_code_no_longer_than_the_one_below_fails(delays, phrase):
+    with pytest.raises(CharacteriseError) as caught:
+        characterise.check_codes(code_arcs(delays), ("S1", "S0"), [0.0234], "where")
+    assert phrase in str(caught.value)
+
+
+def test_select_cell_at_the_kit_grid_point(corners, tmp_path):
+    model = select_model(tmp_path)
+    data = characterise.characterise_models([model], [corners[TYPICAL]], tmp_path / "work", workers=2,
+                                            grid=characterise.REFERENCE_GRID)
+    one = data[SELECT_CELL, TYPICAL]
+
+    assert one.select == ["S1", "S0"] and one.functions == {"Y": "A"}
+    assert [(arc.related, arc.when, arc.sense, arc.edges) for arc in one.arcs] == [
+        ("A", code, "positive_unate", ["rise", "fall"]) for code in CODES]
+    rises = [arc.cell_rise[0][0] for arc in one.arcs]
+    falls = [arc.cell_fall[0][0] for arc in one.arcs]
+    assert rises == sorted(rises) and falls == sorted(falls) and rises[0] > 0
+    assert sorted(one.capacitance) == ["A", "S0", "S1"]
+    assert all(value > 0 for values in one.capacitance.values() for value in values.values())
+    assert list(one.leakage) == [f"{level}&{code}" for level in ("!A", "A") for code in CODES]
     assert all(value > 0 for value in one.leakage.values())

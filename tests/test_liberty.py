@@ -1,4 +1,7 @@
 import json
+import re
+import shutil
+import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
@@ -198,3 +201,142 @@ def test_a_toggling_function_has_no_statetable():
     record = element_record(functions={"Y": "A ^ Y"})
     with pytest.raises(liberty.LibertyError, match="toggles at"):
         liberty.statetable(record)
+
+
+# SELECT CELL
+
+SELECTED = "ep_fake_3"
+CODES = ("!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0")
+SDF = ("S1 == 1'b0 && S0 == 1'b0", "S1 == 1'b0 && S0 == 1'b1", "S1 == 1'b1 && S0 == 1'b0",
+       "S1 == 1'b1 && S0 == 1'b1")
+
+
+def scaled(tables, factor):
+    return {name: [[value * factor for value in line] for line in table] for name, table in tables.items()}
+
+
+def select_record(**changes):
+    arcs = [Arc("A", "Y", code, "positive_unate", ["rise", "fall"], **scaled(TABLES, 1 + index))
+            for index, code in enumerate(CODES)]
+    leakage = {f"{level}&{code}": 700.0 + 10 * index for index, (level, code) in
+               enumerate((level, code) for level in ("!A", "A") for code in CODES)}
+    record = CellData(SELECTED, CORNER, TRANSITIONS, LOADS, ["A", "S0", "S1"], {"Y": "A"}, False, arcs,
+                      {"A": {"rise": 0.0058, "fall": 0.0056}, "S0": {"rise": 0.0068, "fall": 0.0070},
+                       "S1": {"rise": 0.0034, "fall": 0.0035}}, leakage, 735.0, {}, select=["S1", "S0"])
+    record = json.loads(record.to_json())
+    record.update(changes)
+    return record
+
+
+def write_select(root, record):
+    (root / "char").mkdir(exist_ok=True)
+    (root / "char" / f"{SELECTED}.{CORNER.name}.json").write_text(json.dumps(record))
+    (root / "cells" / SELECTED).mkdir(parents=True, exist_ok=True)
+    (root / "cells" / SELECTED / f"{SELECTED}.lef").write_text(LEF.replace(CELL, SELECTED))
+    return liberty.write_library(CORNER.name, root / "char", [SELECTED], root / "lib", root / "cells")
+
+
+@pytest.fixture(scope="module")
+def selected(tmp_path_factory):
+    path = write_select(tmp_path_factory.mktemp("select"), select_record())
+    return path, parse_liberty(path.read_text()).get_group("cell")
+
+
+def test_select_cell_has_a_timing_group_for_each_code(selected):
+    _, cell = selected
+    output = cell.get_group("pin", "Y")
+    assert text(output["function"]) == "A" and output.get("state_function") is None
+    timings = output.get_groups("timing")
+
+    assert [(text(group["related_pin"]), text(group["when"]), text(group["sdf_cond"])) for group in timings] == [
+        ("A", code, sdf) for code, sdf in zip(CODES, SDF)]
+    for index, group in enumerate(timings):
+        assert group["timing_sense"] == "positive_unate"
+        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            assert group.get_group(table).get_array("values").flatten().tolist() == pytest.approx(
+                sum(scaled(TABLES, 1 + index)[table], []))
+
+
+def test_select_cell_has_internal_power_for_each_code(selected):
+    _, cell = selected
+    powers = cell.get_group("pin", "Y").get_groups("internal_power")
+
+    assert [text(group["when"]) for group in powers] == list(CODES)
+    assert powers[3].get_group("fall_power").get_array("values").flatten().tolist() == pytest.approx(
+        sum(scaled(TABLES, 4)["fall_energy"], []))
+
+
+def test_select_pins_are_inputs_without_timing(selected):
+    _, cell = selected
+    for pin, rise, fall in (("S0", 0.0068, 0.0070), ("S1", 0.0034, 0.0035)):
+        group = cell.get_group("pin", pin)
+        assert text(group["direction"]) == "input"
+        assert (group["rise_capacitance"], group["fall_capacitance"]) == (rise, fall)
+        assert group["capacitance"] == pytest.approx((rise + fall) / 2)
+        assert group.get_groups("timing") == [] and group.get_groups("internal_power") == []
+    related = {text(group["related_pin"]) for pin in cell.get_groups("pin") for group in pin.get_groups("timing")}
+    assert related == {"A"}
+
+
+def test_select_cell_leaks_in_eight_states(selected):
+    _, cell = selected
+    states = [text(group["when"]) for group in cell.get_groups("leakage_power")]
+    assert states == [f"{level}&{code}" for level in ("!A", "A") for code in CODES]
+
+
+@pytest.mark.parametrize("change, phrase", [
+    ({"arcs": "drop 2"}, r"no timing group of A for code 2 \(S1&!S0\)"),
+    ({"select": ["S1", "S2"]}, "select pin S2 is not an input"),
+    ({"functions": {"Y": "A & S0"}}, "select pin S0 is read by the function"),
+    ({"arcs": "garble 1"}, "when '!S1' gives no level of select pin S0"),
+], ids=["code missing", "not an input", "in the function", "when without the code"])
+def test_garbled_select_record_fails(change, phrase, tmp_path):
+    record = select_record()
+    if change.get("arcs") == "drop 2":
+        del record["arcs"][2]
+    elif change.get("arcs") == "garble 1":
+        record["arcs"][1]["when"] = "!S1"
+    else:
+        record.update(change)
+    path = tmp_path / f"{SELECTED}.{CORNER.name}.json"
+    path.write_text(json.dumps(record))
+
+    with pytest.raises(liberty.LibertyError) as caught:
+        liberty.read_record(path)
+    assert str(caught.value).startswith(f"{path}: ")
+    assert re.search(phrase, str(caught.value))
+
+
+STA_TOP = """module top (a, s0, s1, y);
+  input a, s0, s1;
+  output y;
+  ep_fake_3 delay (.A(a), .S0(s0), .S1(s1), .Y(y));
+endmodule
+"""
+STA_CODE = """set_case_analysis {s1} [get_ports s1]
+set_case_analysis {s0} [get_ports s0]
+report_checks -unconstrained -from [get_ports a] -rise_to [get_ports y] -digits 6 -format end
+report_checks -unconstrained -from [get_ports a] -fall_to [get_ports y] -digits 6 -format end
+unset_case_analysis [get_ports s1]
+unset_case_analysis [get_ports s0]
+"""
+
+
+def test_opensta_times_each_code_from_its_group(selected, tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on the PATH"
+    path, _ = selected
+    (tmp_path / "top.v").write_text(STA_TOP)
+    script = [f"read_liberty {path}", "read_verilog top.v", "link_design top",
+              f"set_input_transition {TRANSITIONS[0]} [all_inputs]", f"set_load {LOADS[0]} [get_ports y]"]
+    script += [STA_CODE.format(s1=code >> 1, s0=code & 1) for code in range(4)]
+    (tmp_path / "run.tcl").write_text("\n".join(script) + "\n")
+
+    done = subprocess.run([sta, "-no_splash", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert not re.findall(r"(?im)^\[?(warning|error).*", output), output
+
+    arrivals = [float(value) for value in re.findall(r"^y \(output\)\s+INF\s+(\S+)", output, re.M)]
+    assert arrivals == pytest.approx([TABLES[table][0][0] * (1 + code) for code in range(4)
+                                      for table in ("cell_rise", "cell_fall")]), output

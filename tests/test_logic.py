@@ -2,7 +2,7 @@ from itertools import product
 
 import pytest
 
-from epoch_trim.logic import Function, LogicError, evaluate, parse
+from epoch_trim.logic import Function, LogicError, arcs_by_code, code_text, evaluate, parse, split_code
 
 CELEM = "(A & B) | (Y & (A | B))"
 
@@ -185,3 +185,98 @@ def test_walk_to_unreachable_node_fails():
 
     with pytest.raises(LogicError, match="cannot be reached"):
         celem.walk(celem.start(), ((0, 0), 1))
+
+
+# SELECT PINS
+
+PDLY = ("Y", "A", ["A", "S0", "S1"])
+
+
+def test_select_cell_has_a_group_for_each_code():
+    function = Function(*PDLY, select=("S1", "S0"))
+
+    groups = function.groups("A")
+
+    assert [group.when for group in groups] == ["!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0"]
+    assert {group.sense for group in groups} == {"positive_unate"}
+    # the select pins keep the code's levels on both edges
+    assert [[edge.before for edge in group.edges] for group in groups] == [
+        [(0, 0, 0), (1, 0, 0)], [(0, 1, 0), (1, 1, 0)], [(0, 0, 1), (1, 0, 1)], [(0, 1, 1), (1, 1, 1)]]
+    assert function.groups("S0") == [] and function.groups("S1") == []
+
+
+def test_select_order_sets_the_high_bit():
+    groups = Function(*PDLY, select=("S0", "S1")).groups("A")
+
+    assert [group.when for group in groups] == ["!S0&!S1", "!S0&S1", "S0&!S1", "S0&S1"]
+
+
+def test_without_select_the_same_function_has_one_group():
+    (group,) = Function(*PDLY[:2], ["A"]).groups("A")
+
+    assert group.when == ""
+
+
+def test_select_sequence_holds_the_code():
+    function = Function(*PDLY, select=("S1", "S0"))
+    group = function.groups("A")[2]
+
+    steps = function.sequence(group, (group.edges[0].before, group.edges[0].state))
+
+    assert [(step.pin, step.vector) for step, _ in steps] == [("A", (1, 0, 1)), ("A", (0, 0, 1))]
+    assert all(edge is not None for _, edge in steps)
+
+
+def test_select_states_name_the_code_last():
+    states = Function(*PDLY, select=("S1", "S0")).states()
+
+    assert [when for _, _, when in states] == [
+        "!A&!S1&!S0", "!A&!S1&S0", "!A&S1&!S0", "!A&S1&S0", "A&!S1&!S0", "A&!S1&S0", "A&S1&!S0", "A&S1&S0"]
+
+
+# Other inputs split a code's groups as they split a plain cell's
+def test_select_beside_a_second_input():
+    function = Function("Y", "A & B", ["A", "B", "S"], select=("S",))
+
+    groups = function.groups("A")
+
+    assert [group.when for group in groups] == ["B&!S", "B&S"]
+    assert [group.when for group in function.groups("B")] == ["A&!S", "A&S"]
+
+
+@pytest.mark.parametrize("text, select, phrase", [
+    ("A", ("S1", "S2"), "select pin S2 is not an input"),
+    ("A", ("Y",), "select pin Y is not an input"),
+    ("A & S0", ("S1", "S0"), "select pin S0 is read by the function"),
+    ("A", ("S1", "S1"), "a select pin is named twice"),
+])
+def test_garbled_select_fails(text, select, phrase):
+    with pytest.raises(LogicError, match=phrase):
+        Function("Y", text, ["A", "S0", "S1"], select=select)
+
+
+@pytest.mark.parametrize("code, when", [(0, "!S1&!S0"), (1, "!S1&S0"), (2, "S1&!S0"), (3, "S1&S0")])
+def test_codes_read_back_from_the_when(code, when):
+    assert code_text(code, ("S1", "S0")) == when
+    assert split_code(when, ("S1", "S0")) == (code, "")
+    assert split_code(f"B&{when}", ("S1", "S0")) == (code, "B")
+
+
+@pytest.mark.parametrize("when, phrase", [
+    ("!S1", "gives no level of select pin S0"),
+    ("", "gives no level of select pin S1, S0"),
+    ("S1&S0&!S0", "gives select pin S0 twice"),
+])
+def test_when_without_a_code_fails(when, phrase):
+    with pytest.raises(LogicError, match=phrase):
+        split_code(when, ("S1", "S0"))
+
+
+def test_a_missing_code_fails():
+    arcs = [{"related": "A", "when": code_text(code, ("S1", "S0"))} for code in (0, 1, 3)]
+
+    with pytest.raises(LogicError, match=r"no timing group of A for code 2 \(S1&!S0\)"):
+        arcs_by_code(arcs, ("S1", "S0"))
+    with pytest.raises(LogicError, match="no timing groups"):
+        arcs_by_code([], ("S1", "S0"))
+    assert list(arcs_by_code(arcs + [{"related": "A", "when": "S1&!S0"}], ("S1", "S0"))) == [0, 1, 2, 3]

@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -275,7 +277,7 @@ def test_specify_takes_the_slowest_when(first, second):
     from epoch_trim.views import specify_delays
     record = point_record([group("A", "B", rise=first), group("A", "!B", fall=0.2),
                            group("A", "C", rise=second)])
-    assert specify_delays(record) == {("A", "Y"): (0.4, 0.2)}
+    assert specify_delays(record) == {("A", "Y", ""): (0.4, 0.2)}
 
 
 def test_specify_needs_both_edges():
@@ -295,3 +297,114 @@ def test_datasheet_takes_the_larger_input(first, second):
     assert (figures["rise"], figures["fall"], figures["rise_slew"], figures["fall_slew"]) == (0.5, 0.2, 0.25, 0.1)
     assert figures["energy"] == pytest.approx(0.04)
     assert figures["capacitance"] == 0.02
+
+
+# SPECIFY PATHS OF A SELECT CELL
+
+PDLY = "ep_pdly4_2h"
+CODES = ("!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0")
+CONDITIONS = ("!S1 && !S0", "!S1 && S0", "S1 && !S0", "S1 && S0")
+CODE_DELAYS = ((0.3207, 0.2982), (0.5083, 0.4753), (0.7100, 0.6639), (0.8632, 0.8111))
+
+
+def select_record(arcs=None, select=("S1", "S0")):
+    arcs = arcs or [group("A", code, rise=rise, fall=fall) for code, (rise, fall) in zip(CODES, CODE_DELAYS)]
+    return dict(point_record(arcs), cell=PDLY, select=list(select))
+
+
+def test_select_cell_has_a_path_for_each_code():
+    from epoch_trim.views import specify_delays
+
+    delays = specify_delays(select_record())
+
+    assert list(delays) == [("A", "Y", code) for code in CODES]
+    assert list(delays.values()) == list(CODE_DELAYS)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.4), (0.4, 0.3)])
+def test_select_path_takes_the_slowest_when_of_its_code(first, second):
+    from epoch_trim.views import specify_delays
+    record = select_record([group("A", "B&!S", rise=first, fall=0.2), group("A", "!B&!S", rise=second, fall=0.25),
+                            group("A", "B&S", rise=0.5, fall=0.45), group("A", "!B&S", rise=0.6, fall=0.4)],
+                           select=("S",))
+
+    assert specify_delays(record) == {("A", "Y", "!S"): (0.4, 0.25), ("A", "Y", "S"): (0.6, 0.45)}
+
+
+@pytest.mark.parametrize("arcs, phrase", [
+    ([group("A", code, rise=0.3, fall=0.3) for code in CODES if code != "S1&!S0"],
+     r"ep_pdly4_2h: no timing group of A for code 2 \(S1&!S0\)"),
+    ([group("A", code, rise=0.3, fall=None if code == "!S1&S0" else 0.3) for code in CODES],
+     "A moves Y only one way under !S1&S0"),
+    ([group("A", "!S1", rise=0.3, fall=0.3)] + [group("A", code, rise=0.3, fall=0.3) for code in CODES],
+     "when '!S1' gives no level of select pin S0"),
+], ids=["code missing", "one edge", "when without the code"])
+def test_garbled_select_paths_fail(arcs, phrase):
+    from epoch_trim.views import specify_delays
+
+    with pytest.raises(ValueError, match=phrase):
+        specify_delays(select_record(arcs))
+
+
+@pytest.fixture(scope="module")
+def select_verilog(tmp_path_factory):
+    from epoch_trim.views import specify_delays
+    schematic = netlist.read(ROOT / "cells" / PDLY / f"{PDLY}.cdl", PDLY)
+    path = tmp_path_factory.mktemp("select") / f"{PDLY}.v"
+    write_verilog(PDLY, schematic, SUPPLIES, {"Y": "A"}, path, specify_delays(select_record()),
+                  " and the typ_1p20V_25C characterisation")
+    return path
+
+
+def test_select_verilog_has_conditional_paths(select_verilog):
+    lines = [line.strip() for line in select_verilog.read_text().splitlines()]
+
+    assert "module ep_pdly4_2h (A, S0, S1, Y);" in lines
+    assert [line for line in lines if line.startswith("assign")] == ["assign Y = A;"]
+    assert [line for line in lines if line.startswith("if")] == [
+        f"if ({condition}) (A => Y) = ({rise:.4f}, {fall:.4f});"
+        for condition, (rise, fall) in zip(CONDITIONS, CODE_DELAYS)]
+
+
+BENCH = """`timescale 1ns/1ps
+module bench;
+  reg A, S0, S1;
+  wire Y;
+  integer code;
+  realtime start;
+  ep_pdly4_2h delay (.A(A), .S0(S0), .S1(S1), .Y(Y));
+  initial begin
+    A = 0;
+    for (code = 0; code < 4; code = code + 1) begin
+      {S1, S0} = code;
+      #10 start = $realtime;
+      A = 1;
+      @(Y) $display("code %0d rise %0.4f", code, $realtime - start);
+      #10 start = $realtime;
+      A = 0;
+      @(Y) $display("code %0d fall %0.4f", code, $realtime - start);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_icarus_delays_follow_the_code(select_verilog, tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog (iverilog, vvp) is not on the PATH"
+    (tmp_path / "bench.v").write_text(BENCH)
+
+    built = subprocess.run([iverilog, "-gspecify", "-Wall", "-o", "bench.vvp", "bench.v", str(select_verilog)],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert built.returncode == 0 and not built.stderr.strip(), built.stdout + built.stderr
+    done = subprocess.run([vvp, "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    seen = {(int(code), edge): float(value)
+            for code, edge, value in re.findall(r"^code (\d) (rise|fall) (\S+)$", done.stdout, re.M)}
+    assert len(seen) == 8, done.stdout
+    for code, (rise, fall) in enumerate(CODE_DELAYS):
+        # the timescale's precision is 1 ps
+        assert seen[code, "rise"] == pytest.approx(rise, abs=0.0006)
+        assert seen[code, "fall"] == pytest.approx(fall, abs=0.0006)

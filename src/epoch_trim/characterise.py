@@ -153,6 +153,7 @@ class CellData:
     transients: dict
     seconds: float = 0.0
     generator: str = "epoch_trim.characterise"
+    select: list = field(default_factory=list)     # select pins, most significant first
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1) + "\n"
@@ -198,11 +199,34 @@ def read_order(path, cell):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise CharacteriseError(f"{cell}: {path}: {error.strerror}") from None
+    order, nets = None, set()
     for line in joined_lines(lines):
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return tuple(words[2:])
-    raise CharacteriseError(f"{cell}: {path} has no .subckt {cell}")
+        if not words:
+            continue
+        if order is None:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                order = tuple(words[2:])
+                nets.update(order)
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0][0].upper() in "MX":
+            nets.update([word for word in words[1:] if "=" not in word][:-1])
+        elif words[0][0].upper() in "RCDL":
+            nets.update(words[1:3])
+    if order is None:
+        raise CharacteriseError(f"{cell}: {path} has no .subckt {cell}")
+
+    # ngspice folds case, so nets named alike but for case would be shorted in every run
+    spellings = {}
+    for net in nets:
+        spellings.setdefault(net.lower(), set()).add(net)
+    clashes = sorted(" and ".join(sorted(names)) for names in spellings.values() if len(names) > 1)
+    if clashes:
+        raise CharacteriseError(f"{cell}: {path}: nets {'; '.join(clashes)} differ only in case, so ngspice would "
+                                f"short them")
+    return order
 
 
 def read_ports(path, cell, output):
@@ -217,21 +241,39 @@ def read_ports(path, cell, output):
     return Ports(order, inputs, output, supplies["VDD"], supplies["VSS"])
 
 
-def make_model(cell, netlist_path, output, function_text, includes=(), reference=False):
+def make_model(cell, netlist_path, output, function_text, includes=(), reference=False, select=()):
     ports = read_ports(netlist_path, cell, output)
+    strays = [pin for pin in select if pin not in ports.inputs]
+    if strays:
+        raise CharacteriseError(f"{cell}: select pin {', '.join(map(str, strays))} is not an input port of "
+                                f"{Path(netlist_path).name} ({' '.join(ports.inputs)})")
     try:
-        function = logic.Function(output, function_text, ports.inputs)
+        function = logic.Function(output, function_text, ports.inputs, select)
     except logic.LogicError as error:
         raise CharacteriseError(f"{cell}: {error}") from None
-    unread = [port for port in ports.inputs if port not in logic.names(function.tree)]
+    unread = [port for port in ports.inputs if port not in logic.names(function.tree) and port not in select]
     if unread:
         raise CharacteriseError(f"{cell}: the function {output} = {function_text} reads no {', '.join(unread)}")
     return Model(cell, Path(netlist_path), ports, function, tuple(includes), reference)
 
 
+def read_select(options, where):
+    """The select pins of a [select] table, most significant first; () for a cell without one."""
+    if "select" not in options:
+        return ()
+    table = options["select"]
+    pins = table.get("pins") if isinstance(table, dict) else None
+    if not isinstance(pins, list) or not all(isinstance(pin, str) for pin in pins):
+        raise CharacteriseError(f"{where}: [select] needs pins, a list of port names")
+    if not pins:
+        raise CharacteriseError(f"{where}: [select] pins is empty")
+    return tuple(pins)
+
+
 def read_cell(cell, netlist_path, cells_dir="cells"):
-    """The model of one of our cells: its one output's function from cells/NAME/NAME.toml, and
-    the kit's reference circuit named in its [reference] table, if it has one."""
+    """The model of one of our cells: its one output's function and select pins from
+    cells/NAME/NAME.toml, and the kit's reference circuit named in its [reference] table, if it
+    has one."""
     path = Path(cells_dir) / cell / f"{cell}.toml"
     try:
         options = read_toml(path)
@@ -241,7 +283,8 @@ def read_cell(cell, netlist_path, cells_dir="cells"):
     if len(functions) != 1:
         raise CharacteriseError(f"{cell}: {path}: [function] must hold exactly one output")
     [(output, text)] = functions.items()
-    models = [make_model(cell, netlist_path, output, text)]
+    select = read_select(options, f"{cell}: {path}")
+    models = [make_model(cell, netlist_path, output, text, select=select)]
     reference = options.get("reference")
     if reference:
         for key in ("name", "netlist", "cells"):
@@ -249,7 +292,7 @@ def read_cell(cell, netlist_path, cells_dir="cells"):
                 raise CharacteriseError(f"{cell}: {path}: no '{key}' in [reference]")
         kit = pdk_root() / KIT / KIT_SPICE
         models.append(make_model(reference["name"], Path(cells_dir) / cell / reference["netlist"], output, text,
-                                 (kit,), reference=True))
+                                 (kit,), reference=True, select=select))
     return models
 
 
@@ -522,6 +565,31 @@ def check_delays(table, loads, where, name="delay"):
                     f"{loads[column - 1]:g} pF, {values[column]:.4g} ns at {loads[column]:g} pF")
 
 
+def check_codes(arcs, select, loads, where):
+    """Each code's delays longer than the code below's at every grid point, rise and fall apart,
+    among the groups of one input under one state of any other inputs."""
+    ladders = {}
+    for arc in arcs:
+        code, rest = logic.split_code(arc.when, select)
+        ladders.setdefault((arc.related, rest), {})[code] = arc
+    for (related, rest), ladder in sorted(ladders.items()):
+        for code in range(1, 1 << len(select)):
+            lower, upper = ladder.get(code - 1), ladder.get(code)
+            if lower is None or upper is None:
+                continue
+            for table in ("cell_rise", "cell_fall"):
+                shorter, longer = getattr(lower, table), getattr(upper, table)
+                if shorter is None or longer is None:
+                    continue
+                for row, (low_values, high_values) in enumerate(zip(shorter, longer)):
+                    for column, (low, high) in enumerate(zip(low_values, high_values)):
+                        if not high > low:
+                            raise CharacteriseError(
+                                f"{where}: {related}->{upper.pin} {table} of code {code} ({upper.when}) is "
+                                f"{high:.4g} ns at {row},{column} ({loads[column]:g} pF), not longer than code "
+                                f"{code - 1}'s {low:.4g} ns")
+
+
 def significant(value, digits=6):
     return float(f"{value:.{digits}g}")
 
@@ -679,10 +747,14 @@ def assemble(model, grid, jobs, results, seconds):
         transients[part] = job.deck.transients
     transients["capacitance"] = len(ports.inputs)
 
+    if function.select:
+        check_codes(arcs, function.select, loads, f"{model.cell} {corner.name}")
+
     leakage_pw = {when: significant(leakage[vector, state][1] * 1e12) for _, vector, state, when in states}
     return CellData(model.cell, corner, list(transitions), list(loads), list(ports.inputs),
                     {ports.output: function.text}, function.sequential, arcs, capacitance, leakage_pw,
-                    significant(sum(leakage_pw.values()) / len(leakage_pw)), transients, round(seconds, 1))
+                    significant(sum(leakage_pw.values()) / len(leakage_pw)), transients, round(seconds, 1),
+                    select=list(function.select))
 
 
 def characterise_models(models, corners, work_dir, workers=None, grid=GRID):

@@ -72,7 +72,21 @@ def read_record(path):
                     continue
                 if not values or len(values) != shape[0] or any(len(line) != shape[1] for line in values):
                     raise LibertyError(f"{path}: {name} {table} is not {shape[0]} by {shape[1]}")
+    check_select(record, path)
     return record
+
+
+def check_select(record, where):
+    """A select cell's pins are inputs that its function does not read, and each code has its groups."""
+    select = record.get("select", [])
+    if not select:
+        return
+    try:
+        for output, text in record["functions"].items():
+            logic.Function(output, text, record["inputs"], select)
+        logic.arcs_by_code(record["arcs"], select)
+    except logic.LogicError as error:
+        raise LibertyError(f"{where}: {error}") from None
 
 
 def sdf_condition(when):

@@ -100,6 +100,67 @@ def evaluate(tree, values):
     return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
 
 
+# SELECT CODES
+
+def literal(name, value):
+    return name if value else f"!{name}"
+
+
+def code_levels(code, select):
+    """{pin: level} of a code, the first select pin its most significant bit."""
+    return {name: code >> (len(select) - 1 - spot) & 1 for spot, name in enumerate(select)}
+
+
+def code_text(code, select):
+    return "&".join(literal(name, level) for name, level in code_levels(code, select).items())
+
+
+def check_select(select, inputs, read, where):
+    for name in select:
+        if not isinstance(name, str) or name not in inputs:
+            raise LogicError(f"{where}: select pin {name} is not an input")
+        if name in read:
+            raise LogicError(f"{where}: select pin {name} is read by the function")
+    if len(set(select)) != len(select):
+        raise LogicError(f"{where}: a select pin is named twice in {', '.join(select)}")
+
+
+def split_code(when, select):
+    """(code, the rest of the when) of a timing group's when, which must give each select pin once."""
+    levels, rest = {}, []
+    for word in filter(None, when.split("&")):
+        name = word.lstrip("!")
+        if name not in select:
+            rest.append(word)
+        elif name in levels:
+            raise LogicError(f"when '{when}' gives select pin {name} twice")
+        else:
+            levels[name] = 0 if word.startswith("!") else 1
+    missing = [name for name in select if name not in levels]
+    if missing:
+        raise LogicError(f"when '{when}' gives no level of select pin {', '.join(missing)}")
+    code = sum(levels[name] << (len(select) - 1 - spot) for spot, name in enumerate(select))
+    return code, "&".join(rest)
+
+
+def arcs_by_code(arcs, select):
+    """{code: [arc]} of the timing groups of a select cell (arcs with a 'when'); every code of
+    every related input must have a group."""
+    if not arcs:
+        raise LogicError("no timing groups")
+    every = range(1 << len(select))
+    found = {code: [] for code in every}
+    for arc in arcs:
+        code, _ = split_code(arc["when"], select)
+        found[code].append(arc)
+    for related in sorted({arc["related"] for arc in arcs}):
+        missing = [code for code in every if not any(arc["related"] == related for arc in found[code])]
+        if missing:
+            raise LogicError(f"no timing group of {related} for code {', '.join(map(str, missing))} "
+                             f"({', '.join(code_text(code, select) for code in missing)})")
+    return found
+
+
 # BEHAVIOUR
 
 @dataclass(frozen=True)
@@ -134,7 +195,10 @@ class Step:
 
 
 class Function:
-    def __init__(self, output, text, inputs):
+    """An output's function of its inputs. Select pins (most significant first) are inputs that
+    the function does not read; each of their codes gets timing groups of its own."""
+
+    def __init__(self, output, text, inputs, select=()):
         self.output, self.text = output, text
         self.tree = parse(text)
         self.inputs = tuple(inputs)
@@ -142,6 +206,11 @@ class Function:
         if unknown:
             raise LogicError(f"{output} = {text}: {', '.join(sorted(unknown))} is not an input")
         self.sequential = output in names(self.tree)
+        self.select = tuple(select)
+        check_select(self.select, self.inputs, names(self.tree), f"{output} = {text}")
+        # literals name the other inputs in their order, then the select pins in theirs
+        free = [spot for spot, name in enumerate(self.inputs) if name not in self.select]
+        self.order = tuple(free + [self.inputs.index(name) for name in self.select])
 
     def next(self, vector, state):
         values = dict(zip(self.inputs, vector), **{self.output: state})
@@ -166,7 +235,7 @@ class Function:
         return vector, self.settle(vector, 0)
 
     def vector_text(self, vector, state=None):
-        words = [name if value else f"!{name}" for name, value in zip(self.inputs, vector)]
+        words = [literal(self.inputs[spot], vector[spot]) for spot in self.order]
         if state is not None:
             words.append(self.output if state else f"!{self.output}")
         return "&".join(words)
@@ -218,7 +287,10 @@ class Function:
 
     def groups(self, pin):
         """Timing groups of pin: one per state of the other inputs under which the output moves,
-        merged into one group without a when where every such state gives the same edges."""
+        merged into one group without a when where every such state gives the same edges. A cell
+        with select pins gets this set once for each code, the code's levels added to each when."""
+        if pin in self.select:
+            return []
         index = self.inputs.index(pin)
         others = [name for name in self.inputs if name != pin]
         by_side = {}
@@ -245,16 +317,31 @@ class Function:
         def ordered(kept):
             return tuple(sorted(kept.values(), key=lambda edge: not edge.rising))
 
-        every_side = set(product((0, 1), repeat=len(others)))
-        if set(by_side) == every_side and len({shape(kept) for kept in by_side.values()}) == 1:
-            first = by_side[min(by_side)]
-            return [Group(pin, "", sense(first), ordered(first))]
-        return [Group(pin, "&".join(name if value else f"!{name}" for name, value in zip(others, side)),
-                      sense(kept), ordered(kept)) for side, kept in sorted(by_side.items())]
+        free = [name for name in others if name not in self.select]
+        every_side = set(product((0, 1), repeat=len(free)))
+        found = []
+        for code in range(1 << len(self.select)):
+            levels = code_levels(code, self.select)
+            sides = {}
+            for side, kept in by_side.items():
+                values = dict(zip(others, side))
+                if all(values[name] == level for name, level in levels.items()):
+                    sides[tuple(values[name] for name in free)] = kept
+            if not sides:
+                continue
+            condition = code_text(code, self.select)
+            if set(sides) == every_side and len({shape(kept) for kept in sides.values()}) == 1:
+                first = sides[min(sides)]
+                found.append(Group(pin, condition, sense(first), ordered(first)))
+                continue
+            for side, kept in sorted(sides.items()):
+                words = [literal(name, value) for name, value in zip(free, side)] + [condition]
+                found.append(Group(pin, "&".join(filter(None, words)), sense(kept), ordered(kept)))
+        return found
 
     def states(self):
         """Every reachable resting node, sorted, with its Liberty when."""
-        nodes = sorted(self.reachable())
+        nodes = sorted(self.reachable(), key=lambda node: (tuple(node[0][spot] for spot in self.order), node[1]))
         return [(vector, state, self.vector_text(vector, state if self.sequential else None))
                 for vector, state in nodes]
 

@@ -3,6 +3,7 @@ from pathlib import Path
 import jinja2
 import klayout.db as kdb
 
+from . import logic
 from .draw import polygon_boxes
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
@@ -75,7 +76,8 @@ def write_lef(drawing, schematic, supplies, site, path, pass_inputs=()):
 
 
 def write_verilog(name, schematic, supplies, functions, path, delays=None, source="", pass_inputs=()):
-    """Functional model; with delays {(input, output): (rise, fall) in ns}, a specify block too."""
+    """Functional model; with delays {(input, output, when): (rise, fall) in ns}, a specify block
+    too, in which a path with a when (Liberty's A&!B) holds only under it."""
     kinds = directions(schematic, supplies, pass_inputs)
     ports = [p for p in schematic.ports if p not in supplies]
     missing = [p for p in ports if kinds[p] == "OUTPUT" and p not in functions]
@@ -83,11 +85,19 @@ def write_verilog(name, schematic, supplies, functions, path, delays=None, sourc
         raise ValueError(f"{name}: no function for {', '.join(missing)}")
     text = environment().get_template("cell.v.j2").render(
         name=name, ports=ports, generator="views" if delays else "build", source=source,
-        delays=sorted((key, (f"{rise:.4f}", f"{fall:.4f}")) for key, (rise, fall) in (delays or {}).items()),
+        delays=specify_lines(delays or {}),
         inputs=[p for p in ports if kinds[p] == "INPUT"],
         outputs=[p for p in ports if kinds[p] == "OUTPUT"],
         functions=[(p, functions[p]) for p in ports if kinds[p] == "OUTPUT"])
     Path(path).write_text(text)
+
+
+def specify_lines(delays):
+    """((input, output, condition), (rise, fall)) in the order of input and output, the paths of
+    one input and output in the order given; the condition is the when in Verilog's words."""
+    paths = [((input, output, " && ".join(filter(None, when.split("&")))), (f"{rise:.4f}", f"{fall:.4f}"))
+             for (input, output, when), (rise, fall) in delays.items()]
+    return sorted(paths, key=lambda path: path[0][:2])
 
 
 # SPECIFY DELAYS FROM THE TYPICAL CORNER
@@ -107,23 +117,35 @@ def point_value(table, record):
 
 
 def specify_delays(record):
-    """Delays at the kit's grid point, read from one characterisation record: for each input and
-    output, the slowest rise and the slowest fall over its timing groups (their whens)."""
+    """Delays at the kit's grid point, read from one characterisation record: {(input, output,
+    when): (rise, fall)}, the slowest rise and the slowest fall over an input's timing groups.
+    A select cell keeps one path for each code, in code order, with the code as its when; other
+    cells have one path an input, with no when."""
+    select = record.get("select", [])
+    by_code = {"": record["arcs"]}
+    if select:
+        try:
+            by_code = {logic.code_text(code, select): arcs
+                       for code, arcs in logic.arcs_by_code(record["arcs"], select).items()}
+        except logic.LogicError as error:
+            raise ValueError(f"{record['cell']}: {error}") from None
     delays = {}
-    for arc in record["arcs"]:
-        key = (arc["related"], arc["pin"])
-        rise, fall = delays.get(key, (None, None))
-        if arc.get("cell_rise"):
-            value = point_value(arc["cell_rise"], record)
-            rise = value if rise is None else max(rise, value)
-        if arc.get("cell_fall"):
-            value = point_value(arc["cell_fall"], record)
-            fall = value if fall is None else max(fall, value)
-        delays[key] = (rise, fall)
-    for (related, pin), (rise, fall) in delays.items():
+    for when, arcs in by_code.items():
+        for arc in arcs:
+            key = (arc["related"], arc["pin"], when)
+            rise, fall = delays.get(key, (None, None))
+            if arc.get("cell_rise"):
+                value = point_value(arc["cell_rise"], record)
+                rise = value if rise is None else max(rise, value)
+            if arc.get("cell_fall"):
+                value = point_value(arc["cell_fall"], record)
+                fall = value if fall is None else max(fall, value)
+            delays[key] = (rise, fall)
+    for (related, pin, when), (rise, fall) in delays.items():
         if rise is None or fall is None:
-            raise ValueError(f"{record['cell']}: {related} moves {pin} only one way, so no specify delay has "
-                             f"both a rise and a fall")
+            under = f" under {when}" if when else ""
+            raise ValueError(f"{record['cell']}: {related} moves {pin} only one way{under}, so no specify delay "
+                             f"has both a rise and a fall")
     return delays
 
 

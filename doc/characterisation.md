@@ -37,6 +37,35 @@ A state-holding cell has two resting states for some inputs. Its operating point
 
 Delays must grow with load along every row of a table and no delay or slew may be negative or zero. A failed simulation, a missing or non-numeric measurement, or a line that does not parse stops the run.
 
+## Select pins
+
+A programmable delay such as ep_pdly4_2h has Y = A, and a code on its select pins sets how long Y takes to follow. The options file names these pins in a `[select]` table, the high bit first, so ep_pdly4_2h has `pins = ["S1", "S0"]`. The function does not read them, and the characteriser refuses a select pin that the function reads, one that is not an input port of the netlist, one named twice, and an empty list.
+
+We work out the groups as for any other cell and then make one set for each code, with the code's levels added to every `when`. For ep_pdly4_2h this gives four A to Y groups, each positive unate with both edges:
+
+| code | S1 | S0 | when | sdf_cond |
+|---|---|---|---|---|
+| 0 | 0 | 0 | !S1&!S0 | S1 == 1'b0 && S0 == 1'b0 |
+| 1 | 0 | 1 | !S1&S0 | S1 == 1'b0 && S0 == 1'b1 |
+| 2 | 1 | 0 | S1&!S0 | S1 == 1'b1 && S0 == 1'b0 |
+| 3 | 1 | 1 | S1&S0 | S1 == 1'b1 && S0 == 1'b1 |
+
+Each group has its own ngspice run at each corner. The select pins sit at the code's levels from the start of every transient to its end, and A rises and then falls as in the delay cells. Each code's delay must be longer than the code below's at every grid point, rise and fall apart, or the run stops with the code and grid point named. Select pins swapped in the layout would break this order.
+
+The pins run covers the select pins like any other input, each raised and lowered from all inputs low, so A's capacitance is that of code 0. Leakage is taken in every resting state, which for this cell means the four codes with A low and the four with A high, named as `!A&!S1&!S0` to `A&S1&S0`.
+
+The views carry the codes through:
+
+| view | what a select cell gets |
+|---|---|
+| Liberty | on Y, `function : "A"` and one `timing` and one `internal_power` group for each code, with its `when` and `sdf_cond`, and S0 and S1 as input pins with capacitance and no timing |
+| Verilog | one conditional path for each code, such as `if (!S1 && !S0) (A => Y) = (rise, fall);`, at the typical corner's grid point |
+| datasheet | the delay of each code at each corner with the step from the code below, the least and greatest step, and a plot of delay against code (NAME_delay.svg beside the datasheet) |
+
+The Liberty, Verilog and datasheet writers stop when a record of a select cell lacks the group of a code. Cells without select pins come out as before, with one unconditional specify path for each input.
+
+ngspice folds the case of names, so two nets whose names differ only in case are one net in every run. The characteriser refuses such a netlist. An inverted select named `s1` beside the port `S1` is the likely case, and in ep_pdly4_2h it would hold Y low while S1 is low.
+
 ## Kit reference for the C-element
 
 The kit has no C-element. Its datasheet sets ours beside one built from kit gates: sg13g2_and2_1 and sg13g2_or2_1 into sg13g2_a21o_1, with Y fed back to A2 (cells/ep_celem2_1/kit_celem2.spice). This circuit is characterised in the same run, at the kit's grid point only, on the kit's schematic netlists (sg13g2_stdcell.spice), which carry device junctions but no wiring parasitics.

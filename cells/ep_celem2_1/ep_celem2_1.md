@@ -79,8 +79,8 @@ In-cell Metal2: 7 grid places and 2 Via1.
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 3.82 |
-| B | input | 3.28 |
+| A | input | 3.69 |
+| B | input | 3.18 |
 | Y | output, Y = (A & B) \| (Y & (A \| B)) | |
 
 ## Timing and energy beside kit_celem2

@@ -76,7 +76,7 @@ In-cell Metal2: 0 grid places and 0 Via1.
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 2.18 |
+| A | input | 2.11 |
 | Y | output, Y = A | |
 
 ## Timing and energy beside sg13g2_dlygate4sd1_1

@@ -72,7 +72,7 @@ In-cell Metal2: 0 grid places and 0 Via1.
 
 | pin | direction | capacitance, typical (fF) |
 |---|---|---|
-| A | input | 4.18 |
+| A | input | 4.01 |
 | Y | output, Y = A | |
 
 ## Timing and energy beside sg13g2_buf_1
