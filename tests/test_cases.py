@@ -11,7 +11,8 @@ from epoch_trim.solve import SolveError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
 NAMES = ("maj3_mirror", "aoi_mux2", "long_channel_pair", "stack2_inverter", "three_gate_stack", "tgate_mux2",
-         "tight_unequal", "long_columns_a", "stack2_stack3_one_input", "notch_beside_tight", "landing_notch")
+         "tight_unequal", "long_columns_a", "stack2_stack3_one_input", "notch_beside_tight", "landing_notch",
+         "mirror_sum")
 REPORT = ROOT / "build" / "cases.md"
 
 

@@ -49,6 +49,8 @@ export MAKE_TRACKS = $(EPOCH_TRIM)/block/flow/make_tracks.tcl
 - The C-element's Liberty is a statetable with A to Y and B to Y as combinational arcs under `when` conditions, so OpenSTA times a request through it. Yosys reads it only as a black box: `read_liberty -lib` takes it, and a full `read_liberty` stops with 'Missing function on output Y of cell ep_celem2_1' (Yosys on this machine, run on lib/epoch_trim_typ_1p20V_25C.lib). The C-element is therefore instantiated, never mapped.
 - The delay and hold cells must be kept from buffer removal and resizing with set_dont_touch on their instances. global_connect skips instances that are marked do-not-touch, and the platform first runs it in the floorplan's PDN step. VDD and VSS must therefore be connected before the instances are marked (add_global_connection for each, then global_connect, for example in PRE_FLOORPLAN_TCL). A set_dont_touch in the SDC comes too early, because the SDC is read when the floorplan step loads the design.
 
+Double-height cells stand on ep_DoubleSite, which lib/ep_sites.lef declares, so that file goes into ADDITIONAL_LEFS ahead of the cells' LEFs. No double-height cell is in the library yet (see Open items).
+
 No block has been placed and routed with these cells yet, so this set-up has not been run end to end.
 
 ## Open items
@@ -57,7 +59,7 @@ signoff/pending lists everything that is not done or not signed off, each with i
 
 ## Building the library
 
-Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. The characteriser runs ngspice on the netlist that `signoff extract` writes, at the three locked corners, and the Liberty in lib/ and the Verilog's specify delays come from it. See doc/template.md for the row template, doc/generator.md for the solver models and doc/characterisation.md for the timing groups, stimulus and measurements.
+Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. The characteriser runs ngspice on the netlist that `signoff extract` writes, at the three locked corners, and the Liberty in lib/ and the Verilog's specify delays come from it. See doc/template.md for the row template, doc/generator.md for the solver models and doc/characterisation.md for the timing groups, stimulus and measurements. The specification's own benches are ngspice decks in benches/, which signoff runs on the extracted netlists; benches/pdly4.sp waits for ep_pdly4_2h's layout.
 
 ```
 make          # build every cell (GDS in build/gds, views in build/views) and its Liberty (build/lib)
