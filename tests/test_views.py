@@ -361,9 +361,33 @@ def test_select_verilog_has_conditional_paths(select_verilog):
 
     assert "module ep_pdly4_2h (A, S0, S1, Y);" in lines
     assert [line for line in lines if line.startswith("assign")] == ["assign Y = A;"]
-    assert [line for line in lines if line.startswith("if")] == [
+    assert [line for line in lines if line.startswith("if (")] == [
         f"if ({condition}) (A => Y) = ({rise:.4f}, {fall:.4f});"
         for condition, (rise, fall) in zip(CONDITIONS, CODE_DELAYS)]
+
+
+def test_select_verilog_ends_with_the_slowest_path_as_ifnone(select_verilog):
+    lines = [line.strip() for line in select_verilog.read_text().splitlines()]
+    paths = [line for line in lines if line.startswith(("if", "("))]
+    rise, fall = CODE_DELAYS[-1]
+
+    assert paths[-1] == f"ifnone (A => Y) = ({rise:.4f}, {fall:.4f});"
+    assert len(paths) == 5
+
+
+@pytest.mark.parametrize("first, second", [((0.5, 0.2), (0.3, 0.4)), ((0.3, 0.4), (0.5, 0.2))])
+def test_ifnone_takes_the_slowest_rise_and_fall_apart(first, second):
+    from epoch_trim.views import specify_lines
+    lines = specify_lines({("A", "Y", "!S"): first, ("A", "Y", "S"): second})
+
+    assert lines[-1] == (("A", "Y", "ifnone"), ("0.5000", "0.4000"))
+
+
+def test_unconditional_paths_get_no_ifnone():
+    from epoch_trim.views import specify_lines
+    lines = specify_lines({("A", "Y", ""): (0.3, 0.2), ("B", "Y", ""): (0.4, 0.1)})
+
+    assert [key for key, _ in lines] == [("A", "Y", ""), ("B", "Y", "")]
 
 
 BENCH = """`timescale 1ns/1ps
@@ -375,8 +399,9 @@ module bench;
   ep_pdly4_2h delay (.A(A), .S0(S0), .S1(S1), .Y(Y));
   initial begin
     A = 0;
-    for (code = 0; code < 4; code = code + 1) begin
+    for (code = 0; code < 5; code = code + 1) begin
       {S1, S0} = code;
+      if (code == 4) S1 = 1'bx;
       #10 start = $realtime;
       A = 1;
       @(Y) $display("code %0d rise %0.4f", code, $realtime - start);
@@ -403,7 +428,10 @@ def test_icarus_delays_follow_the_code(select_verilog, tmp_path):
 
     seen = {(int(code), edge): float(value)
             for code, edge, value in re.findall(r"^code (\d) (rise|fall) (\S+)$", done.stdout, re.M)}
-    assert len(seen) == 8, done.stdout
+    assert len(seen) == 10, done.stdout
+    # code 4 leaves S1 unknown, which only the ifnone path covers
+    assert seen[4, "rise"] == pytest.approx(CODE_DELAYS[-1][0], abs=0.0006)
+    assert seen[4, "fall"] == pytest.approx(CODE_DELAYS[-1][1], abs=0.0006)
     for code, (rise, fall) in enumerate(CODE_DELAYS):
         # the timescale's precision is 1 ps
         assert seen[code, "rise"] == pytest.approx(rise, abs=0.0006)

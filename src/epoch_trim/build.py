@@ -332,7 +332,7 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         drawing, routing, slice_rows, attempts, access, layout_rows, pitch = lay_double(
             name, template, options, slices, schematic, supplies, solver, log, unequal)
         height, site = drawing.height, DOUBLE_SITE
-        metal2 = sum(row["metal2"] for row in layout_rows) + sum(len(row["exits"]) for row in layout_rows[:1])
+        metal2 = sum(row["metal2"] for row in layout_rows)
         vias = sum(row["vias"] for row in layout_rows)
 
     out = Path(out)

@@ -94,10 +94,21 @@ def write_verilog(name, schematic, supplies, functions, path, delays=None, sourc
 
 def specify_lines(delays):
     """((input, output, condition), (rise, fall)) in the order of input and output, the paths of
-    one input and output in the order given; the condition is the when in Verilog's words."""
-    paths = [((input, output, " && ".join(filter(None, when.split("&")))), (f"{rise:.4f}", f"{fall:.4f}"))
+    one input and output in the order given; the condition is the when in Verilog's words.
+
+    Where an input's paths all have conditions, an ifnone path with the slowest of them follows,
+    because a simulator gives a path no delay while a select pin is unknown."""
+    paths = [((input, output, " && ".join(filter(None, when.split("&")))), (rise, fall))
              for (input, output, when), (rise, fall) in delays.items()]
-    return sorted(paths, key=lambda path: path[0][:2])
+    paths.sort(key=lambda path: path[0][:2])
+    lines = []
+    for index, ((input, output, condition), times) in enumerate(paths):
+        lines.append(((input, output, condition), times))
+        last = index + 1 == len(paths) or paths[index + 1][0][:2] != (input, output)
+        own = [other for other in paths if other[0][:2] == (input, output)]
+        if last and all(other[0][2] for other in own):
+            lines.append(((input, output, "ifnone"), (max(t[1][0] for t in own), max(t[1][1] for t in own))))
+    return [(key, (f"{rise:.4f}", f"{fall:.4f}")) for key, (rise, fall) in lines]
 
 
 # SPECIFY DELAYS FROM THE TYPICAL CORNER

@@ -59,7 +59,7 @@ The views carry the codes through:
 | view | what a select cell gets |
 |---|---|
 | Liberty | on Y, `function : "A"` and one `timing` and one `internal_power` group for each code, with its `when` and `sdf_cond`, and S0 and S1 as input pins with capacitance and no timing |
-| Verilog | one conditional path for each code, such as `if (!S1 && !S0) (A => Y) = (rise, fall);`, at the typical corner's grid point |
+| Verilog | one conditional path for each code, such as `if (!S1 && !S0) (A => Y) = (rise, fall);`, at the typical corner's grid point, and an `ifnone` path with the slowest rise and the slowest fall, which a simulator takes while a select pin is unknown |
 | datasheet | the delay of each code at each corner with the step from the code below, the least and greatest step, and a plot of delay against code (NAME_delay.svg beside the datasheet) |
 
 The Liberty, Verilog and datasheet writers stop when a record of a select cell lacks the group of a code. Cells without select pins come out as before, with one unconditional specify path for each input.
