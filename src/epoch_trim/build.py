@@ -29,6 +29,10 @@ class BuildError(Exception):
     pass
 
 
+class Unroutable(SolveError):
+    """Every placement tried is proven unroutable at every width and origin."""
+
+
 def read_options(path):
     try:
         with open(path, "rb") as handle:
@@ -222,7 +226,7 @@ def lay_row(name, template, slices, ports, supplies, solver, pitch, log, unequal
             break
     if routing is None:
         where = f"{row} row: " if row else ""
-        raise SolveError(f"{name}: {where}the first {solver['place_tries']} placements, or all there are, are "
+        raise Unroutable(f"{name}: {where}the first {solver['place_tries']} placements, or all there are, are "
                          f"each proven unroutable at every width and origin tried")
     return frame, routing, slice_rows, attempts
 
@@ -268,9 +272,7 @@ def lay_double(name, template, options, slices, schematic, supplies, solver, log
         try:
             laid[second] = lay(second, fixed=chosen, least_width=laid[first][1].width)
             break
-        except SolveError as error:
-            if "proven unroutable" not in str(error):
-                raise
+        except Unroutable:
             forbidden.append(chosen)
     else:
         raise SolveError(f"{name}: the {second} row met none of the first {EXIT_TRIES} choices of crossings "
@@ -317,7 +319,6 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
 
     devices = netlist.fold(schematic.devices, template.n_max(), template.p_max())
     slices = slices_of(options, devices, f"{folder}/{name}.toml")
-    rule = template.r
     rows = {entry["row"] for entry in options["slice"] if "row" in entry}
     if not rows:
         pitch = pitch_of(template, devices, supplies, schematic.ports)
