@@ -14,7 +14,7 @@ The stages are fewest breaks, then the least extent with the breaks held, then t
 
 Slices are placed on their own and set side by side with one empty slot between them, so the minimum is proven per slice. A brute force (epoch_trim.brute) tries every order and orientation of both rows, with one to three empty slots at each break, for slices of up to six devices. Its break count and extent must equal the solver's, or the build stops.
 
-The breaks and extent say nothing about routing, so the slices also decide what the router gets. A 2:1 mux of three NAND gates and a select inverter, placed as one slice, came out with the n and p devices of one gate net in different columns and no origin routed (trial builds of ep_pdly4_2h's first options on this tree). With each gate a slice of its own, the n and p devices of a gate share their columns, and the same mux routed at 5.76 um at its first origin (a trial build of the mux alone). ep_pdly4_2h therefore names each mux gate as a slice.
+The breaks and extent say nothing about routing, so the slices also decide what the router gets. In ep_pdly4_2h's first options each 2:1 mux (three NAND gates and a select inverter) was one slice. Its placement put the n and p devices of one gate net in different columns, and the bottom row, with the chain beside the mux, routed at no origin from 12.00 to 12.96 um under the span bound (trial builds on this tree). With each gate a slice of its own, the n and p devices of a gate share their columns, and such a mux alone routed at 5.76 um at its first origin (a trial build). ep_pdly4_2h therefore names each mux gate as a slice.
 
 A placement that is proven unroutable at every width and origin is cut away by what its slots hold (the nets and width at each slot, so that swapping identical devices does not count as new), and the slice is placed again. The first slot must hold a device in one of the rows, so that a copy shifted by a slot is not new either. Its mirror image is not cut, because the router's origins and the access grid are not mirror-symmetric, so a proof on one does not cover the other. The next placement is then the best left in the same order of breaks, slots, density and span. The options file bounds the number of placements tried (`place_tries`), and the build stops when they are used up or none is left. The report says how many placements were proven unroutable before the one drawn. With several slices, every slice moves to its next placement together, so combinations of slice placements are not searched; no cell has several slices yet.
 
