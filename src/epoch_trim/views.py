@@ -1,3 +1,4 @@
+import itertools
 from pathlib import Path
 
 import jinja2
@@ -102,12 +103,12 @@ def specify_lines(delays):
              for (input, output, when), (rise, fall) in delays.items()]
     paths.sort(key=lambda path: path[0][:2])
     lines = []
-    for index, ((input, output, condition), times) in enumerate(paths):
-        lines.append(((input, output, condition), times))
-        last = index + 1 == len(paths) or paths[index + 1][0][:2] != (input, output)
-        own = [other for other in paths if other[0][:2] == (input, output)]
-        if last and all(other[0][2] for other in own):
-            lines.append(((input, output, "ifnone"), (max(t[1][0] for t in own), max(t[1][1] for t in own))))
+    for (input, output), group in itertools.groupby(paths, key=lambda path: path[0][:2]):
+        group = list(group)
+        lines.extend(group)
+        if all(condition for (_, _, condition), _ in group):
+            slowest = tuple(max(times[edge] for _, times in group) for edge in (0, 1))
+            lines.append(((input, output, "ifnone"), slowest))
     return [(key, (f"{rise:.4f}", f"{fall:.4f}")) for key, (rise, fall) in lines]
 
 
