@@ -3,15 +3,19 @@ import json
 import os
 import sys
 import tomllib
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import brute, netlist, rules
 from .draw import draw, stack, write_gds
 from .frame import Frame, FrameError
-from .geometry import nm
+from .geometry import Box, nm
+from .join import JoinError, join
 from .place import Pitch, Placed, PlacementsExhausted, inner_nets, place_slice
 from .route import route
+from .sliced import SLICE_ACCESS, SlicedRouting, merge, piece_of, rail_offenders, slice_metal2_tracks, workers
 from .solve import Log, SolveError
 from .template import Template, TemplateError, read_macro_size
 from .views import directions, environment, um, write_lef, write_verilog
@@ -20,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[2]
 KIT_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 DOUBLE_SITE = "ep_DoubleSite"
 EXIT_TRIES = 3                  # choices of crossings the second row of a double-height cell may refuse
+REROUTES = 2                    # times the slices that a join's proof names may be routed again
 
 
 ROWS = ("bottom", "top")        # rows of a double-height cell, from VSS at y = 0
@@ -195,7 +200,7 @@ def pitch_of(template, devices, supplies, keep):
 
 
 def lay_row(name, template, slices, ports, supplies, solver, pitch, log, unequal, exits=(), fixed=None,
-            forbidden=(), least_width=0, row=""):
+            forbidden=(), least_width=0, row="", **routing_options):
     """Place the slices of one row side by side and route them; a placement proven unroutable
     is cut and the slices placed again."""
     tried = {slice_name: [] for slice_name, _ in slices}
@@ -220,12 +225,12 @@ def lay_row(name, template, slices, ports, supplies, solver, pitch, log, unequal
             raise BuildError(f"{name}: placement counted {sum(result.tight for result in results)} tight "
                              f"pairs and the frame drew {len(frame.tight)}")
         routing = route(frame, name, solver["route_limit"], log, solver["access_cap"], solver["extra_sites"],
-                        exits=fixed, forbidden=forbidden, least_width=least_width, row=row)
+                        exits=fixed, forbidden=forbidden, least_width=least_width, row=row, **routing_options)
         attempts = attempt + 1
         if routing is not None:
             break
     if routing is None:
-        where = f"{row} row: " if row else ""
+        where = f"{row} row: " if row else f"{routing_options['label']}: " if routing_options.get("label") else ""
         raise Unroutable(f"{name}: {where}the first {solver['place_tries']} placements, or all there are, are "
                          f"each proven unroutable at every width and origin tried")
     return frame, routing, slice_rows, attempts
@@ -300,6 +305,109 @@ def lay_double(name, template, options, slices, schematic, supplies, solver, log
     return drawing, laid[first][1], slice_rows, attempts, dict(sorted(access.items())), layout_rows, pitch
 
 
+def lay_slice(job):
+    """Place and route one slice as a cell whose pins are the nets that leave it."""
+    name, template, slice_name, group, ports, supplies, solver, pitch, unequal, tracks, least = job
+    log = Log()
+    frame, routing, rows, attempts = lay_row(
+        name, template, [(slice_name, group)], ports, supplies, solver, pitch, log, unequal,
+        metal2_tracks=tracks, min_access=least, label=f"slice {slice_name}")
+    return frame, routing, rows[0], attempts, log.records
+
+
+def in_nm(template):
+    t = {key: nm(value) for key, value in template.values.items()}
+    rule = {key: nm(value) for key, value in template.r.items()}
+    track_grid = {layer: tuple(nm(v) for v in values) for layer, values in template.tracks.items()}
+    vias = {name: {layer: Box(*(nm(v) for v in rect)) for layer, rect in shapes.items()}
+            for name, shapes in template.vias.items()}
+    return t, rule, track_grid, vias
+
+
+def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, unequal):
+    """Route each slice on its own, in parallel, set them side by side on whole sites and join them
+    on Metal2. Slices that a join's proof needs are routed again without Metal2, twice at most."""
+    if "join_limit" not in solver:
+        raise BuildError(f"{name}: a cell of several slices needs join_limit in [solver]")
+    t, rule, track_grid, vias = in_nm(template)
+    height, site = nm(template.row_height), nm(template.site_width)
+    tracks = slice_metal2_tracks(t, rule, [nm(y) for y in template.tracks_y], height, site, track_grid)
+    supply = set(supplies)
+    nets = {slice_name: {n for d in group for n in (d.drain, d.gate, d.source)} - supply
+            for slice_name, group in slices}
+    count = Counter(n for held in nets.values() for n in held)
+    pins = [p for p in ports if p not in supply]
+    leaving = {slice_name: sorted(n for n in held if count[n] > 1 or n in pins) for slice_name, held in nets.items()}
+    joined = sorted(n for n, number in count.items() if number > 1)
+    # a pin that the join reaches loses a point to its Via1, so it keeps three
+    least = {n: SLICE_ACCESS if n in pins and n in joined else 2 for n in count}
+
+    allowed = {slice_name: tracks for slice_name, _ in slices}
+    laid, records, routed = {}, {}, Counter()
+    for attempt in range(REROUTES + 1):
+        jobs = [(name, template, slice_name, group, leaving[slice_name] + list(supplies), supplies, solver,
+                 pitch, unequal, allowed[slice_name], least)
+                for slice_name, group in slices if slice_name not in laid]
+        with ProcessPoolExecutor(workers(len(jobs))) as pool:
+            for job, result in zip(jobs, pool.map(lay_slice, jobs)):
+                laid[job[2]] = result[:4]
+                routed[job[2]] += 1
+                records[job[2]] = records.get(job[2], []) + result[4]
+
+        offsets, drawings, pieces, offset = [], [], [], 0
+        for slice_name, _ in slices:
+            frame, routing, _, _ = laid[slice_name]
+            slice_pins = [p for p in pins if p in nets[slice_name]] + list(supplies)
+            drawing = draw(frame, routing, name, slice_pins)
+            drawings.append(drawing)
+            offsets.append(offset)
+            pieces.append(piece_of(slice_name, frame, routing, drawing, offset, leaving[slice_name]))
+            offset += routing.width
+        width = offset
+        for slice_name, _ in slices:
+            log.records.extend(records.pop(slice_name, []))
+        try:
+            joining = join(name, pieces, joined, pins, width, height, t, rule, vias, track_grid,
+                           solver["access_cap"], solver["join_limit"], log)
+            break
+        except JoinError as error:
+            # a slice whose Metal2 the proof needed is routed without it, and the slices of a pin
+            # whose free points it needed give that pin one more access point
+            again = {s for s in error.slices if allowed[s]}
+            for pin in error.pins:
+                if least[pin] < solver["access_cap"]:
+                    least[pin] += 1
+                    again.update(slice_name for slice_name, held in nets.items() if pin in held)
+            if attempt == REROUTES or not again:
+                raise
+            for slice_name in sorted(again):
+                if slice_name in error.slices:
+                    allowed[slice_name] = ()
+                del laid[slice_name]
+
+    frame = laid[slices[0][0]][0]
+    drawing = merge(name, drawings, offsets, width, height, joining, vias, pins, supplies, frame.rails(width))
+
+    metal2, in_cell_vias, slice_rows, rows = {}, {}, [], []
+    for (slice_name, _), offset in zip(slices, offsets):
+        frame, routing, row, attempts = laid[slice_name]
+        for net, places in routing.metal2.items():
+            metal2.setdefault(net, set()).update(("slice", slice_name, x + offset, k) for x, k in places)
+        for net, places in routing.vias.items():
+            in_cell_vias.setdefault(net, set()).update(("slice", slice_name, x + offset, k) for x, k in places)
+        slice_rows.append(row)
+        rows.append({"name": slice_name, "offset": offset, "width": routing.width, "attempts": attempts,
+                     "leaving": leaving[slice_name], "metal2": sum(len(v) for v in routing.metal2.values()),
+                     "vias": sum(len(v) for v in routing.vias.values()),
+                     "routed": routed[slice_name], "metal2_allowed": bool(allowed[slice_name])})
+    for net, wires in joining.wires.items():
+        metal2.setdefault(net, set()).update(("join", w.x1, w.y1, w.x2, w.y2) for w in wires)
+    for net, placed in joining.vias.items():
+        in_cell_vias.setdefault(net, set()).update(("join", point) for point, _ in placed)
+    routing = SlicedRouting(width, metal2, in_cell_vias, dict(sorted(joining.free.items())), joining, rows)
+    return drawing, routing, slice_rows, max(row["attempts"] for row in rows)
+
+
 def build_cell(name, out, template=None, cells=ROOT / "cells"):
     folder = Path(cells) / name
     template, options, schematic, (kit_w, kit_h) = check_inputs(name, folder, template)
@@ -320,7 +428,20 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
     devices = netlist.fold(schematic.devices, template.n_max(), template.p_max())
     slices = slices_of(options, devices, f"{folder}/{name}.toml")
     rows = {entry["row"] for entry in options["slice"] if "row" in entry}
-    if not rows:
+    sliced = None
+    if not rows and len(slices) > 1:
+        crossing = [n for n, number in Counter(n for _, group in slices
+                                              for n in {n for d in group for n in (d.drain, d.gate, d.source)})
+                    .items() if number > 1]
+        pitch = pitch_of(template, devices, supplies, list(schematic.ports) + crossing)
+        drawing, sliced, slice_rows, attempts = lay_sliced(
+            name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal)
+        routing = sliced
+        height, access, site = drawing.height, sliced.access, "CoreSite"
+        metal2 = sum(len(nodes) for nodes in sliced.metal2.values())
+        vias = sum(len(v) for v in sliced.vias.values())
+        layout_rows = []
+    elif not rows:
         pitch = pitch_of(template, devices, supplies, schematic.ports)
         frame, routing, slice_rows, attempts = lay_row(
             name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal)
@@ -336,6 +457,18 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         metal2 = sum(row["metal2"] for row in layout_rows)
         vias = sum(row["vias"] for row in layout_rows)
 
+    # RAILS: the power grid drops a via stack with a Metal2 pad on every rail under a stripe
+    t, rule, _, _ = in_nm(template)
+    offenders = rail_offenders(drawing, nm(template.row_height), t, rule)
+    crossings = []
+    if offenders and not rows:
+        box = offenders[0]
+        raise BuildError(f"{name}: Metal2 ({um(box.x1)}, {um(box.y1)}) to ({um(box.x2)}, {um(box.y2)}) comes within "
+                         f"Mn_b of the via stack's pad on a rail")
+    # a double-height cell still crosses its VDD rail on Metal2 (brief:generator:rail_crossing)
+    crossings = [(box.x1, box.y1, box.x2, box.y2) for box in offenders]
+    sliced_rows = sliced.slices if sliced else []
+
     out = Path(out)
     views = out / "views" / name
     gds = out / "gds" / f"{name}.gds"
@@ -350,11 +483,17 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         area=f"{drawing.width * height / 1e6:.2f}",
         kit=kit, kit_width=f"{kit_w:g}", kit_area=f"{kit_w * kit_h:.2f}",
         slices=slice_rows, stages=log.records, access=access, attempts=attempts,
-        metal2=metal2, vias=vias, um=um, rows=layout_rows,
+        metal2=metal2, vias=vias, um=um, rows=layout_rows, sliced=sliced_rows,
+        join=sliced.join if sliced else None,
         contacted=um(pitch.contacted), tight=um(pitch.tight))
     solved = json.dumps({"cell": name, "slices": slice_rows, "stages": [asdict(r) for r in log.records],
                          "width_um": drawing.width / 1000, "height_um": height / 1000,
-                         "rows": layout_rows}, indent=1)
+                         "rows": layout_rows, "sliced": sliced_rows, "rail_crossings": crossings,
+                         "join": None if not sliced else {
+                             "wires": sum(len(w) for w in sliced.join.wires.values()),
+                             "vias": sum(len(v) for v in sliced.join.vias.values()),
+                             "free": {pin: len(points) for pin, points in sliced.join.free.items()},
+                             "bounded": sliced.join.bounded}}, indent=1)
 
     # WRITE UNDER TEMPORARY NAMES
     # The GDS is renamed last because make takes it as the sign that the whole cell is built.

@@ -28,6 +28,7 @@ class Routing:
     access: dict                # port -> [(x, y)]
     stages: list = field(default_factory=list)
     exits: dict = field(default_factory=dict)   # net -> x of its Metal2 over the VDD rail
+    access_vias: dict = field(default_factory=dict)   # port -> {(x, y): [via names whose landing holds]}
 
 
 def touching_places(shape, nodes, boxes):
@@ -49,9 +50,14 @@ class Router:
     site grid's columns and the same tracks, joined to Metal1 by Via1.
     """
 
-    def __init__(self, frame, width, origin, access_cap, span=True, exits=None, forbidden=(), row=""):
+    def __init__(self, frame, width, origin, access_cap, span=True, exits=None, forbidden=(), row="",
+                 metal2_tracks=None, min_access=2, spread=False, label=""):
         self.f = frame
         self.row = row
+        self.label = label
+        self.metal2_tracks = None if metal2_tracks is None else set(metal2_tracks)
+        self.min_access = min_access
+        self.spread = spread
         self.fixed_exits = dict(exits or {})      # net -> x, where another row has chosen it
         self.forbidden = list(forbidden)            # {net: x} choices another row could not meet
         self.exit = {}
@@ -83,7 +89,7 @@ class Router:
 
     @property
     def part(self):
-        where = f"{self.row} row " if self.row else ""
+        where = f"{self.row} row " if self.row else f"{self.label} " if self.label else ""
         return f"{where}route w={self.width / 1000:.2f} x0={self.origin / 1000:.3f}{'' if self.use_span else ' unbounded'}"
 
     def box1(self, node):
@@ -142,6 +148,13 @@ class Router:
             m.add_at_most_one(x1[n, v] for n in nets)
         for v in nodes2:
             m.add_at_most_one(x2[n, v] for n in nets)
+
+        # METAL2 TRACKS: a slice keeps its Metal2 off the lines that the join needs
+        if self.metal2_tracks is not None:
+            for v in nodes2:
+                if v[1] not in self.metal2_tracks:
+                    for n in nets:
+                        m.add(x2[n, v] == 0)
 
         # EXITS: a net that the other row needs leaves on Metal2 from the track nearest VDD
         top = self.ntracks - 1
@@ -606,88 +619,8 @@ class Router:
                     edges.append((("bridge", (d, k)), ("1", (d, k)), (self.contact[d, k][1],)))
             self.graphs[n] = (used, edges, fixed)
 
-    @staticmethod
-    def boundary(region, edges, used, value):
-        """One literal for each edge that leaves region, which any path out must set."""
-        clause = []
-        for a, b, literals in edges:
-            if (a in region) == (b in region):
-                continue
-            inside, outside = (a, b) if a in region else (b, a)
-            candidates = [lit for lit in (used[outside], *literals, used[inside]) if lit is not True]
-            if not candidates:
-                return None
-            false = [lit for lit in candidates if not value(lit)]
-            clause.append(false[0] if false else candidates[0])
-        return clause
-
     def connectivity_cuts(self, solver, dropped):
-        """Add a cut for every piece of a net in the solution; returns how many.
-
-        The variables of pieces that reach no terminal go into dropped.
-        """
-        added = 0
-        for n, (used, edges, fixed) in self.graphs.items():
-            def value(literal):
-                return literal is True or bool(solver.boolean_value(literal))
-
-            present = {node for node, literal in used.items() if value(literal)}
-            neighbours = {node: [] for node in present}
-            for a, b, literals in edges:
-                if a in present and b in present and all(value(lit) for lit in literals):
-                    neighbours[a].append(b)
-                    neighbours[b].append(a)
-            pieces, seen = [], set()
-            for node in sorted(present, key=repr):
-                if node in seen:
-                    continue
-                piece, stack = set(), [node]
-                seen.add(node)
-                while stack:
-                    item = stack.pop()
-                    piece.add(item)
-                    for other in neighbours[item]:
-                        if other not in seen:
-                            seen.add(other)
-                            stack.append(other)
-                pieces.append(piece)
-            if len(pieces) < 2:
-                continue
-            reach = {}
-            for a, b, literals in edges:
-                reach.setdefault(a, []).append((b, literals))
-                reach.setdefault(b, []).append((a, literals))
-            for piece in pieces:
-                anchored = any(node in piece for node in fixed)
-                if anchored and all(node in piece for node in fixed):
-                    continue
-                if not anchored:
-                    dropped.update(used[node].index for node in piece if used[node] is not True)
-                    clause = self.boundary(piece, edges, used, value)
-                    if clause is None:
-                        raise SolveError(f"net {n}: a piece cannot be cut away")
-                    clause += [used[node].Not() for node in piece if used[node] is not True]
-                    self.model.add_bool_or(clause)
-                    added += 1
-                    continue
-                # A path from this piece to a terminal outside it leaves every ring of places
-                # around the piece, so one cut a ring asks for several steps at once.
-                region = set(piece)
-                for _ in range(LAYERS):
-                    clause = self.boundary(region, edges, used, value)
-                    if clause is None:
-                        if region == piece:
-                            raise SolveError(f"net {n}: a piece cannot be cut away")
-                        break
-                    self.model.add_bool_or(clause)
-                    added += 1
-                    grown = set(region)
-                    for node in region:
-                        grown.update(other for other, _ in reach.get(node, ()))
-                    if all(node in grown for node in fixed) or grown == region:
-                        break
-                    region = grown
-        return added
+        return cut_pieces(self.model, self.graphs, solver, dropped)
 
     # PIN ACCESS on the block router's grid
     def pin_access(self, nodes1, boxes1, x1, nodes2, boxes2, x2):
@@ -704,11 +637,13 @@ class Router:
                 links[(c, k), (c, k + 1)] = Box(self.x(c) - t["node_hx"], f.tracks[k],
                                                 self.x(c) + t["node_hx"], f.tracks[k + 1])
         self.access = {}
+        self.access_ways = {}
         counts = {}
         for port in f.ports:
             if port not in nets:
                 continue
             points = []
+            self.access_ways[port] = {}
             for gx in grid_x:
                 for gy in grid_y:
                     centre = Box(gx, gy, gx, gy)
@@ -717,7 +652,7 @@ class Router:
                                 if box.contains(centre)]
                     if not anchors:
                         continue
-                    ways = []
+                    ways = {}
                     for name in ACCESS_VIAS:
                         metal1 = self.via_shape(name, "Metal1", gx, gy)
                         if metal1.x1 < t["edge_m1"] or metal1.x2 > self.width - t["edge_m1"]:
@@ -736,18 +671,31 @@ class Router:
                             if self.cuts[v].distance(cut) < rule["V1_b"]:
                                 for o in nets:
                                     m.add_implication(literal, self.vias[o, v].Not())
-                        ways.append(literal)
+                        ways[name] = literal
                     if not ways:
                         continue
                     point = m.new_bool_var(f"ap_{port}_{gx}_{gy}")
-                    m.add_bool_or(ways).only_enforce_if(point)
+                    m.add_bool_or(list(ways.values())).only_enforce_if(point)
                     points.append(((gx, gy), point))
+                    self.access_ways[port][gx, gy] = ways
             self.access[port] = points
             if not points:
                 m.add_bool_or([])
                 continue
             count = sum(p for _, p in points)
-            m.add(count >= 2)
+            least = self.min_access.get(port, 2) if isinstance(self.min_access, dict) else self.min_access
+            m.add(count >= least)
+            # points in two columns at least, so that one join Via1 and its Metal2 leave two of them
+            if self.spread:
+                columns = {}
+                for (gx, _), point in points:
+                    columns.setdefault(gx, []).append(point)
+                used = []
+                for gx, group in sorted(columns.items()):
+                    column = m.new_bool_var("")
+                    m.add_bool_or(group).only_enforce_if(column)
+                    used.append(column)
+                m.add(sum(used) >= 2)
             capped = m.new_int_var(0, self.cap, f"acc_{port}")
             m.add(capped <= count)
             counts[port] = capped
@@ -827,12 +775,102 @@ class Router:
         access = {port: [point for point, lit in points if value(lit)]
                   for port, points in self.access.items()}
         exits = {n: next(gx for gx, lit in literals.items() if value(lit)) for n, literals in self.exit.items()}
+        access_vias = {port: {point: [name for name, lit in self.access_ways[port][point].items() if value(lit)]
+                              for point in points}
+                       for port, points in access.items()}
         return Routing(self.width, self.origin, self.columns, variant, contacts, metal1, metal2, vias,
-                       bridges, gate_contacts, access, exits=exits)
+                       bridges, gate_contacts, access, exits=exits, access_vias=access_vias)
+
+
+def boundary(region, edges, used, value):
+    """One literal for each edge that leaves region, which any path out must set."""
+    clause = []
+    for a, b, literals in edges:
+        if (a in region) == (b in region):
+            continue
+        inside, outside = (a, b) if a in region else (b, a)
+        candidates = [lit for lit in (used[outside], *literals, used[inside]) if lit is not True]
+        if not candidates:
+            return None
+        false = [lit for lit in candidates if not value(lit)]
+        clause.append(false[0] if false else candidates[0])
+    return clause
+
+
+def cut_pieces(model, graphs, solver, dropped):
+    """Add a cut for every piece of a net in the solution; returns how many.
+
+    graphs holds each net's (used, edges, fixed): the literal of each node, the edges with the
+    literals that must hold for them, and the terminals that every piece must reach.
+
+    The variables of pieces that reach no terminal go into dropped.
+    """
+    added = 0
+    for n, (used, edges, fixed) in graphs.items():
+        def value(literal):
+            return literal is True or bool(solver.boolean_value(literal))
+
+        present = {node for node, literal in used.items() if value(literal)}
+        neighbours = {node: [] for node in present}
+        for a, b, literals in edges:
+            if a in present and b in present and all(value(lit) for lit in literals):
+                neighbours[a].append(b)
+                neighbours[b].append(a)
+        pieces, seen = [], set()
+        for node in sorted(present, key=repr):
+            if node in seen:
+                continue
+            piece, stack = set(), [node]
+            seen.add(node)
+            while stack:
+                item = stack.pop()
+                piece.add(item)
+                for other in neighbours[item]:
+                    if other not in seen:
+                        seen.add(other)
+                        stack.append(other)
+            pieces.append(piece)
+        if len(pieces) < 2:
+            continue
+        reach = {}
+        for a, b, literals in edges:
+            reach.setdefault(a, []).append((b, literals))
+            reach.setdefault(b, []).append((a, literals))
+        for piece in pieces:
+            anchored = any(node in piece for node in fixed)
+            if anchored and all(node in piece for node in fixed):
+                continue
+            if not anchored:
+                dropped.update(used[node].index for node in piece if used[node] is not True)
+                clause = boundary(piece, edges, used, value)
+                if clause is None:
+                    raise SolveError(f"net {n}: a piece cannot be cut away")
+                clause += [used[node].Not() for node in piece if used[node] is not True]
+                model.add_bool_or(clause)
+                added += 1
+                continue
+            # A path from this piece to a terminal outside it leaves every ring of places
+            # around the piece, so one cut a ring asks for several steps at once.
+            region = set(piece)
+            for _ in range(LAYERS):
+                clause = boundary(region, edges, used, value)
+                if clause is None:
+                    if region == piece:
+                        raise SolveError(f"net {n}: a piece cannot be cut away")
+                    break
+                model.add_bool_or(clause)
+                added += 1
+                grown = set(region)
+                for node in region:
+                    grown.update(other for other, _ in reach.get(node, ()))
+                if all(node in grown for node in fixed) or grown == region:
+                    break
+                region = grown
+    return added
 
 
 def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS, exits=None, forbidden=(),
-          least_width=0, row=""):
+          least_width=0, row="", metal2_tracks=None, min_access=2, spread=False, label=""):
     """Route at the narrowest width and leftmost origin that a proof does not rule out.
 
     Returns None when every width and origin is proven unroutable.
@@ -848,7 +886,7 @@ def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS, exits
             # the span only narrows the search, so a width it rules out is proven without it
             for span in (True, False):
                 router = Router(frame, width + extra * frame.site_width, origin, access_cap, span,
-                                exits, forbidden, row)
+                                exits, forbidden, row, metal2_tracks, min_access, spread, label)
                 router.build()
                 if router.feasible(cell, limit, rounds, log):
                     return router.optimise(cell, limit, rounds, log)

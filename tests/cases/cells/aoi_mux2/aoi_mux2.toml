@@ -8,13 +8,22 @@ Y = "!((A & S) | (B & !S))"
 [solver]
 place_limit = 30.0
 route_limit = 120.0
+join_limit = 60.0
 access_cap = 4
 extra_sites = 3
 place_tries = 6
 
 [[slice]]
-name = "main"
-devices = ["MN1", "MN2", "MN3", "MN4", "MP1", "MP2", "MP3", "MP4", "MN5", "MP5"]
+name = "select"
+devices = ["MN5", "MP5"]
+
+[[slice]]
+name = "term_a"
+devices = ["MN1", "MN2", "MP1", "MP2"]
+
+[[slice]]
+name = "term_b"
+devices = ["MN3", "MN4", "MP3", "MP4"]
 
 [sizes]
 MN1 = "two-high n stack of the A·S term"

@@ -8,13 +8,22 @@ Y = "!(((A | B | C) & COB) | (A & B & C))"
 [solver]
 place_limit = 30.0
 route_limit = 120.0
+join_limit = 60.0
 access_cap = 4
 extra_sites = 2
 place_tries = 2
 
 [[slice]]
-name = "main"
-devices = ["MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7", "MP1", "MP2", "MP3", "MP4", "MP5", "MP6", "MP7", "MN8", "MP8"]
+name = "carry_branch"
+devices = ["MN1", "MN2", "MN3", "MN4", "MP1", "MP2", "MP3", "MP4"]
+
+[[slice]]
+name = "stack_branch"
+devices = ["MN5", "MN6", "MN7", "MP5", "MP6", "MP7"]
+
+[[slice]]
+name = "output"
+devices = ["MN8", "MP8"]
 
 [sizes]
 MN1 = "A leg of the three-way parallel branch"
