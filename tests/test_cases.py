@@ -1,5 +1,6 @@
 import json
 import os
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -12,16 +13,21 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
 NAMES = ("maj3_mirror", "aoi_mux2", "long_channel_pair", "stack2_inverter", "three_gate_stack", "tgate_mux2",
          "tight_unequal", "long_columns_a", "stack2_stack3_one_input", "notch_beside_tight", "landing_notch",
-         "mirror_sum")
+         "mirror_sum", "stacked_chain8", "nand_mux2", "pin_beside_join", "metal2_passed_twice",
+         "metal2_passed_thrice")
+SITE = 480
 REPORT = ROOT / "build" / "cases.md"
 
 
 def build_case(name, out):
+    start = time.monotonic()
     try:
         routing, log = build.build_cell(name, out, cells=CASES)
     except (SolveError, build.BuildError) as error:
         return name, None, str(error)
-    slices = json.loads((Path(out) / "solve" / f"{name}.json").read_text())["slices"]
+    wall = time.monotonic() - start
+    record = json.loads((Path(out) / "solve" / f"{name}.json").read_text())
+    slices = record["slices"]
     metal2 = sum(len(places) for places in routing.metal2.values()) + sum(len(v) for v in routing.vias.values())
     placements = max(1, sum(1 for r in log.records if r.stage == "breaks"))
     largest = max(log.records, key=lambda r: r.deterministic)
@@ -30,7 +36,10 @@ def build_case(name, out):
                   "proven": all(r.status == "OPTIMAL" or (r.stage == "legal" and r.status == "INFEASIBLE")
                                 for r in log.records),
                   "tight": sum(s["tight"] for s in slices),
-                  "extent": sum(s["extent"] for s in slices)}, ""
+                  "extent": sum(s["extent"] for s in slices),
+                  "deterministic": sum(r.deterministic for r in log.records), "wall": wall,
+                  "sliced": record["sliced"], "join": record["join"],
+                  "access": {pin: len(points) for pin, points in routing.access.items()}}, ""
 
 
 @pytest.fixture(scope="module")
@@ -40,14 +49,15 @@ def case_builds(tmp_path_factory):
     with ProcessPoolExecutor(workers) as pool:
         results = list(pool.map(build_case, NAMES, [out] * len(NAMES)))
     lines = ["| case | width (um) | placements tried | tight pairs | Metal2 places and Via1 | "
-             "largest deterministic time |",
-             "|---|---|---|---|---|---|"]
+             "largest deterministic time | deterministic time, all stages | wall time (s) |",
+             "|---|---|---|---|---|---|---|---|"]
     for name, figures, error in results:
         if figures is None:
-            lines.append(f"| {name} | did not build: {error} | | | | |")
+            lines.append(f"| {name} | did not build: {error} | | | | | | |")
         else:
             lines.append(f"| {name} | {figures['width']:.2f} | {figures['placements']} | {figures['tight']} "
-                         f"| {figures['metal2']} | {figures['largest']} |")
+                         f"| {figures['metal2']} | {figures['largest']} | {figures['deterministic']:.2f} "
+                         f"| {figures['wall']:.0f} |")
     REPORT.parent.mkdir(exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -80,3 +90,43 @@ def test_long_gates_count_in_the_extent(case_builds):
     assert figures is not None, error
     # two slots of 0.51 um and one of the 1.0 um gate, whose 0.87 um over Gat_a widens its slot
     assert figures["extent"] == 3 * 510 + 870
+
+
+# CELLS OF SEVERAL SLICES
+
+SLICED = ("stacked_chain8", "nand_mux2", "pin_beside_join", "metal2_passed_twice", "metal2_passed_thrice",
+          "aoi_mux2", "mirror_sum")
+
+
+def built_or_listed(case_builds, name):
+    figures, error = case_builds[name]
+    if figures is None and listed_miss(name):
+        pytest.xfail(f"listed in signoff/pending: {error}")
+    assert figures is not None, error
+    return figures
+
+
+@pytest.mark.parametrize("name", SLICED)
+def test_slices_stand_on_whole_sites(case_builds, name):
+    figures = built_or_listed(case_builds, name)
+    assert len(figures["sliced"]) > 1
+    for entry in figures["sliced"]:
+        assert entry["offset"] % SITE == 0 and entry["width"] % SITE == 0, entry
+
+
+def test_pin_held_by_one_slice_keeps_two_free_points(case_builds):
+    figures = built_or_listed(case_builds, "pin_beside_join")
+    assert figures["access"]["B"] >= 2
+    assert "m" in next(s for s in figures["sliced"] if s["name"] == "inv_a")["leaving"]
+
+
+def test_slice_with_metal2_passed_by_two_nets(case_builds):
+    figures = built_or_listed(case_builds, "metal2_passed_twice")
+    celem = next(s for s in figures["sliced"] if s["name"] == "celem")
+    assert celem["metal2"] > 0 and celem["metal2_allowed"]
+
+
+def test_join_fails_once_and_succeeds_after_the_slice_is_routed_again(case_builds):
+    figures = built_or_listed(case_builds, "metal2_passed_thrice")
+    celem = next(s for s in figures["sliced"] if s["name"] == "celem")
+    assert celem["routed"] == 2 and not celem["metal2_allowed"] and celem["metal2"] == 0

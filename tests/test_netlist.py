@@ -5,8 +5,10 @@ import pytest
 
 from epoch_trim import netlist
 from epoch_trim.netlist import Device, NetlistError
+from epoch_trim.template import Template
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
+CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = "MN1 Y A VSS VSS sg13_lv_nmos w=0.50u l=0.13u"
 
 
@@ -142,5 +144,50 @@ def test_fold_at_limit(kind, width):
 
 
 def test_fold_off_grid():
-    with pytest.raises(NetlistError, match="does not split into 2 fingers"):
+    with pytest.raises(NetlistError, match=r"w=0.755 does not split .*; w=0.75 or 0.76 would$"):
         netlist.fold([device("n", 0.755)], n_max=0.74, p_max=1.12)
+
+
+@pytest.fixture(scope="module")
+def rows():
+    template = Template.load()
+    return {"n_max": template.n_max(), "p_max": template.p_max()}
+
+
+@pytest.mark.parametrize("kind, width, count, finger", [
+    ("n", 5.915, 7, 0.845),
+    ("n", 5.92, 8, 0.74),
+    ("p", 2.23, 2, 1.115),
+    ("p", 2.235, 3, 0.745),
+])
+def test_fold_takes_the_fewest_fingers_on_the_grid(rows, kind, width, count, finger):
+    limit = rows[f"{kind}_max"]
+
+    fingers = netlist.fold([device(kind, width)], **rows)
+
+    assert [f.width for f in fingers] == [finger] * count
+    assert finger <= limit
+
+
+@pytest.mark.parametrize("kind, width, near", [
+    ("n", 0.955, "0.95 or 0.96"),
+    ("p", 1.135, "1.13 or 1.14"),
+    ("n", 5.9225, "5.92 or 5.925"),
+])
+def test_fold_into_no_count(rows, kind, width, near):
+    limit = rows[f"{kind}_max"]
+
+    with pytest.raises(NetlistError) as caught:
+        netlist.fold([device(kind, width)], **rows)
+
+    assert str(caught.value) == (f"M1: w={width} does not split into equal fingers of 0.3 to {limit} um "
+                                 f"on the 0.005 um grid; w={near} would")
+
+
+def test_fold_case_off_grid(rows):
+    schematic = netlist.read(CASES / "fold_off_grid.cdl")
+
+    fingers = netlist.fold(schematic.devices, **rows)
+
+    assert [(f.name, f.width) for f in fingers if f.parent == "MN1"] == [(f"MN1_f{i}", 0.74) for i in range(8)]
+    assert [(f.name, f.width) for f in fingers if f.parent == "MP1"] == [(f"MP1_f{i}", 1.12) for i in range(8)]

@@ -119,8 +119,11 @@ def check_counts(pieces, nets, pins, ys, rule):
 class Joiner:
     """CP-SAT model that joins routed slices on Metal2, on the block router's grid."""
 
-    def __init__(self, cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, bounded=True):
+    def __init__(self, cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, bounded=True,
+                 least=None, hints=None):
         self.cell = cell
+        self.given = least or {}        # net -> least Metal2 of that net joined on its own
+        self.hints = hints or {}        # ("node" | "edge" | "via", net, place) -> value from that join
         self.pieces = pieces
         self.nets = sorted(nets)
         self.pins = sorted(pins)
@@ -293,9 +296,15 @@ class Joiner:
         self.metal2_total = sum(self.edge.values()) + sum(self.vias.values())
         # the sum of every net's own bound, stated once so that the search starts from it
         m.add(self.metal2_total >= self.least)
-        self.decision = list(self.node.values()) + list(self.edge.values()) + list(self.vias.values())
+        self.decision = (list(self.node.values()) + list(self.edge.values()) + list(self.vias.values())
+                         + [flow for flow, _ in self.flows.values()])
+        values = {}
+        for kind, literals in (("node", self.node), ("edge", self.edge), ("via", self.vias)):
+            for (n, place), variable in literals.items():
+                values[variable.index] = self.hints.get((kind, n, place), 0)
+        values.update(self.tree_flows(lambda literal: values[literal.index]))
         for variable in self.decision:
-            m.add_hint(variable, 0)
+            m.add_hint(variable, values.get(variable.index, 0))
 
     def check_area(self):
         """The smallest pieces the model allows must meet Mn_d: one horizontal wire with its two
@@ -313,6 +322,7 @@ class Joiner:
     def connectivity(self, nodes, edges):
         m = self.model
         self.graphs = {}
+        self.flows = {}
         self.least = 0
         for n in self.nets:
             held = [p.name for p in self.pieces if n in p.nets]
@@ -337,7 +347,7 @@ class Joiner:
                                       for u, _ in by_slice.get(a, []) for w, _ in by_slice.get(b, [])), default=0))
             if steps:
                 m.add(sum(lit for (o, _), lit in self.edge.items() if o == n) >= min(steps))
-            self.least += len(held) + max(min(steps, default=0), 1)
+            self.least += max(len(held) + max(min(steps, default=0), 1), self.given.get(n, 0))
 
             # a flow from the first slice reaches every node the net uses and every other slice,
             # which gives the search the connectivity that the cuts alone would find late
@@ -352,11 +362,38 @@ class Joiner:
                     m.add(flow <= big * literal)
                     balance[tail].append(-flow)
                     balance[head].append(flow)
+                    self.flows[n, tail, head] = (flow, literal)
             for v, literal in nodes_used:
                 m.add(sum(balance[("node", v)]) == literal)
             for name in others:
                 m.add(sum(balance[("slice", name)]) == 1)
             m.add(-sum(balance[("slice", root)]) == sum(lit for _, lit in nodes_used) + len(others))
+
+    def tree_flows(self, value):
+        """Flows that carry a solution's connectivity, along a tree from each net's first slice;
+        {flow variable index: amount}. A net in pieces gets what reaches its pieces from the root."""
+        amounts = {}
+        for n, (used, links, fixed) in self.graphs.items():
+            present = {node for node, literal in used.items() if literal is True or value(literal)}
+            arcs = {}
+            for (o, tail, head), (flow, literal) in self.flows.items():
+                if o == n and tail in present and head in present and value(literal):
+                    arcs.setdefault(tail, []).append((head, flow))
+            root = fixed[0]
+            parent, order, stack = {root: None}, [], [root]
+            while stack:
+                node = stack.pop()
+                order.append(node)
+                for head, flow in arcs.get(node, []):
+                    if head not in parent:
+                        parent[head] = (node, flow)
+                        stack.append(head)
+            demand = {node: 1 if node[0] == "node" or node in fixed[1:] else 0 for node in order}
+            for node in reversed(order[1:]):
+                tail, flow = parent[node]
+                amounts[flow.index] = demand[node]
+                demand[tail] += demand[node]
+        return amounts
 
     # FREE POINTS: an access point of a cell pin that the block router can still use
     def free_points(self):
@@ -413,9 +450,11 @@ class Joiner:
             if status == cp_model.OPTIMAL:
                 dropped = set()
                 added = cut_pieces(m, self.graphs, solver, dropped)
-                m.clear_hints()
-                for variable in self.decision:
-                    m.add_hint(variable, 0 if variable.index in dropped else solver.value(variable))
+                # a legal join says nothing of the least Metal2, so the nets' own joins stay the hint
+                if added or objective is not None:
+                    m.clear_hints()
+                    for variable in self.decision:
+                        m.add_hint(variable, 0 if variable.index in dropped else solver.value(variable))
                 if added:
                     continue
             value = solver.objective_value if (objective is not None and status == cp_model.OPTIMAL) else 0.0
@@ -463,6 +502,32 @@ class Joiner:
         return Join(self.width, wires, vias, free, len(self.xs) * len(self.ys), len(self.edges_all), self.bounded)
 
 
+def alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, limit, bounded, log):
+    """Each net's least Metal2 when it is joined on its own among the slices' fixed shapes, a
+    lower bound of its share in the whole join; the best bound counts where a net is not proven."""
+    least, hints, spent = {}, {}, 0.0
+    for n in nets:
+        joiner = Joiner(cell, pieces, [n], [], width, height, t, rule, vias, track_grid, cap, bounded)
+        joiner.build()
+        joiner.model.clear_assumptions()
+        set_objective(joiner.model, joiner.metal2_total, "min")
+        solver = single_solver(limit)
+        solver.parameters.linearization_level = 2
+        status = solver.solve(joiner.model)
+        spent += solver.response_proto.deterministic_time
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            least[n] = int(-(-solver.best_objective_bound // 1))
+            for kind, literals in (("node", joiner.node), ("edge", joiner.edge), ("via", joiner.vias)):
+                for (o, place), variable in literals.items():
+                    hints[kind, o, place] = solver.value(variable)
+    part = "join" if bounded else "join unbounded"
+    record = StageRecord(cell, part, "alone", "BOUNDS", float(sum(least.values())), spent,
+                         float(limit) * max(len(nets), 1), len(nets))
+    log.add(record)
+    progress(record)
+    return least, hints
+
+
 def join(cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, limit, log):
     """Join the slices, first with each net kept near its slices and, where that has no legal
     join, again without the bound. Raises JoinError naming the slices when neither has one."""
@@ -472,7 +537,10 @@ def join(cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap
     check_counts(pieces, nets, pins, ys, rule)
     core = []
     for bounded in (True, False):
-        joiner = Joiner(cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, bounded)
+        share = limit / 10 / max(len(nets), 1)
+        least, hints = alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, share, bounded, log)
+        joiner = Joiner(cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, bounded, least,
+                        hints)
         joiner.build()
         result, core = joiner.solve(limit, log)
         if result is not None:

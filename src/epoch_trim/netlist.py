@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from . import rules
+
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 SCALE = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
@@ -145,19 +147,46 @@ def read(path, name=None):
     return schematic
 
 
+def on_grid(value, grid):
+    return abs(round(value / grid) * grid - value) <= 1e-9
+
+
+def finger_count(width, limit, narrowest, grid):
+    """The fewest equal fingers on the grid, each at most limit and at least narrowest wide, or None."""
+    least = max(1, math.ceil(round(width / limit, 6)))
+    # a device narrower than one contact keeps its single finger; check_inputs stops it
+    most = max(least, math.floor(round(width / narrowest, 6)))
+    return next((count for count in range(least, most + 1) if on_grid(width / count, grid)), None)
+
+
+def folding_widths(width, limit, narrowest, grid):
+    """The nearest widths on the grid below and above width that fold."""
+    steps = round(width / grid, 6)
+    # the next multiple of the least count above width folds, and it is under twice width
+    below = (round(step * grid, 6) for step in range(math.ceil(steps) - 1, 0, -1))
+    above = (round(step * grid, 6) for step in range(math.floor(steps) + 1, 2 * math.floor(steps) + 2))
+    found = (next((candidate for candidate in side if finger_count(candidate, limit, narrowest, grid)), None)
+             for side in (below, above))
+    return [candidate for candidate in found if candidate is not None]
+
+
 def fold(devices, n_max, p_max, grid=0.005):
-    """Split devices wider than their row into equal fingers on the grid."""
+    """Split devices wider than their row into the fewest equal fingers on the grid."""
+    contact = rules.load(names=("Cnt_a", "Cnt_c"))
+    narrowest = round(contact["Cnt_a"] + 2 * contact["Cnt_c"], 6)
     folded = []
     for device in devices:
         limit = n_max if device.kind == "n" else p_max
-        count = max(1, math.ceil(round(device.width / limit, 6)))
-        finger = device.width / count
-        if abs(round(finger / grid) * grid - finger) > 1e-9:
+        count = finger_count(device.width, limit, narrowest, grid)
+        if count is None:
+            near = folding_widths(device.width, limit, narrowest, grid)
             raise NetlistError(
-                f"{device.name}: w={device.width} does not split into {count} fingers on the {grid} um grid")
+                f"{device.name}: w={device.width:g} does not split into equal fingers of {narrowest:g} to "
+                f"{limit:g} um on the {grid:g} um grid; w=" + " or ".join(f"{width:g}" for width in near) + " would")
         if count == 1:
             folded.append(replace(device, parent=device.name))
             continue
+        finger = device.width / count
         for index in range(count):
             folded.append(replace(device, name=f"{device.name}_f{index}", width=round(finger, 6),
                                   parent=device.name))

@@ -10,8 +10,8 @@ place_limit = 30.0
 route_limit = 120.0
 join_limit = 60.0
 access_cap = 4
-extra_sites = 2
-place_tries = 2
+extra_sites = 0
+place_tries = 1
 
 [[slice]]
 name = "carry_branch"

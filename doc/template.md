@@ -25,7 +25,7 @@ Every cell is drawn on one template, held in src/epoch_trim/template.py. The rul
 | Metal1 to the cell side | at least 0.09 | half of M1_b |
 | Metal2 to the cell side | at least 0.105 | half of Mn_b |
 
-Wider devices are split into equal fingers (netlist.fold).
+Wider devices are split into equal fingers (netlist.fold), as few as fit the row with each finger on the 0.005 grid. Where the fewest that fit lie off the grid, more are taken as long as a finger keeps Cnt_a + 2 Cnt_c (0.30); a width that no count splits stops the build, naming the nearest widths that would.
 
 ## Tracks and routing grid
 
