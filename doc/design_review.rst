@@ -333,6 +333,41 @@ The double-height template and ep_pdly4_2h add a second row, crossings over the 
      - The datasheet prints every step.
      - The pdly4 bench prints each step; the locked row bounds only the least.
 
+Review of the two-level routing plan
+------------------------------------
+
+Cells of many devices are routed in two levels, each slice alone and then a join on Metal2, so one fresh reviewer read only the requirements and the plan, and routed ep_pdly4_2h's slices alone with the router of that time. The join did not exist then. Findings 45 (the crossing under the VDD rail) and 39 and 40 go with the double-height change. What each finding got in the built join:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 46
+     - high
+     - A slice that gives a net exactly two access points loses one to the join's Via1, and the Metal2 pad of a point 0.42 um above comes 0.13 um from it (Mn_b 0.21), so a pin held by one slice can keep a single free point.
+     - A pin that the join reaches keeps three access points in its slice, other nets that leave a slice two. The join counts a point as free only where no join shape comes within Mn_b of its pad, no join cut within V1_b and no join landing within M1_b, and requires two free points a pin. A proof that needs a pin's free points names the pin, and its slices are routed again with one more point for it.
+     - The pin_beside_join case (pin B held by one slice, passed by a join net) keeps two free points; tests/test_join.py::test_pins_keep_two_free_points; aoi_mux2 built after two joins proven infeasible, with its term_a and term_b slices routed again (a case build of this change). Three points on every net that leaves a slice is not built (brief:generator:slice_access_three).
+   * - 47
+     - high
+     - Slices routed alone took vertical Metal2 across most of the row, so no horizontal join line could pass them, and the join of ep_pdly4_2h's bottom row was infeasible at either end.
+     - A slice's Metal2 stays on the tracks 1.34 to 2.36 um, so the join lines at 0.84 and 2.94 um pass every slice. Before the proof, the nets that must pass each slice are counted against the lines its Metal2 leaves open, and the build stops with the slice's name.
+     - tests/test_join.py::test_slice_metal2_stays_between_the_outer_join_lines and ::test_passage_count_at_the_limit_and_one_past. The cell case metal2_passed_twice does not build, because its C-element slice does not route under the track rule (brief:case:metal2_passed_twice).
+   * - 48
+     - medium
+     - Widening a row by a device column moves every later slice off the 0.48 um grid, and with it every access point off the join's grid.
+     - Slices have whole-site widths and stand side by side with no gap. The slices' Metal2 and the pins' free points stand behind assumptions, so a join proven infeasible names the slices and pins its proof needed; those slices are routed again (without Metal2, or with one more point for the pin), at most twice.
+     - tests/test_cases.py::test_slices_stand_on_whole_sites on every built case of several slices; tests/test_join.py::test_a_point_walled_in_by_a_slices_metal2_names_that_slice. The cell case metal2_passed_thrice does not build (brief:case:metal2_passed_thrice).
+   * - 49
+     - medium
+     - The join had no limit and the budgets no row for cell generation, so one join stage run to a 600-unit limit would pass CI's 60 minutes before the build failed.
+     - A cell of several slices needs join_limit in its options. Each net is first joined alone and the sum of those optima bounds the least Metal2, which took the eight-slice chain's join from 35 units to under 2.
+     - build/times.txt per cell in CI; the growth table in doc/generator.md, from 2 to 24 slices.
+
 Cases from a second review of the plan
 --------------------------------------
 

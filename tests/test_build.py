@@ -225,3 +225,8 @@ def test_committed_verilog_is_the_build_plus_delays(two_builds):
     assert "specify" not in built and "specify" in committed
     body = lambda text: [line for line in text.splitlines()[1:] if line.strip()]
     assert [line for line in body(committed) if "specify" not in line and "=>" not in line] == body(built)
+
+
+def test_views_and_build_import_one_way():
+    source = (ROOT / "src" / "epoch_trim" / "views.py").read_text()
+    assert "from .build" not in source and "import build" not in source

@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import sys
-import tomllib
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, replace
@@ -13,6 +12,7 @@ from .draw import draw, stack, write_gds
 from .frame import Frame, FrameError
 from .geometry import Box, nm
 from .join import JoinError, join
+from .options import ROWS, BuildError, read_options
 from .place import Pitch, Placed, PlacementsExhausted, inner_nets, place_slice
 from .route import route
 from .sliced import SLICE_ACCESS, SlicedRouting, merge, piece_of, rail_offenders, slice_metal2_tracks, workers
@@ -27,50 +27,8 @@ EXIT_TRIES = 3                  # choices of crossings the second row of a doubl
 REROUTES = 2                    # times the slices that a join's proof names may be routed again
 
 
-ROWS = ("bottom", "top")        # rows of a double-height cell, from VSS at y = 0
-
-
-class BuildError(Exception):
-    pass
-
-
 class Unroutable(SolveError):
     """Every placement tried is proven unroutable at every width and origin."""
-
-
-def read_options(path):
-    try:
-        with open(path, "rb") as handle:
-            options = tomllib.load(handle)
-    except OSError as error:
-        raise BuildError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
-    for key in ("summary", "supplies", "function", "solver", "slice", "sizes", "nearest"):
-        if key not in options:
-            raise BuildError(f"{path}: no '{key}'")
-    for key in ("place_limit", "route_limit", "access_cap", "extra_sites", "place_tries"):
-        if key not in options["solver"]:
-            raise BuildError(f"{path}: no '{key}' in [solver]")
-    unequal = options["solver"].get("unequal_widths", True)
-    if not isinstance(unequal, bool):
-        raise BuildError(f"{path}: unequal_widths in [solver] must be true or false")
-    if not unequal and not str(options["solver"].get("unequal_widths_reason", "")).strip():
-        raise BuildError(f"{path}: unequal_widths = false needs an unequal_widths_reason in [solver]")
-    for number, entry in enumerate(options["slice"], 1):
-        for key in ("name", "devices"):
-            if key not in entry:
-                raise BuildError(f"{path}: slice {number} has no '{key}'")
-    rows = [entry.get("row") for entry in options["slice"]]
-    if any(row is not None for row in rows):
-        if any(row not in ROWS for row in rows):
-            raise BuildError(f"{path}: in a double-height cell every slice needs a row, bottom or top")
-        if set(rows) != set(ROWS):
-            raise BuildError(f"{path}: a double-height cell needs slices in both rows")
-    for device, reason in options["sizes"].items():
-        if not isinstance(reason, str) or not reason.strip():
-            raise BuildError(f"{path}: no reason given for the size of {device}")
-    return options
 
 
 def kit_width(name, pdk_root=None):

@@ -7,7 +7,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import logic, rules
-from .build import KIT_LEF, BuildError, read_options
+from .build import KIT_LEF
+from .options import BuildError, read_options
 from .template import TemplateError, read_macro_size
 from .views import LOAD, TRANSITION, environment, point_value
 

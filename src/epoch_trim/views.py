@@ -6,6 +6,7 @@ import klayout.db as kdb
 
 from . import logic
 from .draw import polygon_boxes
+from .options import BuildError, read_options
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 
@@ -167,7 +168,6 @@ def main(argv=None):
     import sys
 
     from . import netlist
-    from .build import BuildError, read_options
 
     parser = argparse.ArgumentParser(description="Write each cell's Verilog with delays from the typical corner.")
     parser.add_argument("cells", nargs="+")

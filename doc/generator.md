@@ -47,6 +47,39 @@ Every device's bulk must be the row's own supply (VSS for n, VDD for p), because
 
 Minimality is claimed under these rules (the placement rules above, and the routing model here). The rule that Metal2 runs only vertically and the limits on gate contacts are choices of the model, so a width proven unroutable here may still route with a horizontal Metal2 jog or a longer poly chain.
 
+## Cells of several slices
+
+A single-height cell of more than one slice is routed in two levels, because the routing model's proofs grow with the nets times the columns of one model (a 38-device row ran 95 minutes without a routing). Each slice is placed and routed on its own by the model above, as a cell whose pins are the nets that leave it, and the slices are routed in parallel, one process a slice, over the cores the build may use (EPOCH_TRIM_JOBS caps them). Every slice's width is a whole number of sites, and the slices stand side by side in the order of the options file with no gap. A slice keeps the half-rule margins of a cell at both sides, so two slices abut like two cells and a join wire can run on the site line between them.
+
+A slice differs from a cell in two ways:
+
+- its Metal2 stays on the tracks whose Via1 pads keep Mn_b from wires on the outermost join lines (y = 1.34 to 2.36 um), so that the lines y = 0.84 and 2.94 um pass every slice,
+- a pin that the join also reaches keeps at least three access points, since the join's Via1 takes one and its pad blocks the point 0.42 um above or below; every other net that leaves the slice keeps two.
+
+The join is a third CP-SAT model. Its grid is the block router's (x on the 0.48 um site lines, y on the 0.42 um lines from 0.84 to 2.94 um), and a net takes grid nodes, wires between neighbouring nodes in both directions, and Via1 at the slices' access points, each with the landing that the slice's routing held clear. The slices' own Metal2 and Via1 are fixed shapes. Other nets keep Mn_b, and two shapes of one net that come closer than Mn_b without touching must be bridged by a wire that touches both, so no notch is left. Cuts keep V1_b and landings M1_b. One wire between two pads 0.42 um apart is under Mn_d, so a net takes a horizontal wire or two wires. Each net is kept connected by a flow from its first slice and, where a solution still falls apart, by the router's connectivity cuts. A pin's access point is free where no join shape comes within Mn_b of its pad and no join Via1 within V1_b of its cut or M1_b of its landing, and every pin keeps two free points. The stages are a legal join, the least Metal2 (wires and Via1), then the most free points, capped at access_cap a pin.
+
+Before the joint proof each net is joined alone among the slices' shapes, and the sum of those optima is added as a lower bound of the least Metal2. Without it the eight-slice chain ran its whole limit of 60 units in the least-Metal2 stage; with it the stage took 2.7 units. The join's solves use linearization level 2, because the default level left the flow's relaxation out and the same stage did not prove.
+
+Two checks run before the proof and stop in seconds: the nets that must pass a slice (those whose outermost slices lie on both sides of it and which it does not hold) against the join lines that its Metal2 leaves open, and each pin's access points against two. The slices' Metal2 and each pin's two free points stand behind assumption literals, so a join proven infeasible names the slices and pins that its proof needed. A named slice is routed again with no Metal2, and the slices of a named pin are routed again with one more access point for it; the join is tried at most three times. The join is first solved with each net kept within one site of its outermost slices, and where that has no legal join, again without the bound.
+
+The rails carry the power grid's via stacks under every TopMetal1 stripe, whose Metal2 pad is as tall as the rail. The build stops if any cell Metal2 comes within Mn_b of such a pad, that is below y = 0.43 um or above 3.35 um in a row. A double-height cell still crosses its VDD rail on Metal2, and its report lists those boxes instead (brief:generator:rail_crossing).
+
+Minimality is claimed per slice for placement and routing under the rules above, and for the join with the slices as placed (and, where the bounded join succeeded, with each net within one site of its slices). The cell's width is the sum of the slices', so a narrower cell could exist where slices share diffusion or where a net joins on Metal1 at a facing edge, which is not built.
+
+### Growth
+
+The table is from one run of `python -m epoch_trim.growth --out /tmp/growth` at commit 02cdcd2, on two cores of this machine (taskset -c 6,7). It builds chains of stacked inverters, each inverter a slice, and adds up the deterministic time and solves of the slices' placement and routing and of the join (the bounds of each net alone and the three stages).
+
+| slices | width (um) | slices: deterministic time | slices: solves | join: deterministic time | join: solves | wall time (s) |
+|---|---|---|---|---|---|---|
+| 2 | 2.88 | 0.05 | 33 | 0.01 | 4 | 2 |
+| 4 | 5.76 | 0.09 | 63 | 0.32 | 6 | 4 |
+| 8 | 11.52 | 0.17 | 123 | 1.32 | 10 | 9 |
+| 16 | 23.04 | 0.33 | 246 | 2.48 | 18 | 17 |
+| 24 | 34.56 | 0.49 | 366 | 3.09 | 26 | 26 |
+
+From 8 to 24 slices the join's time grows by a factor of 2.3 for three times the slices, and the wall time by 2.9. From 2 to 8 slices it grows faster, from 0.01 to 1.32 units. Before each net's own least Metal2 was added as a bound and hint, the join of 8 slices took 35 units and that of 16 slices 14 units with the bound alone (runs of the earlier working tree on this machine, not kept).
+
 ## Drawing and views
 
 klayout.db draws Activ, GatPoly, Cont, Metal1, Via1, Metal2, the ties, wells, implants, pins (Metal1 pin purpose and a label) and prBoundary, on a 5 nm grid. A port on gates only is an input, and a port on diffusion an output, unless the options name it in `pass_inputs` (the data input of a transmission gate); every output needs an entry in [function], and [function] names outputs only. The LEF lists pins in the schematic's port order with SITE CoreSite; the supply pins carry their rails and straps, as the kit's cells do, and all other Metal1 and Metal2 is OBS. The report gives the area beside the kit's nearest cell, the slices, every solver stage with its deterministic time against the limit, and the access points of each pin.
