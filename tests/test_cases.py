@@ -34,7 +34,7 @@ def build_case(name, out):
     return name, {"width": routing.width / 1000, "placements": placements, "metal2": metal2,
                   "largest": f"{largest.deterministic:.3f} of {largest.limit:g} ({largest.part}, {largest.stage})",
                   "proven": all(r.status == "OPTIMAL" or (r.stage == "legal" and r.status == "INFEASIBLE")
-                                for r in log.records),
+                                or r.stage == "alone" for r in log.records),
                   "tight": sum(s["tight"] for s in slices),
                   "extent": sum(s["extent"] for s in slices),
                   "deterministic": sum(r.deterministic for r in log.records), "wall": wall,

@@ -265,11 +265,15 @@ def lay_double(name, template, options, slices, schematic, supplies, solver, log
 
 def lay_slice(job):
     """Place and route one slice as a cell whose pins are the nets that leave it."""
-    name, template, slice_name, group, ports, supplies, solver, pitch, unequal, tracks, least = job
+    name, template, slice_name, group, ports, supplies, solver, pitch, unequal, tracks, least, folder = job
     log = Log()
-    frame, routing, rows, attempts = lay_row(
-        name, template, [(slice_name, group)], ports, supplies, solver, pitch, log, unequal,
-        metal2_tracks=tracks, min_access=least, label=f"slice {slice_name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        frame, routing, rows, attempts = lay_row(
+            name, template, [(slice_name, group)], ports, supplies, solver, pitch, log, unequal,
+            metal2_tracks=tracks, min_access=least, label=f"slice {slice_name}")
+    finally:
+        (folder / "stages.json").write_text(json.dumps([asdict(r) for r in log.records], indent=1))
     return frame, routing, rows[0], attempts, log.records
 
 
@@ -282,9 +286,10 @@ def in_nm(template):
     return t, rule, track_grid, vias
 
 
-def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, unequal):
+def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, unequal, runs):
     """Route each slice on its own, in parallel, set them side by side on whole sites and join them
-    on Metal2. Slices that a join's proof needs are routed again without Metal2, twice at most."""
+    on Metal2. The slices whose Metal2 or pins a join's proof needs are routed again, twice at most,
+    and each slice logs its stages in its own folder under runs."""
     if "join_limit" not in solver:
         raise BuildError(f"{name}: a cell of several slices needs join_limit in [solver]")
     t, rule, track_grid, vias = in_nm(template)
@@ -304,7 +309,7 @@ def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, uneq
     laid, records, routed = {}, {}, Counter()
     for attempt in range(REROUTES + 1):
         jobs = [(name, template, slice_name, group, leaving[slice_name] + list(supplies), supplies, solver,
-                 pitch, unequal, allowed[slice_name], least)
+                 pitch, unequal, allowed[slice_name], least, Path(runs) / slice_name)
                 for slice_name, group in slices if slice_name not in laid]
         with ProcessPoolExecutor(workers(len(jobs))) as pool:
             for job, result in zip(jobs, pool.map(lay_slice, jobs)):
@@ -393,7 +398,8 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
                     .items() if number > 1]
         pitch = pitch_of(template, devices, supplies, list(schematic.ports) + crossing)
         drawing, sliced, slice_rows, attempts = lay_sliced(
-            name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal)
+            name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal,
+            Path(out) / "solve" / f"{name}.slices")
         routing = sliced
         height, access, site = drawing.height, sliced.access, "CoreSite"
         metal2 = sum(len(nodes) for nodes in sliced.metal2.values())

@@ -503,9 +503,11 @@ class Joiner:
 
 
 def alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, limit, bounded, log):
-    """Each net's least Metal2 when it is joined on its own among the slices' fixed shapes, a
-    lower bound of its share in the whole join; the best bound counts where a net is not proven."""
-    least, hints, spent = {}, {}, 0.0
+    """Each net's least Metal2 when it is joined on its own among the slices' fixed shapes, a lower
+    bound of its share in the whole join, and that join as a hint. These solves need not be proven,
+    because the solver's best bound is a lower bound either way; a net with no join alone leaves the
+    proof to the whole model, which names its cause."""
+    least, hints, spent, statuses = {}, {}, 0.0, set()
     for n in nets:
         joiner = Joiner(cell, pieces, [n], [], width, height, t, rule, vias, track_grid, cap, bounded)
         joiner.build()
@@ -515,13 +517,17 @@ def alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, lim
         solver.parameters.linearization_level = 2
         status = solver.solve(joiner.model)
         spent += solver.response_proto.deterministic_time
+        statuses.add(solver.status_name(status))
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            least[n] = int(-(-solver.best_objective_bound // 1))
+            # the best bound holds whether or not the net's own join was proven
+            least[n] = int(-(-round(solver.best_objective_bound, 6) // 1))
             for kind, literals in (("node", joiner.node), ("edge", joiner.edge), ("via", joiner.vias)):
                 for (o, place), variable in literals.items():
                     hints[kind, o, place] = solver.value(variable)
+    status = ("INFEASIBLE" if "INFEASIBLE" in statuses else "OPTIMAL" if statuses <= {"OPTIMAL"}
+              else "FEASIBLE" if statuses <= {"OPTIMAL", "FEASIBLE"} else "UNKNOWN")
     part = "join" if bounded else "join unbounded"
-    record = StageRecord(cell, part, "alone", "BOUNDS", float(sum(least.values())), spent,
+    record = StageRecord(cell, part, "alone", status, float(sum(least.values())), spent,
                          float(limit) * max(len(nets), 1), len(nets))
     log.add(record)
     progress(record)

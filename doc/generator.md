@@ -12,11 +12,11 @@ Gates may be longer than Gat_a, by a multiple of 10 nm. A long gate moves its ow
 
 The stages are fewest breaks, then the least extent with the breaks held, then the least channel density (the most signal nets whose terminals span one column boundary, which bounds the tracks the router needs between the rows), then the least Metal1 span (the sum over signal nets of the column span of their terminals). The first stage carries Euler's bound as a cut: the devices of a row form a graph with nets as vertices, an island of shared diffusion is a trail, and a connected group with k odd vertices needs max(1, k/2) trails. This lets the solver prove the optimum at once instead of searching for a lower bound.
 
-Slices are placed on their own and set side by side with one empty slot between them, so the minimum is proven per slice. A brute force (epoch_trim.brute) tries every order and orientation of both rows, with one to three empty slots at each break, for slices of up to six devices. Its break count and extent must equal the solver's, or the build stops.
+Slices are placed on their own, so the minimum is proven per slice. In a row of a double-height cell they are set side by side with one empty slot between them and routed as one model; a single-height cell of several slices routes each slice on its own (see Cells of several slices). A brute force (epoch_trim.brute) tries every order and orientation of both rows, with one to three empty slots at each break, for slices of up to six devices. Its break count and extent must equal the solver's, or the build stops.
 
 The breaks and extent say nothing about routing, so the slices also decide what the router gets. In ep_pdly4_2h's first options each 2:1 mux (three NAND gates and a select inverter) was one slice. Its placement put the n and p devices of one gate net in different columns, and the bottom row, with the chain beside the mux, routed at no origin from 12.00 to 12.96 um under the span bound (trial builds on this tree). With each gate a slice of its own, the n and p devices of a gate share their columns, and such a mux alone routed at 5.76 um at its first origin (a trial build). ep_pdly4_2h therefore names each mux gate as a slice.
 
-A placement that is proven unroutable at every width and origin is cut away by what its slots hold (the nets and width at each slot, so that swapping identical devices does not count as new), and the slice is placed again. The first slot must hold a device in one of the rows, so that a copy shifted by a slot is not new either. Its mirror image is not cut, because the router's origins and the access grid are not mirror-symmetric, so a proof on one does not cover the other. The next placement is then the best left in the same order of breaks, slots, density and span. The options file bounds the number of placements tried (`place_tries`), and the build stops when they are used up or none is left. The report says how many placements were proven unroutable before the one drawn. With several slices, every slice moves to its next placement together, so combinations of slice placements are not searched; no cell has several slices yet.
+A placement that is proven unroutable at every width and origin is cut away by what its slots hold (the nets and width at each slot, so that swapping identical devices does not count as new), and the slice is placed again. The first slot must hold a device in one of the rows, so that a copy shifted by a slot is not new either. Its mirror image is not cut, because the router's origins and the access grid are not mirror-symmetric, so a proof on one does not cover the other. The next placement is then the best left in the same order of breaks, slots, density and span. The options file bounds the number of placements tried (`place_tries`), and the build stops when they are used up or none is left. The report says how many placements were proven unroutable before the one drawn. In a double-height row, every slice moves to its next placement together, so combinations of slice placements are not searched. A slice routed on its own is placed again by itself.
 
 ## Routing
 
