@@ -23,10 +23,11 @@ The sign-off column is read from signoff/pending, where every check that the las
 | abstract | cells/NAME/NAME.lef |
 | Verilog model, with typical delays | cells/NAME/NAME.v |
 | Liberty, one file per corner | lib/epoch_trim_typ_1p20V_25C.lib, lib/epoch_trim_slow_1p08V_125C.lib, lib/epoch_trim_fast_1p32V_m40C.lib |
-| layout | build/gds/NAME.gds, written by `make` |
+| layout | build/gds/NAME.gds, written by `make cells` |
 | block router tracks | block/flow/make_tracks.tcl |
+| block do-not-touch step | block/flow/dont_touch.tcl |
 
-The GDS is not committed, so `make` must be run once in the clone before a design can stream out.
+The GDS is not committed, so `make cells` must be run once in the clone before a design can stream out.
 
 ## Using the cells in OpenROAD-flow-scripts
 
@@ -42,16 +43,34 @@ export ADDITIONAL_TYP_LIBS += $(EPOCH_TRIM)/lib/epoch_trim_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(EPOCH_TRIM)/lib/epoch_trim_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(EPOCH_TRIM)/lib/epoch_trim_fast_1p32V_m40C.lib
 export MAKE_TRACKS = $(EPOCH_TRIM)/block/flow/make_tracks.tcl
+
+export DONT_USE_CELLS += ep_holdbuf_1 ep_dly4_1
+export PRE_FLOORPLAN_TCL = $(EPOCH_TRIM)/block/flow/dont_touch.tcl
+export DONT_TOUCH_INSTANCES = u_dly u_hold
 ```
 
 - The platform builds LIB_FILES from its typical, slow and fast lists, so the Liberty must go into ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. ADDITIONAL_LIBS alone does not reach OpenROAD there.
 - The pins are drawn for the 0.48 by 0.42 um grid of block/flow/make_tracks.tcl, which differs from the platform's own tracks. The file sets Metal1 to Metal5, which covers the platform's default routing layers (Metal2 to Metal5).
 - The C-element's Liberty is a statetable with A to Y and B to Y as combinational arcs under `when` conditions, so OpenSTA times a request through it. Yosys reads it only as a black box: `read_liberty -lib` takes it, and a full `read_liberty` stops with 'Missing function on output Y of cell ep_celem2_1' (Yosys on this machine, run on lib/epoch_trim_typ_1p20V_25C.lib). The C-element is therefore instantiated, never mapped.
-- The delay and hold cells must be kept from buffer removal and resizing with set_dont_touch on their instances. global_connect skips instances that are marked do-not-touch, and the platform first runs it in the floorplan's PDN step. VDD and VSS must therefore be connected before the instances are marked (add_global_connection for each, then global_connect, for example in PRE_FLOORPLAN_TCL). A set_dont_touch in the SDC comes too early, because the SDC is read when the floorplan step loads the design.
+- The delay and hold cells compute Y = A in their Liberty, so synthesis and the resizer would take them for plain buffers. DONT_USE_CELLS keeps them out of ABC's mapping, and the flow passes it to set_dont_use from global placement on, so the resizer does not insert them either. Instances that the RTL names are kept, because Yosys leaves instantiated cells as they are and set_dont_use only limits the resizer's choice of cells.
+- The delay and hold cells must be kept from buffer removal and resizing with set_dont_touch on their instances. DONT_USE_CELLS is not enough, because global placement runs remove_buffers on every buffer that is not marked when it is timing-driven, as it is by default. block/flow/dont_touch.tcl marks the instances when PRE_FLOORPLAN_TCL points at it. DONT_TOUCH_INSTANCES lists the design's own instance names or get_cells patterns (u_dly, or *dly* for every instance whose name contains dly), and the floorplan step stops when the list is empty or a pattern matches no instance.
+- global_connect skips instances that are marked do-not-touch, and the platform first runs it in the floorplan's PDN step. dont_touch.tcl therefore adds the VDD and VSS connections and runs global_connect before it marks anything. A set_dont_touch in the SDC comes too early, because the SDC is read when the floorplan step loads the design.
 
-Double-height cells stand on ep_DoubleSite, which lib/ep_sites.lef declares, so that file goes into ADDITIONAL_LEFS ahead of the cells' LEFs. No double-height cell is in the library yet (see Open items).
+This set-up was run end to end on 21 December 2026 at commit 2abe55e, with block/flow/dont_touch.tcl as it was added after that commit. The trial block, ep_trial, is not kept in the repository. It registers two requests and two 4-bit operands in kit flip-flops, passes one request through ep_dly4_1 and the other through ep_holdbuf_1, joins them in ep_celem2_1 and adds the operands when the C-element's output is high. Its config.mk held the lines above as they stand, with EPOCH_TRIM set to an export of that commit in which `make cells` had been run, a 10 ns clock and 20% core utilization. OpenROAD-flow-scripts ran from synthesis to 6_final.gds with PDK=ihp-sg13g2 and NUM_CORES=2, and these are its results:
 
-No block has been placed and routed with these cells yet, so this set-up has not been run end to end.
+| check | result |
+|---|---|
+| our cells in 6_final.odb | 3 (u_dly, u_hold and u_celem), placed and connected to VDD and VSS |
+| kit cells in 6_final.odb | 69 logic cells (16 of them flip-flops) and 380 fill and decap cells |
+| u_dly and u_hold in 6_final.odb | marked do-not-touch, with ep_dly4_1 and ep_holdbuf_1 in DONT_USE_CELLS throughout |
+| detailed-route violations | 0 |
+| kit's KLayout deck (run_drc.py, main and extra rules) on 6_final.gds | 9 markers, all global density rules, because the trial block has no fill |
+| platform's deck (`make drc`) | 15 markers, all global density rules |
+| OpenSTA on 6_final.odb and 6_final.spef | A to Y and B to Y each reported, rising and falling, on a register-to-register path |
+
+A second run of the same block without PRE_FLOORPLAN_TCL lost u_dly and u_hold to remove_buffers in global placement, and the C-element was then fed straight from the flip-flops. LVS was not run on either block.
+
+Double-height cells stand on ep_DoubleSite, which lib/ep_sites.lef declares, so that file goes into ADDITIONAL_LEFS ahead of the cells' LEFs. No double-height cell is in the library yet (see Open items). Such a cell crosses its middle VDD rail on Metal2. The platform's power grid puts a Via1 and its Metal2 pad on the rails under every TopMetal1 stripe, and a stripe over the cell would short that crossing. This holds until the rows cross the rail on poly instead (brief:generator:rail_crossing in signoff/pending).
 
 ## Open items
 
@@ -62,11 +81,14 @@ signoff/pending lists everything that is not done or not signed off, each with i
 Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. The characteriser runs ngspice on the netlist that `signoff extract` writes, at the three locked corners, and the Liberty in lib/ and the Verilog's specify delays come from it. See doc/template.md for the row template, doc/generator.md for the solver models and doc/characterisation.md for the timing groups, stimulus and measurements. The specification's own benches are ngspice decks in benches/, which signoff runs on the extracted netlists; benches/pdly4.sp waits for ep_pdly4_2h's layout.
 
 ```
-make          # build every cell (GDS in build/gds, views in build/views) and its Liberty (build/lib)
+make cells    # build every cell's layout alone (GDS in build/gds, views in build/views)
+make          # the same, then extract and characterise each cell for its Liberty (build/lib)
 make check    # the same, then pytest and signoff run signoff/epoch_trim.toml
 ```
 
-On first use both commands make a venv in .venv from pyproject.toml and install the packages into it. The venv is reused after that, and refreshed when pyproject.toml changes. pip writes to .venv/setup.log, and a failed install prints one line that names the packages. Setting PYTHON to an interpreter that already has the packages skips the venv.
+`make cells` is all that a design needs to stream out. `make` also runs `signoff extract` and the characteriser, which runs ngspice, so both tools must be installed. On two cores at commit 2abe55e (21 December 2026), `taskset -c 2,3 make cells` took 73 s and the `taskset -c 2,3 make -j2` that followed took 205 s, and the Liberty it wrote equalled the committed files. The cores are capped in three places. `make -jN` runs at most N cells or steps at once. The characteriser starts one ngspice job for each core that the process may use, which is the count that nproc prints, so only `taskset -c` narrows it. EPOCH_TRIM_JOBS caps the processes that route the slices of a cell built in slices, which otherwise also take every core the process may use. Each CP-SAT solve runs on one thread.
+
+On first use these commands make a venv in .venv from pyproject.toml and install the packages into it. The venv is reused after that, and refreshed when pyproject.toml changes. pip writes to .venv/setup.log, and a failed install prints one line that names the packages. Setting PYTHON to an interpreter that already has the packages skips the venv.
 
 `make views` copies the generated LEF, Verilog, reports and Liberty into cells/ and lib/ for committing, and rewrites the cell table above. `make readme` rewrites the table alone. Signoff's rebuilt check compares the committed views with a fresh build, and tests/test_readme.py compares the table with a fresh one.
 
