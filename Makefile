@@ -9,6 +9,10 @@ export PYTHONPATH := $(CURDIR)/src
 TIMED := $(PYTHON) -m epoch_trim.timed
 
 CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
+# generator cases of our own in tests/cases/cells, built here so that the tests read their reports
+CASES := maj3_mirror aoi_mux2 long_channel_pair stack2_inverter three_gate_stack tgate_mux2 tight_unequal \
+    long_columns_a stack2_stack3_one_input notch_beside_tight landing_notch mirror_sum stacked_chain8 nand_mux2 \
+    pin_beside_join metal2_passed_twice metal2_passed_thrice
 # cells with Liberty, specify delays and a datasheet
 MODELLED := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
@@ -18,10 +22,10 @@ SOURCES := $(filter-out $(addprefix src/epoch_trim/,characterise.py logic.py lib
 CHARACTERISER := src/epoch_trim/characterise.py src/epoch_trim/logic.py signoff/epoch_trim.limits.toml \
     $(foreach cell,$(MODELLED),cells/$(cell)/$(cell).toml) cells/ep_celem2_1/kit_celem2.spice
 
-.PHONY: all cells extract characterise liberty views readme check test signoff clean
+.PHONY: all cells cases extract characterise liberty views readme check test signoff clean
 .DELETE_ON_ERROR:
 
-all: cells liberty
+all: cells liberty cases
 
 # PYTHON ENVIRONMENT
 # Made only when PYTHON is left at its default. pip writes to .venv/setup.log to keep the build quiet.
@@ -41,6 +45,12 @@ cells: $(CELLS:%=build/gds/%.gds)
 .SECONDEXPANSION:
 build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.toml $(SOURCES) | $(SETUP)
 	$(TIMED) "cell $*" -- $(PYTHON) -m epoch_trim.build $* --out build
+
+# A case that does not build is written to its report, which the tests judge against signoff/pending.
+cases: $(CASES:%=build/cases/reports/%.json)
+
+build/cases/reports/%.json: tests/cases/cells/$$*/$$*.cdl tests/cases/cells/$$*/$$*.toml $(SOURCES) | $(SETUP)
+	$(TIMED) "case $*" -- $(PYTHON) -m epoch_trim.cases $* --out build/cases
 
 # Characterise the netlist that signoff extracts, as signoff simulates it.
 extract: build/extracted/.done
@@ -79,13 +89,13 @@ views: cells liberty
 readme: | $(SETUP)
 	$(PYTHON) -m epoch_trim.readme
 
-test: | $(SETUP)
+test: cells cases | $(SETUP)
 	$(TIMED) pytest -- $(PYTHON) -m pytest -q tests
 
 signoff: cells liberty | $(SETUP)
 	$(TIMED) "signoff epoch_trim" -- $(SIGNOFF) run signoff/epoch_trim.toml
 
-check: cells liberty
+check: cells liberty cases
 	status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

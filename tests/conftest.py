@@ -1,29 +1,55 @@
-import os
+import json
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-SOURCE = Path(__file__).resolve().parents[1] / "src"
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "src"
 if str(SOURCE) not in sys.path:
     sys.path.insert(0, str(SOURCE))
 
 import pytest
 
 CELLS = ("ep_holdbuf_1", "ep_dly4_1", "ep_celem2_1")
+MADE = ROOT / "build"
+LEFT_OUT = {"characterise.py", "logic.py", "liberty.py", "datasheet.py", "readme.py"}
 
 
-def build_one(name, out):
-    from epoch_trim import build
+@dataclass
+class Built:
+    """What a test reads of one cell that make built: width, access points and Metal2 by net."""
+    width: int
+    access: dict
+    metal2: dict                # net -> places
+    vias: dict                  # net -> Via1
 
-    return build.build_cell(name, out)
+
+def inputs(name):
+    """The files that make's rule for a cell's GDS reads."""
+    sources = [p for p in (SOURCE / "epoch_trim").glob("*.py") if p.name not in LEFT_OUT]
+    sources += list((ROOT / "templates").glob("cell.*.j2")) + [ROOT / "block" / "flow" / "make_tracks.tcl"]
+    return [ROOT / "cells" / name / f"{name}.cdl", ROOT / "cells" / name / f"{name}.toml", *sources]
+
+
+def read_made(name):
+    from epoch_trim.solve import Log, StageRecord
+
+    gds, record = MADE / "gds" / f"{name}.gds", MADE / "solve" / f"{name}.json"
+    for path in (gds, record):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; the tests read the cells that make builds (make cells)")
+    newer = [p for p in inputs(name) if p.stat().st_mtime > gds.stat().st_mtime]
+    if newer:
+        pytest.fail(f"{gds} is older than {newer[0]}; run make cells")
+    solved = json.loads(record.read_text())
+    if solved.get("cell") != name or solved.get("metal2_places") is None:
+        pytest.fail(f"{record} is not the record of single-height cell {name}")
+    built = Built(solved["width_nm"], {pin: [tuple(p) for p in points] for pin, points in solved["access"].items()},
+                  solved["metal2_places"], solved["via_count"])
+    return built, Log([StageRecord(**stage) for stage in solved["stages"]])
 
 
 @pytest.fixture(scope="session")
-def clean_build(tmp_path_factory):
-    """Every cell built once from the tree as it is, with each solver log, one process a cell."""
-    out = tmp_path_factory.mktemp("clean")
-    workers = max(1, min(len(CELLS), len(os.sched_getaffinity(0))))
-    with ProcessPoolExecutor(workers) as pool:
-        jobs = {name: pool.submit(build_one, name, out) for name in CELLS}
-        results = {name: job.result() for name, job in jobs.items()}
-    return out, results
+def clean_build():
+    """Every cell as make built it from the tree as it is, with each solver log."""
+    return MADE, {name: read_made(name) for name in CELLS}

@@ -1,13 +1,8 @@
 import json
-import os
-import time
-from concurrent.futures import ProcessPoolExecutor
+import re
 from pathlib import Path
 
 import pytest
-
-from epoch_trim import build
-from epoch_trim.solve import SolveError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
@@ -17,37 +12,38 @@ NAMES = ("maj3_mirror", "aoi_mux2", "long_channel_pair", "stack2_inverter", "thr
          "metal2_passed_thrice")
 SITE = 480
 REPORT = ROOT / "build" / "cases.md"
+MAKEFILE = ROOT / "Makefile"
+REPORTS = ROOT / "build" / "cases" / "reports"
 
 
-def build_case(name, out):
-    start = time.monotonic()
-    try:
-        routing, log = build.build_cell(name, out, cells=CASES)
-    except (SolveError, build.BuildError) as error:
-        return name, None, str(error)
-    wall = time.monotonic() - start
-    record = json.loads((Path(out) / "solve" / f"{name}.json").read_text())
-    slices = record["slices"]
-    metal2 = sum(len(places) for places in routing.metal2.values()) + sum(len(v) for v in routing.vias.values())
-    placements = max(1, sum(1 for r in log.records if r.stage == "breaks"))
-    largest = max(log.records, key=lambda r: r.deterministic)
-    return name, {"width": routing.width / 1000, "placements": placements, "metal2": metal2,
-                  "largest": f"{largest.deterministic:.3f} of {largest.limit:g} ({largest.part}, {largest.stage})",
-                  "proven": all(r.status == "OPTIMAL" or (r.stage == "legal" and r.status == "INFEASIBLE")
-                                or r.stage == "alone" for r in log.records),
-                  "tight": sum(s["tight"] for s in slices),
-                  "extent": sum(s["extent"] for s in slices),
-                  "deterministic": sum(r.deterministic for r in log.records), "wall": wall,
-                  "sliced": record["sliced"], "join": record["join"],
-                  "access": {pin: len(points) for pin, points in routing.access.items()}}, ""
+def inputs_of(name):
+    """Files a case's build reads, as the Makefile lists them."""
+    folder = CASES / name
+    return [folder / f"{name}.cdl", folder / f"{name}.toml", *made_sources()]
+
+
+def made_sources():
+    left_out = {"characterise.py", "logic.py", "liberty.py", "datasheet.py", "readme.py"}
+    sources = [p for p in (ROOT / "src" / "epoch_trim").glob("*.py") if p.name not in left_out]
+    return sources + list((ROOT / "templates").glob("cell.*.j2")) + [ROOT / "block" / "flow" / "make_tracks.tcl"]
+
+
+def read_report(name):
+    path = REPORTS / f"{name}.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make builds the cases (make cases)")
+    newer = [p for p in inputs_of(name) if p.stat().st_mtime > path.stat().st_mtime]
+    if newer:
+        pytest.fail(f"{path} is older than {newer[0]}; run make cases")
+    report = json.loads(path.read_text())
+    if report.get("case") != name or "built" not in report:
+        pytest.fail(f"{path} is not a case report of {name}")
+    return name, (report if report["built"] else None), report.get("error", "")
 
 
 @pytest.fixture(scope="module")
-def case_builds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("cases")
-    workers = max(1, min(len(NAMES), len(os.sched_getaffinity(0))))
-    with ProcessPoolExecutor(workers) as pool:
-        results = list(pool.map(build_case, NAMES, [out] * len(NAMES)))
+def case_builds():
+    results = [read_report(name) for name in NAMES]
     lines = ["| case | width (um) | placements tried | tight pairs | Metal2 places and Via1 | "
              "largest deterministic time | deterministic time, all stages | wall time (s) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -62,6 +58,14 @@ def case_builds(tmp_path_factory):
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return {name: (figures, error) for name, figures, error in results}
+
+
+def test_make_builds_exactly_these_cases():
+    text = MAKEFILE.read_text()
+    match = re.search(r"^CASES := ((?:.*\\\n)*.*)$", text, re.M)
+    assert match, "no CASES in the Makefile"
+    listed = match.group(1).replace("\\\n", " ").split()
+    assert sorted(listed) == sorted(NAMES)
 
 
 def listed_miss(name):

@@ -457,7 +457,13 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
                              "wires": sum(len(w) for w in sliced.join.wires.values()),
                              "vias": sum(len(v) for v in sliced.join.vias.values()),
                              "free": {pin: len(points) for pin, points in sliced.join.free.items()},
-                             "bounded": sliced.join.bounded}}, indent=1)
+                             "bounded": sliced.join.bounded},
+                         "width_nm": drawing.width,
+                         "access": {pin: [list(point) for point in points] for pin, points in access.items()},
+                         # a double-height build hands back one row's routing, so its counts are the rows' totals
+                         "metal2_places": None if rows else {net: len(p) for net, p in sorted(routing.metal2.items())},
+                         "via_count": None if rows else {net: len(p) for net, p in sorted(routing.vias.items())}},
+                        indent=1)
 
     # WRITE UNDER TEMPORARY NAMES
     # The GDS is renamed last because make takes it as the sign that the whole cell is built.

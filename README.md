@@ -82,7 +82,8 @@ Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short
 
 ```
 make cells    # build every cell's layout alone (GDS in build/gds, views in build/views)
-make          # the same, then extract and characterise each cell for its Liberty (build/lib)
+make          # the same, then extract and characterise each cell for its Liberty (build/lib), and build the
+              # generator's test cases (build/cases), whose reports the tests read
 make check    # the same, then pytest and signoff run signoff/epoch_trim.toml
 ```
 
