@@ -12,7 +12,7 @@ CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
 # generator cases of our own in tests/cases/cells, built here so that the tests read their reports
 CASES := maj3_mirror aoi_mux2 long_channel_pair stack2_inverter three_gate_stack tgate_mux2 tight_unequal \
     long_columns_a stack2_stack3_one_input notch_beside_tight landing_notch mirror_sum stacked_chain8 nand_mux2 \
-    pin_beside_join metal2_passed_twice metal2_passed_thrice
+    pin_beside_join metal2_passed_twice metal2_passed_thrice double_two_crossings
 # cells with Liberty, specify delays and a datasheet
 MODELLED := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C

@@ -9,7 +9,7 @@ CASES = ROOT / "tests" / "cases" / "cells"
 NAMES = ("maj3_mirror", "aoi_mux2", "long_channel_pair", "stack2_inverter", "three_gate_stack", "tgate_mux2",
          "tight_unequal", "long_columns_a", "stack2_stack3_one_input", "notch_beside_tight", "landing_notch",
          "mirror_sum", "stacked_chain8", "nand_mux2", "pin_beside_join", "metal2_passed_twice",
-         "metal2_passed_thrice")
+         "metal2_passed_thrice", "double_two_crossings")
 SITE = 480
 REPORT = ROOT / "build" / "cases.md"
 MAKEFILE = ROOT / "Makefile"
@@ -99,7 +99,7 @@ def test_long_gates_count_in_the_extent(case_builds):
 # CELLS OF SEVERAL SLICES
 
 SLICED = ("stacked_chain8", "nand_mux2", "pin_beside_join", "metal2_passed_twice", "metal2_passed_thrice",
-          "aoi_mux2", "mirror_sum")
+          "aoi_mux2", "mirror_sum", "double_two_crossings")
 
 
 def built_or_listed(case_builds, name):
@@ -134,3 +134,11 @@ def test_join_fails_once_and_succeeds_after_the_slice_is_routed_again(case_build
     figures = built_or_listed(case_builds, "metal2_passed_thrice")
     celem = next(s for s in figures["sliced"] if s["name"] == "celem")
     assert celem["routed"] == 2 and not celem["metal2_allowed"] and celem["metal2"] == 0
+
+
+def test_two_nets_cross_the_rail_side_by_side(case_builds):
+    figures = built_or_listed(case_builds, "double_two_crossings")
+    crossings = sorted((s["offset"], s["name"]) for s in figures["sliced"] if s["row"] == "both")
+    assert [name for _, name in crossings] == ["crossing m", "crossing n"]
+    assert crossings[1][0] - crossings[0][0] == 2 * SITE
+    assert figures["width"] * 1000 == crossings[1][0] + 2 * SITE

@@ -6,9 +6,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from epoch_trim import build, netlist
+from epoch_trim import build
 from epoch_trim.build import BuildError
-from epoch_trim.solve import Log, SolveError
 from epoch_trim.template import LAYERS, Template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,23 +55,34 @@ def test_site_is_declared_at_twice_the_row_height():
     assert "CLASS CORE ;" in site
 
 
-def test_rows_cross_the_vdd_rail_at_the_same_x(built, template):
+def test_the_middle_net_crosses_the_vdd_rail_on_poly_only(built, template):
     record = json.loads((built / "solve" / f"{CASE}.json").read_text())
-    rows = {row["row"]: row for row in record["rows"]}
-    assert rows["bottom"]["exits"] == rows["top"]["exits"] == {"mid": rows["bottom"]["exits"]["mid"]}
-    x = rows["bottom"]["exits"]["mid"]
-
+    crossing = next(s for s in record["sliced"] if s["name"] == "crossing mid")
+    assert crossing["row"] == "both" and crossing["width"] == 960
     layout = kdb.Layout()
     layout.read(str(built / "gds" / f"{CASE}.gds"))
     cell = layout.top_cell()
-    metal2 = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal2"]))).merged()
     rail = HEIGHT // 2
-    crossing = [p.bbox() for p in metal2.each() if p.bbox().bottom < rail < p.bbox().top]
-    assert len(crossing) == 1
-    assert crossing[0].center().x == x
+    poly = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"]))).merged()
+    across = [p.bbox() for p in poly.each() if p.bbox().bottom < rail < p.bbox().top]
+    assert len(across) == 1
+    assert across[0].center().x == crossing["offset"] + 480
     # it reaches the track nearest VDD in both rows
     nearest = max(template.tracks_y) * 1000
-    assert crossing[0].bottom <= nearest and crossing[0].top >= HEIGHT - nearest
+    assert across[0].bottom <= nearest and across[0].top >= HEIGHT - nearest
+    metal2 = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal2"]))).merged()
+    keep = 430
+    for polygon in metal2.each():
+        box = polygon.bbox()
+        assert all(box.top <= y - keep or box.bottom >= y + keep for y in (0, rail, HEIGHT)), box
+
+
+def test_both_rows_are_in_one_join(built):
+    record = json.loads((built / "solve" / f"{CASE}.json").read_text())
+    joins = [stage for stage in record["stages"] if stage["part"].startswith("join")]
+    assert [stage["stage"] for stage in joins] == ["alone", "legal", "metal2", "access"]
+    rows = {s["name"]: s["row"] for s in record["sliced"]}
+    assert rows == {"first": "bottom", "second": "top", "crossing mid": "both"}
 
 
 def test_nwell_is_one_piece_around_the_middle_rail(built):
@@ -114,40 +124,3 @@ def test_a_port_in_both_rows_needs_its_pin_row(tmp_path, template):
     cells = copy_case(tmp_path, split_output)
     with pytest.raises(BuildError, match=r"port Y has devices in both rows; \[pin_row\]"):
         build.build_cell(CASE, tmp_path / "out", template, cells=cells)
-
-
-# CROSSINGS
-
-@pytest.fixture(scope="module")
-def bottom_row(template):
-    folder = CASES / CASE
-    _, options, schematic, _ = build.check_inputs(CASE, folder, template)
-    devices = netlist.fold(schematic.devices, template.n_max(), template.p_max())
-    slices = build.slices_of(options, devices, CASE)
-    supplies = tuple(options["supplies"])
-    pitch = build.pitch_of(template, devices, supplies, list(schematic.ports) + ["mid"])
-
-    def lay(**kwargs):
-        _, routing, _, _ = build.lay_row(CASE, template, slices[:1], ["A", "VDD", "VSS"], supplies,
-                                         options["solver"], pitch, Log(), True, exits=["mid"], **kwargs)
-        return routing
-
-    return lay
-
-
-def test_a_forbidden_crossing_is_not_chosen_again(bottom_row):
-    free = bottom_row().exits["mid"]
-    again = bottom_row(forbidden=[{"mid": free}]).exits["mid"]
-    assert again != free
-
-
-def test_a_fixed_crossing_is_met(bottom_row):
-    free = bottom_row().exits["mid"]
-    other = bottom_row(forbidden=[{"mid": free}]).exits["mid"]
-    assert bottom_row(fixed={"mid": other}).exits["mid"] == other
-    assert bottom_row(fixed={"mid": free}).exits["mid"] == free
-
-
-def test_a_crossing_fixed_off_the_grid_is_unroutable(bottom_row):
-    with pytest.raises(SolveError, match="proven unroutable"):
-        bottom_row(fixed={"mid": 5})

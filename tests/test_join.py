@@ -22,7 +22,8 @@ def kit():
 def piece(name, offset, width, points, metal2=(), cuts=()):
     nets = set(points)
     return Piece(name, offset, width, nets, list(metal2), list(cuts),
-                 {net: {point: ["Via1_XY"] for point in where} for net, where in points.items()})
+                 {net: {point: ["Via1_XY"] for point in where} for net, where in points.items()},
+                 ((0, HEIGHT),), frozenset(net for net in nets if net.isupper()))
 
 
 def run(kit, pieces, nets, pins, width, cap=4, limit=20.0):
@@ -74,7 +75,18 @@ def blocking(offset, width, y):
 def test_passing_nets_are_those_between_their_slices():
     pieces = [piece("a", 0, 960, {"n": [], "p": []}), piece("b", 960, 960, {"q": []}),
               piece("c", 1920, 960, {"n": [], "q": []}), piece("d", 2880, 960, {"p": []})]
-    assert passing(pieces, ["n", "p", "q"]) == {"a": [], "b": ["n", "p"], "c": ["p"], "d": []}
+    row = (0, HEIGHT)
+    assert passing(pieces, ["n", "p", "q"]) == {("a", row): [], ("b", row): ["n", "p"], ("c", row): ["p"],
+                                                 ("d", row): []}
+
+
+def test_nets_pass_only_the_slices_of_their_own_row():
+    bottom, top = (0, HEIGHT), (HEIGHT, 2 * HEIGHT)
+    pieces = [Piece("low", 0, 960, {"n"}, [], [], {}, (bottom,)), Piece("high", 0, 960, {"q"}, [], [], {}, (top,)),
+              Piece("low_middle", 960, 960, set(), [], [], {}, (bottom,)),
+              Piece("crossing n", 1920, 960, {"n"}, [], [], {}, (bottom, top))]
+    assert passing(pieces, ["n", "q"]) == {("low", bottom): [], ("low_middle", bottom): ["n"],
+                                            ("crossing n", bottom): [], ("high", top): [], ("crossing n", top): []}
 
 
 def test_passage_count_at_the_limit_and_one_past(kit):

@@ -8,14 +8,16 @@ from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import brute, netlist, rules
-from .draw import draw, stack, write_gds
+from .crossing import SITES as CROSSING_SITES, crossing_row
+from .draw import Drawing, band, draw, write_gds
 from .frame import Frame, FrameError
 from .geometry import Box, nm
-from .join import JoinError, join
+from .join import JoinError, Piece, grid_lines, join
 from .options import ROWS, BuildError, read_options
 from .place import Pitch, Placed, PlacementsExhausted, inner_nets, place_slice
 from .route import route
-from .sliced import SLICE_ACCESS, SlicedRouting, merge, piece_of, rail_offenders, slice_metal2_tracks, workers
+from .sliced import (SLICE_ACCESS, SlicedRouting, merge, piece_of, placed_point, rail_offenders,
+                     slice_metal2_tracks, workers)
 from .solve import Log, SolveError
 from .template import Template, TemplateError, read_macro_size
 from .views import directions, environment, um, write_lef, write_verilog
@@ -23,7 +25,6 @@ from .views import directions, environment, um, write_lef, write_verilog
 ROOT = Path(__file__).resolve().parents[2]
 KIT_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 DOUBLE_SITE = "ep_DoubleSite"
-EXIT_TRIES = 3                  # choices of crossings the second row of a double-height cell may refuse
 REROUTES = 2                    # times the slices that a join's proof names may be routed again
 
 
@@ -157,8 +158,7 @@ def pitch_of(template, devices, supplies, keep):
                  inner_nets(devices, set(supplies), keep, rule["Gat_a"]))
 
 
-def lay_row(name, template, slices, ports, supplies, solver, pitch, log, unequal, exits=(), fixed=None,
-            forbidden=(), least_width=0, row="", **routing_options):
+def lay_row(name, template, slices, ports, supplies, solver, pitch, log, unequal, **routing_options):
     """Place the slices of one row side by side and route them; a placement proven unroutable
     is cut and the slices placed again."""
     tried = {slice_name: [] for slice_name, _ in slices}
@@ -178,89 +178,36 @@ def lay_row(name, template, slices, ports, supplies, solver, pitch, log, unequal
             slice_rows.append(slice_row(name, slice_name, group, result, unequal, pitch, attempt == 0))
             placed.extend(Placed(p.device, p.slot + offset, p.flip) for p in result.placed)
             offset += result.slots + 1
-        frame = Frame(template, placed, offset - 1, ports, supplies, exits)
+        frame = Frame(template, placed, offset - 1, ports, supplies)
         if len(frame.tight) != sum(result.tight for result in results):
             raise BuildError(f"{name}: placement counted {sum(result.tight for result in results)} tight "
                              f"pairs and the frame drew {len(frame.tight)}")
         routing = route(frame, name, solver["route_limit"], log, solver["access_cap"], solver["extra_sites"],
-                        exits=fixed, forbidden=forbidden, least_width=least_width, row=row, **routing_options)
+                        **routing_options)
         attempts = attempt + 1
         if routing is not None:
             break
     if routing is None:
-        where = f"{row} row: " if row else f"{routing_options['label']}: " if routing_options.get("label") else ""
+        where = f"{routing_options['label']}: " if routing_options.get("label") else ""
         raise Unroutable(f"{name}: {where}the first {solver['place_tries']} placements, or all there are, are "
                          f"each proven unroutable at every width and origin tried")
     return frame, routing, slice_rows, attempts
 
 
-def lay_double(name, template, options, slices, schematic, supplies, solver, log, unequal):
-    """Two rows, the top one mirrored about the shared VDD rail. A net with devices in both rows
-    crosses the rail on Metal2 at one x, which the first row routed chooses and the second must
-    meet; where it cannot, that choice is forbidden and the first row routed again."""
-    row_of = {device: entry["row"] for entry in options["slice"] for device in entry["devices"]}
-    by_row = {row: [(slice_name, group) for (slice_name, group), entry in zip(slices, options["slice"])
-                    if entry["row"] == row] for row in ROWS}
-    nets = {row: set() for row in ROWS}
-    for device in schematic.devices:
-        nets[row_of[device.name]].update((device.drain, device.gate, device.source))
-    crossing = sorted((nets["bottom"] & nets["top"]) - set(supplies))
+def check_pin_rows(name, options, slices, schematic, supplies, row_of):
+    """The row of each port whose net has devices in both rows, from [pin_row]."""
+    if not row_of:
+        return {}
     pin_row = options.get("pin_row", {})
-    pins = {row: [] for row in ROWS}
+    nets = {row: set() for row in ROWS}
+    for slice_name, group in slices:
+        for device in group:
+            nets[row_of[slice_name]].update((device.drain, device.gate, device.source))
     for port in schematic.ports:
-        if port in supplies:
-            continue
-        holders = [row for row in ROWS if port in nets[row]]
-        if len(holders) > 1:
-            if pin_row.get(port) not in ROWS:
-                raise BuildError(f"{name}: port {port} has devices in both rows; [pin_row] must name "
-                                 f"the row of its pin, bottom or top")
-            holders = [pin_row[port]]
-        pins[holders[0]].append(port)
-    pitch = pitch_of(template, [d for group in by_row.values() for _, g in group for d in g], supplies,
-                     list(schematic.ports) + crossing)
-
-    def lay(row, fixed=None, forbidden=(), least_width=0):
-        ports = [p for p in schematic.ports if p in pins[row] or p in supplies]
-        return lay_row(name, template, by_row[row], ports, supplies, solver, pitch, log, unequal,
-                       exits=crossing, fixed=fixed, forbidden=forbidden, least_width=least_width, row=row)
-
-    # the row with more devices is routed first, with its crossings free
-    first, second = sorted(ROWS, key=lambda row: -sum(len(g) for _, g in by_row[row]))
-    forbidden = []
-    laid = {}
-    for _ in range(EXIT_TRIES):
-        laid[first] = lay(first, forbidden=forbidden)
-        chosen = laid[first][1].exits
-        try:
-            laid[second] = lay(second, fixed=chosen, least_width=laid[first][1].width)
-            break
-        except Unroutable:
-            forbidden.append(chosen)
-    else:
-        raise SolveError(f"{name}: the {second} row met none of the first {EXIT_TRIES} choices of crossings "
-                         f"that the {first} row made")
-
-    width = max(routing.width for _, routing, _, _ in laid.values())
-    drawings = {}
-    for row, (frame, routing, _, _) in laid.items():
-        row_pins = [p for p in schematic.ports if p in pins[row] or p in supplies]
-        drawings[row] = draw(frame, replace(routing, width=width), name, row_pins)
-    drawing = stack(drawings["bottom"], drawings["top"], name)
-
-    slice_rows, layout_rows, access = [], [], {}
-    for row in ROWS:
-        frame, routing, rows_of_slices, attempts = laid[row]
-        for entry in rows_of_slices:
-            slice_rows.append(dict(entry, row=row))
-        layout_rows.append({"row": row, "width": routing.width, "attempts": attempts,
-                            "pins": pins[row], "exits": dict(sorted(routing.exits.items())),
-                            "metal2": sum(len(nodes) for nodes in routing.metal2.values()),
-                            "vias": sum(len(v) for v in routing.vias.values())})
-        for port, points in routing.access.items():
-            access[port] = [(x, y if row == "bottom" else drawing.height - y) for x, y in points]
-    attempts = max(row["attempts"] for row in layout_rows)
-    return drawing, laid[first][1], slice_rows, attempts, dict(sorted(access.items())), layout_rows, pitch
+        if port not in supplies and port in nets["bottom"] and port in nets["top"] and pin_row.get(port) not in ROWS:
+            raise BuildError(f"{name}: port {port} has devices in both rows; [pin_row] must name "
+                             f"the row of its pin, bottom or top")
+    return pin_row
 
 
 def lay_slice(job):
@@ -286,24 +233,38 @@ def in_nm(template):
     return t, rule, track_grid, vias
 
 
-def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, unequal, runs):
+def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, unequal, runs, row_of=None,
+               pin_row=None):
     """Route each slice on its own, in parallel, set them side by side on whole sites and join them
-    on Metal2. The slices whose Metal2 or pins a join's proof needs are routed again, twice at most,
-    and each slice logs its stages in its own folder under runs."""
+    on Metal2. In a double-height cell (row_of names each slice's row) every net with devices in
+    both rows crosses the VDD rail on a crossing slice of its own, at the same x in both rows after
+    the longer row, and the join reaches the crossing's pads in each row. The slices whose Metal2 or
+    pins a join's proof needs are routed again, twice at most, and each slice logs its stages in its
+    own folder under runs."""
     if "join_limit" not in solver:
         raise BuildError(f"{name}: a cell of several slices needs join_limit in [solver]")
     t, rule, track_grid, vias = in_nm(template)
-    height, site = nm(template.row_height), nm(template.site_width)
-    tracks = slice_metal2_tracks(t, rule, [nm(y) for y in template.tracks_y], height, site, track_grid)
+    row_height, site = nm(template.row_height), nm(template.site_width)
+    track_y = [nm(y) for y in template.tracks_y]
+    tracks = slice_metal2_tracks(t, rule, track_y, row_height, site, track_grid)
+    row_of = row_of or {slice_name: "bottom" for slice_name, _ in slices}
+    double = set(row_of.values()) == set(ROWS)
+    height = 2 * row_height if double else row_height
     supply = set(supplies)
     nets = {slice_name: {n for d in group for n in (d.drain, d.gate, d.source)} - supply
             for slice_name, group in slices}
     count = Counter(n for held in nets.values() for n in held)
+    in_row = {row: set().union(*[nets[s] for s, _ in slices if row_of[s] == row]) for row in ROWS}
+    crossing = sorted(in_row["bottom"] & in_row["top"]) if double else []
     pins = [p for p in ports if p not in supply]
-    leaving = {slice_name: sorted(n for n in held if count[n] > 1 or n in pins) for slice_name, held in nets.items()}
-    joined = sorted(n for n, number in count.items() if number > 1)
+    home = {p: (pin_row or {}).get(p) or next(row for row in ROWS if p in in_row[row]) for p in pins}
+    leaving = {slice_name: sorted(n for n in held if count[n] > 1 or n in crossing or n in pins)
+               for slice_name, held in nets.items()}
+    joined = sorted(n for n, number in count.items() if number > 1 or n in crossing)
     # a pin that the join reaches loses a point to its Via1, so it keeps three
     least = {n: SLICE_ACCESS if n in pins and n in joined else 2 for n in count}
+    rails = [row * row_height for row in range(height // row_height + 1)]
+    spans = {"bottom": (0, row_height), "top": (row_height, 2 * row_height)}
 
     allowed = {slice_name: tracks for slice_name, _ in slices}
     laid, records, routed = {}, {}, Counter()
@@ -317,26 +278,53 @@ def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, uneq
                 routed[job[2]] += 1
                 records[job[2]] = records.get(job[2], []) + result[4]
 
-        offsets, drawings, pieces, offset = [], [], [], 0
+        # SLICES SIDE BY SIDE, the top row mirrored about the shared VDD rail
+        parts, pieces, offsets, ends = [], [], {}, {row: 0 for row in ROWS}
         for slice_name, _ in slices:
             frame, routing, _, _ = laid[slice_name]
-            slice_pins = [p for p in pins if p in nets[slice_name]] + list(supplies)
-            drawing = draw(frame, routing, name, slice_pins)
-            drawings.append(drawing)
-            offsets.append(offset)
-            pieces.append(piece_of(slice_name, frame, routing, drawing, offset, leaving[slice_name]))
-            offset += routing.width
-        width = offset
+            row = row_of[slice_name]
+            mirror = height if row == "top" else None
+            slice_pins = [p for p in pins if p in nets[slice_name] and home[p] == row]
+            drawing = draw(frame, routing, name, slice_pins + list(supplies))
+            offsets[slice_name] = ends[row]
+            parts.append((drawing, ends[row], mirror))
+            pieces.append(piece_of(slice_name, routing, drawing, ends[row], leaving[slice_name], slice_pins,
+                                   spans[row], mirror))
+            ends[row] += routing.width
+
+        # CROSSINGS after the longer row, the shorter padded with whole sites
+        start = max(ends.values())
+        frame = laid[slices[0][0]][0]
+        if double:
+            for row in ROWS:
+                if ends[row] < start:
+                    filler = Drawing(name, start - ends[row], row_height)
+                    band(filler, t, rule, site, start - ends[row], row_height, frame.rails(start - ends[row]))
+                    parts.append((filler, ends[row], height if row == "top" else None))
+        grid_y = grid_lines(site, row_height, t, rule, track_grid)[1]
+        landing = vias["Via1_XY"]["Metal1"].y2
+        for number, net in enumerate(crossing):
+            x = start + number * CROSSING_SITES * site
+            last = number == len(crossing) - 1
+            half, points = crossing_row(name, net, t, rule, site, row_height, track_y,
+                                        frame.rails(CROSSING_SITES * site), grid_y, landing, last)
+            parts += [(half, x, None), (half, x, height)]
+            both = {placed_point(point, x): ["Via1_XY"] for point in points}
+            both.update({placed_point(point, x, height): ["Via1_XY"] for point in points})
+            pieces.append(Piece(f"crossing {net}", x, CROSSING_SITES * site, {net}, [], [], {net: both},
+                                (spans["bottom"], spans["top"])))
+        width = start + len(crossing) * CROSSING_SITES * site
+
         for slice_name, _ in slices:
             log.records.extend(records.pop(slice_name, []))
         try:
             joining = join(name, pieces, joined, pins, width, height, t, rule, vias, track_grid,
-                           solver["access_cap"], solver["join_limit"], log)
+                           solver["access_cap"], solver["join_limit"], log, rails)
             break
         except JoinError as error:
             # a slice whose Metal2 the proof needed is routed without it, and the slices of a pin
             # whose free points it needed give that pin one more access point
-            again = {s for s in error.slices if allowed[s]}
+            again = {s for s in error.slices if s in allowed and allowed[s]}
             for pin in error.pins:
                 if least[pin] < solver["access_cap"]:
                     least[pin] += 1
@@ -348,25 +336,32 @@ def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, uneq
                     allowed[slice_name] = ()
                 del laid[slice_name]
 
-    frame = laid[slices[0][0]][0]
-    drawing = merge(name, drawings, offsets, width, height, joining, vias, pins, supplies, frame.rails(width))
+    # a double-height cell's outer VSS rails meet only in the block, so each takes a label
+    labels = [(supplies[0], row_height), (supplies[1], 0)] + ([(supplies[1], height)] if double else [])
+    drawing = merge(name, parts, width, height, joining, vias, pins, labels)
 
     metal2, in_cell_vias, slice_rows, rows = {}, {}, [], []
-    for (slice_name, _), offset in zip(slices, offsets):
+    for slice_name, _ in slices:
         frame, routing, row, attempts = laid[slice_name]
+        offset = offsets[slice_name]
         for net, places in routing.metal2.items():
             metal2.setdefault(net, set()).update(("slice", slice_name, x + offset, k) for x, k in places)
         for net, places in routing.vias.items():
             in_cell_vias.setdefault(net, set()).update(("slice", slice_name, x + offset, k) for x, k in places)
-        slice_rows.append(row)
-        rows.append({"name": slice_name, "offset": offset, "width": routing.width, "attempts": attempts,
-                     "leaving": leaving[slice_name], "metal2": sum(len(v) for v in routing.metal2.values()),
+        slice_rows.append(dict(row, row=row_of[slice_name]) if double else row)
+        rows.append({"name": slice_name, "row": row_of[slice_name], "offset": offset, "width": routing.width,
+                     "attempts": attempts, "leaving": leaving[slice_name],
+                     "metal2": sum(len(v) for v in routing.metal2.values()),
                      "vias": sum(len(v) for v in routing.vias.values()),
                      "routed": routed[slice_name], "metal2_allowed": bool(allowed[slice_name])})
+    for number, net in enumerate(crossing):
+        rows.append({"name": f"crossing {net}", "row": "both", "offset": start + number * CROSSING_SITES * site,
+                     "width": CROSSING_SITES * site, "attempts": 0, "leaving": [net], "metal2": 0, "vias": 0,
+                     "routed": 0, "metal2_allowed": False})
     for net, wires in joining.wires.items():
         metal2.setdefault(net, set()).update(("join", w.x1, w.y1, w.x2, w.y2) for w in wires)
-    for net, placed in joining.vias.items():
-        in_cell_vias.setdefault(net, set()).update(("join", point) for point, _ in placed)
+    for net, placed_vias in joining.vias.items():
+        in_cell_vias.setdefault(net, set()).update(("join", point) for point, _ in placed_vias)
     routing = SlicedRouting(width, metal2, in_cell_vias, dict(sorted(joining.free.items())), joining, rows)
     return drawing, routing, slice_rows, max(row["attempts"] for row in rows)
 
@@ -390,22 +385,23 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
 
     devices = netlist.fold(schematic.devices, template.n_max(), template.p_max())
     slices = slices_of(options, devices, f"{folder}/{name}.toml")
-    rows = {entry["row"] for entry in options["slice"] if "row" in entry}
+    row_of = {entry["name"]: entry["row"] for entry in options["slice"] if "row" in entry}
     sliced = None
-    if not rows and len(slices) > 1:
+    if row_of or len(slices) > 1:
+        pin_row = check_pin_rows(name, options, slices, schematic, supplies, row_of)
         crossing = [n for n, number in Counter(n for _, group in slices
                                               for n in {n for d in group for n in (d.drain, d.gate, d.source)})
                     .items() if number > 1]
         pitch = pitch_of(template, devices, supplies, list(schematic.ports) + crossing)
         drawing, sliced, slice_rows, attempts = lay_sliced(
             name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal,
-            Path(out) / "solve" / f"{name}.slices")
+            Path(out) / "solve" / f"{name}.slices", row_of or None, pin_row)
         routing = sliced
-        height, access, site = drawing.height, sliced.access, "CoreSite"
+        height, access = drawing.height, sliced.access
+        site = DOUBLE_SITE if row_of else "CoreSite"
         metal2 = sum(len(nodes) for nodes in sliced.metal2.values())
         vias = sum(len(v) for v in sliced.vias.values())
-        layout_rows = []
-    elif not rows:
+    else:
         pitch = pitch_of(template, devices, supplies, schematic.ports)
         frame, routing, slice_rows, attempts = lay_row(
             name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal)
@@ -413,24 +409,14 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         height, access, site = frame.height, routing.access, "CoreSite"
         metal2 = sum(len(nodes) for nodes in routing.metal2.values())
         vias = sum(len(v) for v in routing.vias.values())
-        layout_rows = []
-    else:
-        drawing, routing, slice_rows, attempts, access, layout_rows, pitch = lay_double(
-            name, template, options, slices, schematic, supplies, solver, log, unequal)
-        height, site = drawing.height, DOUBLE_SITE
-        metal2 = sum(row["metal2"] for row in layout_rows)
-        vias = sum(row["vias"] for row in layout_rows)
 
     # RAILS: the power grid drops a via stack with a Metal2 pad on every rail under a stripe
     t, rule, _, _ = in_nm(template)
     offenders = rail_offenders(drawing, nm(template.row_height), t, rule)
-    crossings = []
-    if offenders and not rows:
+    if offenders:
         box = offenders[0]
         raise BuildError(f"{name}: Metal2 ({um(box.x1)}, {um(box.y1)}) to ({um(box.x2)}, {um(box.y2)}) comes within "
                          f"Mn_b of the via stack's pad on a rail")
-    # a double-height cell still crosses its VDD rail on Metal2 (brief:generator:rail_crossing)
-    crossings = [(box.x1, box.y1, box.x2, box.y2) for box in offenders]
     sliced_rows = sliced.slices if sliced else []
 
     out = Path(out)
@@ -447,12 +433,12 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         area=f"{drawing.width * height / 1e6:.2f}",
         kit=kit, kit_width=f"{kit_w:g}", kit_area=f"{kit_w * kit_h:.2f}",
         slices=slice_rows, stages=log.records, access=access, attempts=attempts,
-        metal2=metal2, vias=vias, um=um, rows=layout_rows, sliced=sliced_rows,
+        metal2=metal2, vias=vias, um=um, sliced=sliced_rows,
         join=sliced.join if sliced else None,
         contacted=um(pitch.contacted), tight=um(pitch.tight))
     solved = json.dumps({"cell": name, "slices": slice_rows, "stages": [asdict(r) for r in log.records],
                          "width_um": drawing.width / 1000, "height_um": height / 1000,
-                         "rows": layout_rows, "sliced": sliced_rows, "rail_crossings": crossings,
+                         "sliced": sliced_rows,
                          "join": None if not sliced else {
                              "wires": sum(len(w) for w in sliced.join.wires.values()),
                              "vias": sum(len(v) for v in sliced.join.vias.values()),
@@ -460,9 +446,8 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
                              "bounded": sliced.join.bounded},
                          "width_nm": drawing.width,
                          "access": {pin: [list(point) for point in points] for pin, points in access.items()},
-                         # a double-height build hands back one row's routing, so its counts are the rows' totals
-                         "metal2_places": None if rows else {net: len(p) for net, p in sorted(routing.metal2.items())},
-                         "via_count": None if rows else {net: len(p) for net, p in sorted(routing.vias.items())}},
+                         "metal2_places": {net: len(places) for net, places in sorted(routing.metal2.items())},
+                         "via_count": {net: len(places) for net, places in sorted(routing.vias.items())}},
                         indent=1)
 
     # WRITE UNDER TEMPORARY NAMES

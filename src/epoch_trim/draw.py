@@ -29,6 +29,35 @@ class Drawing:
         return region.merged()
 
 
+def band(d, t, rule, site, width, height, rails, gap=None):
+    """The row's own shapes from x = 0 to width, VSS at y = 0: boundary, rails, ties and their
+    contacts, implants and well. gap (x1, x2) leaves the well tie open for a poly line under the
+    VDD rail, with no tie contact within Cnt_c of its ends."""
+    d.add("prBoundary", Box(0, 0, width, height))
+    for net, box in rails.items():
+        d.add("Metal1", box, net)
+    tie = t["tie_half"]
+    d.add("Activ", Box(0, -tie, width, tie))
+    if gap is None:
+        d.add("Activ", Box(0, height - tie, width, height + tie))
+    else:
+        for x1, x2 in ((0, gap[0]), (gap[1], width)):
+            if x2 > x1:
+                d.add("Activ", Box(x1, height - tie, x2, height + tie))
+    d.add("pSD", Box(-t["psd_overhang"], -t["tie_psd_half"], width + t["psd_overhang"], t["tie_psd_half"]))
+    d.add("pSD", Box(-t["psd_overhang"], t["psd_p_bottom"], width + t["psd_overhang"], t["psd_p_top"]))
+    d.add("NWell", Box(-t["nwell_overhang"], t["nwell_bottom"], width + t["nwell_overhang"], t["nwell_top"]))
+    size, enclosure = rule["Cnt_a"], rule["Cnt_c"]
+    cx = site // 2
+    while cx + size // 2 + enclosure <= width:
+        for y in (0, height):
+            contact = Box.around(cx, y, size // 2, size // 2)
+            if y == height and gap is not None and contact.x2 + enclosure > gap[0] and contact.x1 - enclosure < gap[1]:
+                continue
+            d.add("Cont", contact)
+        cx += site
+
+
 def draw(frame, routing, name, pins):
     f, t, rule = frame, frame.t, frame.rule
     width, height = routing.width, f.height
@@ -38,22 +67,8 @@ def draw(frame, routing, name, pins):
         return routing.origin + f.offset(column)
 
     # ROWS, TIES AND WELLS
-    d.add("prBoundary", Box(0, 0, width, height))
-    for net, box in f.rails(width).items():
-        d.add("Metal1", box, net)
-    tie = t["tie_half"]
-    d.add("Activ", Box(0, -tie, width, tie))
-    d.add("Activ", Box(0, height - tie, width, height + tie))
-    d.add("pSD", Box(-t["psd_overhang"], -t["tie_psd_half"], width + t["psd_overhang"], t["tie_psd_half"]))
-    d.add("pSD", Box(-t["psd_overhang"], t["psd_p_bottom"], width + t["psd_overhang"], t["psd_p_top"]))
-    d.add("NWell", Box(-t["nwell_overhang"], t["nwell_bottom"], width + t["nwell_overhang"], t["nwell_top"]))
-    size, enclosure = rule["Cnt_a"], rule["Cnt_c"]
-    half_site = f.site_width // 2
-    cx = half_site
-    while cx + size // 2 + enclosure <= width:
-        for y in (0, height):
-            d.add("Cont", Box.around(cx, y, size // 2, size // 2))
-        cx += f.site_width
+    band(d, t, rule, f.site_width, width, height, f.rails(width))
+    size = rule["Cnt_a"]
 
     # DIFFUSION
     for box in f.activ_boxes(x):
@@ -112,8 +127,6 @@ def draw(frame, routing, name, pins):
             d.add("Metal2", Box.around(gx, f.tracks[k], m2x, m2y), net)
             if (gx, k + 1) in nodes:
                 d.add("Metal2", Box(gx - m2x, f.tracks[k], gx + m2x, f.tracks[k + 1]), net)
-    for net, gx in routing.exits.items():
-        d.add("Metal2", Box(gx - m2x, f.tracks[-1], gx + m2x, height), net)
     for net, nodes in routing.vias.items():
         for (gx, k) in nodes:
             shapes = f.vias[IN_CELL_VIA]
@@ -141,36 +154,6 @@ def draw(frame, routing, name, pins):
                 first = next(region.each()).bbox().center()
                 lx, ly = first.x, first.y
             d.labels.append(("Metal1.text", port, lx, ly))
-    return d
-
-
-def stack(bottom, top, name):
-    """A double-height cell: the top row's drawing mirrored about the shared VDD rail, over the
-    bottom row's. Shapes that both rows draw there (rail, well tie, its contacts) are kept once."""
-    height = bottom.height + top.height
-    d = Drawing(name, max(bottom.width, top.width), height)
-    seen = set()
-
-    def mirror(b):
-        return Box(b.x1, height - b.y2, b.x2, height - b.y1)
-
-    for drawing, move in ((bottom, lambda b: b), (top, mirror)):
-        nets = {}
-        for (layer, net), boxes in drawing.nets.items():
-            for b in boxes:
-                nets.setdefault((layer, b), []).append(net)
-        for layer, boxes in drawing.shapes.items():
-            for b in boxes:
-                owners = nets.get((layer, b)) or [None]
-                moved = move(b)
-                if (layer, moved) in seen:
-                    continue
-                seen.add((layer, moved))
-                d.add(layer, moved, owners[0])
-        for layer, text, lx, ly in drawing.labels:
-            label = (layer, text, lx, ly if drawing is bottom else height - ly)
-            if label not in d.labels:
-                d.labels.append(label)
     return d
 
 

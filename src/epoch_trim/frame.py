@@ -35,7 +35,7 @@ class Gate:
 class Frame:
     """Device columns of a placed cell on the half-slot lattice, in nm."""
 
-    def __init__(self, template, placed, slots, ports, supplies, exits=()):
+    def __init__(self, template, placed, slots, ports, supplies):
         self.t = {key: nm(value) for key, value in template.values.items()}
         self.rule = {key: nm(value) for key, value in template.r.items()}
         self.height = nm(template.row_height)
@@ -48,7 +48,6 @@ class Frame:
         self.placed = placed
         self.slots = slots
         self.ports = list(ports)
-        self.exits = list(exits)            # nets that leave the row on Metal2 over the VDD rail
         self.power, self.ground = supplies
         self.supplies = {self.power, self.ground}
         self.pitch = self.t["column"]
@@ -97,8 +96,8 @@ class Frame:
                 raise FrameError(f"gate tied to {gate.net} at column {gate.column} is not drawn yet")
         self.routed = sorted(net for net, where in counts.items()
                              if net not in self.supplies
-                             and (len(where) > 1 or net in self.ports or net in self.exits))
-        for port in self.ports + self.exits:
+                             and (len(where) > 1 or net in self.ports))
+        for port in self.ports:
             if port not in counts and port not in self.supplies:
                 raise FrameError(f"net {port} touches no device in the row")
         for site in self.sites.values():

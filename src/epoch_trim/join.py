@@ -30,6 +30,8 @@ class Piece:
     metal2: list                # (net, Box) in cell coordinates, wires and via pads
     cuts: list                  # Box of each in-slice Via1 cut
     points: dict                # net -> {(x, y): [via names whose landing the slice holds clear]}
+    rows: tuple = ((0, 3780),)  # y ranges of the rows it stands in
+    pins: frozenset = frozenset()   # cell pins drawn in it, whose points count as the pin's
 
 
 @dataclass
@@ -44,21 +46,15 @@ class Join:
     stages: list = field(default_factory=list)
 
 
-def rail_band(height, t, rule):
-    """The y range that cell Metal2 may use: Mn_b clear of the Metal2 pad of the power grid's via
-    stack, which is as tall as the Metal1 rail it lands on."""
-    keep = t["rail_half"] + rule["Mn_b"]
-    return keep, height - keep
-
-
 def clear_of_rails(box, rails, t, rule):
     """Whether a Metal2 box keeps Mn_b from the via stack's pad on every rail centred at rails (y)."""
     keep = t["rail_half"] + rule["Mn_b"]
     return all(box.y2 <= y - keep or box.y1 >= y + keep for y in rails)
 
 
-def grid_lines(width, height, t, rule, track_grid):
-    """x of the vertical and y of the horizontal join lines inside the cell."""
+def grid_lines(width, height, t, rule, track_grid, rails=None):
+    """x of the vertical and y of the horizontal join lines inside the cell, whose rails lie at
+    rails (y; the bottom and top edge by default)."""
     x_offset, x_pitch, _, _ = track_grid["Metal2"]
     _, _, y_offset, y_pitch = track_grid["Metal2"]
     half = rule["Mn_a"] // 2
@@ -67,34 +63,40 @@ def grid_lines(width, height, t, rule, track_grid):
         if x - half >= t["edge_m2"]:
             xs.append(x)
         x += x_pitch
-    low, high = rail_band(height, t, rule)
     reach = max(half, t["m2_hy"])
+    rails = (0, height) if rails is None else rails
     ys, y = [], y_offset
     while y <= height:
-        if y - reach >= low and y + reach <= high:
+        if clear_of_rails(Box(0, y - reach, 0, y + reach), rails, t, rule):
             ys.append(y)
         y += y_pitch
     return xs, ys
 
 
 def passing(pieces, nets):
-    """{slice name: [nets that must run past it]}: a net passes every slice that lies strictly
-    between its outermost slices and does not hold it."""
-    order = [p.name for p in pieces]
-    result = {name: [] for name in order}
-    for net in nets:
-        holders = [i for i, p in enumerate(pieces) if net in p.nets]
-        for i in range(min(holders) + 1, max(holders)):
-            if net not in pieces[i].nets:
-                result[order[i]].append(net)
+    """{(slice name, row): [nets that must run past it in that row]}: a net passes every slice of a
+    row that lies strictly between its outermost slices there and does not hold it."""
+    result = {}
+    for row in sorted({row for p in pieces for row in p.rows}):
+        line = sorted((p for p in pieces if row in p.rows), key=lambda p: p.offset)
+        for p in line:
+            result[p.name, row] = []
+        for net in nets:
+            holders = [i for i, p in enumerate(line) if net in p.nets]
+            for i in range(min(holders, default=0) + 1, max(holders, default=0)):
+                if net not in line[i].nets:
+                    result[line[i].name, row].append(net)
     return result
 
 
-def open_lines(piece, ys, rule):
-    """Join lines that a Metal2 wire can follow across the whole slice."""
+def open_lines(piece, ys, rule, row=None):
+    """Join lines of a row that a Metal2 wire can follow across the whole slice."""
     half = rule["Mn_a"] // 2
+    low, high = row or piece.rows[0]
     lines = []
     for y in ys:
+        if not low <= y <= high:
+            continue
         wire = Box(piece.offset, y - half, piece.offset + piece.width, y + half)
         if all(box.distance(wire) >= rule["Mn_b"] for _, box in piece.metal2):
             lines.append(y)
@@ -104,14 +106,14 @@ def open_lines(piece, ys, rule):
 def check_counts(pieces, nets, pins, ys, rule):
     """Stop in seconds where a join cannot succeed: too many nets past a slice for the lines it
     leaves open, or a pin with fewer than two access points to keep free."""
-    for name, through in passing(pieces, nets).items():
+    for (name, row), through in passing(pieces, nets).items():
         piece = next(p for p in pieces if p.name == name)
-        lines = open_lines(piece, ys, rule)
+        lines = open_lines(piece, ys, rule, row)
         if len(through) > len(lines):
             raise JoinError(f"slice {name}: {len(through)} nets must pass it ({', '.join(sorted(through))}) and "
                             f"its Metal2 leaves {len(lines)} join lines open", slices=[name])
     for pin in pins:
-        points = sum(len(p.points.get(pin, {})) for p in pieces)
+        points = sum(len(p.points.get(pin, {})) for p in pieces if pin in p.pins)
         if points < 2:
             raise JoinError(f"pin {pin}: {points} access points in its slices, and the join must leave two free")
 
@@ -120,7 +122,7 @@ class Joiner:
     """CP-SAT model that joins routed slices on Metal2, on the block router's grid."""
 
     def __init__(self, cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, bounded=True,
-                 least=None, hints=None):
+                 least=None, hints=None, rails=None):
         self.cell = cell
         self.given = least or {}        # net -> least Metal2 of that net joined on its own
         self.hints = hints or {}        # ("node" | "edge" | "via", net, place) -> value from that join
@@ -131,7 +133,8 @@ class Joiner:
         self.t, self.rule, self.via = t, rule, vias
         self.cap = cap
         self.bounded = bounded
-        self.xs, self.ys = grid_lines(width, height, t, rule, track_grid)
+        self.rails = rails
+        self.xs, self.ys = grid_lines(width, height, t, rule, track_grid, rails)
         self.site = track_grid["Metal2"][1]
         self.line_pitch = track_grid["Metal2"][3]
 
@@ -349,50 +352,49 @@ class Joiner:
                 m.add(sum(lit for (o, _), lit in self.edge.items() if o == n) >= min(steps))
             self.least += max(len(held) + max(min(steps, default=0), 1), self.given.get(n, 0))
 
-            # a flow from the first slice reaches every node the net uses and every other slice,
-            # which gives the search the connectivity that the cuts alone would find late
+            # a unit of flow from the first slice to each other slice of the net, whose relaxation
+            # bounds the wires far better than one flow with a large capacity; pieces that reach
+            # no slice are left to the cuts
             root, others = held[0], held[1:]
-            nodes_used = [(v, lit) for (o, v), lit in self.node.items() if o == n]
-            big = len(nodes_used) + len(held)
-            balance = {("slice", name): [] for name in held}
-            balance.update({("node", v): [] for v, _ in nodes_used})
-            for a, b, (literal,) in links:
-                for tail, head in ((a, b), (b, a)):
-                    flow = m.new_int_var(0, big, "")
-                    m.add(flow <= big * literal)
-                    balance[tail].append(-flow)
-                    balance[head].append(flow)
-                    self.flows[n, tail, head] = (flow, literal)
-            for v, literal in nodes_used:
-                m.add(sum(balance[("node", v)]) == literal)
-            for name in others:
-                m.add(sum(balance[("slice", name)]) == 1)
-            m.add(-sum(balance[("slice", root)]) == sum(lit for _, lit in nodes_used) + len(others))
+            for target in others:
+                balance = {("slice", name): [] for name in held}
+                balance.update({node: [] for node in used if node[0] == "node"})
+                for a, b, (literal,) in links:
+                    for tail, head in ((a, b), (b, a)):
+                        flow = m.new_bool_var("")
+                        m.add_implication(flow, literal)
+                        balance[tail].append(-flow)
+                        balance[head].append(flow)
+                        self.flows[n, target, tail, head] = (flow, literal)
+                for node, terms in balance.items():
+                    supply = 1 if node == ("slice", target) else -1 if node == ("slice", root) else 0
+                    m.add(sum(terms) == supply)
 
     def tree_flows(self, value):
         """Flows that carry a solution's connectivity, along a tree from each net's first slice;
-        {flow variable index: amount}. A net in pieces gets what reaches its pieces from the root."""
+        {flow variable index: 0 or 1}. A slice that the tree does not reach gets no flow."""
         amounts = {}
         for n, (used, links, fixed) in self.graphs.items():
             present = {node for node, literal in used.items() if literal is True or value(literal)}
             arcs = {}
-            for (o, tail, head), (flow, literal) in self.flows.items():
-                if o == n and tail in present and head in present and value(literal):
-                    arcs.setdefault(tail, []).append((head, flow))
+            for a, b, (literal,) in links:
+                if a in present and b in present and value(literal):
+                    arcs.setdefault(a, []).append(b)
+                    arcs.setdefault(b, []).append(a)
             root = fixed[0]
-            parent, order, stack = {root: None}, [], [root]
+            parent, stack = {root: None}, [root]
             while stack:
                 node = stack.pop()
-                order.append(node)
-                for head, flow in arcs.get(node, []):
+                for head in arcs.get(node, []):
                     if head not in parent:
-                        parent[head] = (node, flow)
+                        parent[head] = node
                         stack.append(head)
-            demand = {node: 1 if node[0] == "node" or node in fixed[1:] else 0 for node in order}
-            for node in reversed(order[1:]):
-                tail, flow = parent[node]
-                amounts[flow.index] = demand[node]
-                demand[tail] += demand[node]
+            for target in fixed[1:]:
+                node = target
+                while node in parent and parent[node] is not None:
+                    tail = parent[node]
+                    amounts[self.flows[n, target[1], tail, node][0].index] = 1
+                    node = tail
         return amounts
 
     # FREE POINTS: an access point of a cell pin that the block router can still use
@@ -403,6 +405,8 @@ class Joiner:
         for pin in self.pins:
             points = []
             for piece in self.pieces:
+                if pin not in piece.pins:
+                    continue
                 for point, names in sorted(piece.points.get(pin, {}).items()):
                     name = next((v for v in PREFERRED_VIAS if v in names), None)
                     if name is None:
@@ -502,14 +506,15 @@ class Joiner:
         return Join(self.width, wires, vias, free, len(self.xs) * len(self.ys), len(self.edges_all), self.bounded)
 
 
-def alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, limit, bounded, log):
+def alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, limit, bounded, log, rails=None):
     """Each net's least Metal2 when it is joined on its own among the slices' fixed shapes, a lower
     bound of its share in the whole join, and that join as a hint. These solves need not be proven,
     because the solver's best bound is a lower bound either way; a net with no join alone leaves the
     proof to the whole model, which names its cause."""
     least, hints, spent, statuses = {}, {}, 0.0, set()
     for n in nets:
-        joiner = Joiner(cell, pieces, [n], [], width, height, t, rule, vias, track_grid, cap, bounded)
+        joiner = Joiner(cell, pieces, [n], [], width, height, t, rule, vias, track_grid, cap, bounded,
+                        rails=rails)
         joiner.build()
         joiner.model.clear_assumptions()
         set_objective(joiner.model, joiner.metal2_total, "min")
@@ -534,19 +539,20 @@ def alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, lim
     return least, hints
 
 
-def join(cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, limit, log):
+def join(cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, limit, log, rails=None):
     """Join the slices, first with each net kept near its slices and, where that has no legal
     join, again without the bound. Raises JoinError naming the slices when neither has one."""
-    xs, ys = grid_lines(width, height, t, rule, track_grid)
+    xs, ys = grid_lines(width, height, t, rule, track_grid, rails)
     if not ys:
         raise JoinError(f"{cell}: no join line fits between the rails")
     check_counts(pieces, nets, pins, ys, rule)
     core = []
     for bounded in (True, False):
         share = limit / 10 / max(len(nets), 1)
-        least, hints = alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, share, bounded, log)
+        least, hints = alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, share, bounded, log,
+                             rails)
         joiner = Joiner(cell, pieces, nets, pins, width, height, t, rule, vias, track_grid, cap, bounded, least,
-                        hints)
+                        hints, rails)
         joiner.build()
         result, core = joiner.solve(limit, log)
         if result is not None:

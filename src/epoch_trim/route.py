@@ -27,7 +27,6 @@ class Routing:
     gate_contacts: dict         # (column, track) -> net
     access: dict                # port -> [(x, y)]
     stages: list = field(default_factory=list)
-    exits: dict = field(default_factory=dict)   # net -> x of its Metal2 over the VDD rail
     access_vias: dict = field(default_factory=dict)   # port -> {(x, y): [via names whose landing holds]}
 
 
@@ -50,17 +49,11 @@ class Router:
     site grid's columns and the same tracks, joined to Metal1 by Via1.
     """
 
-    def __init__(self, frame, width, origin, access_cap, span=True, exits=None, forbidden=(), row="",
-                 metal2_tracks=None, min_access=2, spread=False, label=""):
+    def __init__(self, frame, width, origin, access_cap, span=True, metal2_tracks=None, min_access=2, label=""):
         self.f = frame
-        self.row = row
         self.label = label
         self.metal2_tracks = None if metal2_tracks is None else set(metal2_tracks)
         self.min_access = min_access
-        self.spread = spread
-        self.fixed_exits = dict(exits or {})      # net -> x, where another row has chosen it
-        self.forbidden = list(forbidden)            # {net: x} choices another row could not meet
-        self.exit = {}
         self.nearby = {}
         self.use_span = span
         self.width = width
@@ -89,7 +82,7 @@ class Router:
 
     @property
     def part(self):
-        where = f"{self.row} row " if self.row else f"{self.label} " if self.label else ""
+        where = f"{self.label} " if self.label else ""
         return f"{where}route w={self.width / 1000:.2f} x0={self.origin / 1000:.3f}{'' if self.use_span else ' unbounded'}"
 
     def box1(self, node):
@@ -134,9 +127,7 @@ class Router:
         for n in nets if self.use_span else ():
             columns = [s.column for s in f.sites.values() if s.net == n and s.contacted]
             columns += [g.column for g in f.gates.values() if g.net == n]
-            if n in self.fixed_exits:
-                columns += [c for c in self.columns if abs(self.x(c) - self.fixed_exits[n]) <= 2 * self.pitch]
-            margin = PORT_MARGIN if n in f.ports or n in f.exits else MARGIN
+            margin = PORT_MARGIN if n in f.ports else MARGIN
             low, high = min(columns) - margin, max(columns) + margin
             for v in nodes1:
                 if not low <= v[0] <= high:
@@ -155,23 +146,6 @@ class Router:
                 if v[1] not in self.metal2_tracks:
                     for n in nets:
                         m.add(x2[n, v] == 0)
-
-        # EXITS: a net that the other row needs leaves on Metal2 from the track nearest VDD
-        top = self.ntracks - 1
-        for n in f.exits:
-            if n not in nets:
-                raise SolveError(f"exit net {n} is not routed in this row")
-            allowed = [gx for gx in self.m2_columns
-                       if n not in self.fixed_exits or gx == self.fixed_exits[n]]
-            literals = {gx: m.new_bool_var(f"exit_{n}_{gx}") for gx in allowed}
-            m.add_exactly_one(literals.values())
-            for gx, literal in literals.items():
-                m.add_implication(literal, x2[n, (gx, top)])
-            self.exit[n] = literals
-        for choice in self.forbidden:
-            clause = [self.exit[n][gx].Not() for n, gx in choice.items() if gx in self.exit.get(n, {})]
-            if len(clause) == len(choice):
-                m.add_bool_or(clause)
 
         # SUPPLY SHAPES: rails, and straps whose length is a choice
         supply = [(box, None) for box in f.rails(self.width).values()]
@@ -235,8 +209,7 @@ class Router:
         self.decision = (list(x1.values()) + list(x2.values()) + list(self.vias.values())
                          + [b for _, b in self.bridge.values()] + [c for _, c in self.contact.values()]
                          + [lit for _, lits in self.site_contacts.values() for lit in lits.values()]
-                         + [lit for lits in self.variant.values() for lit in lits.values()]
-                         + [lit for lits in self.exit.values() for lit in lits.values()])
+                         + [lit for lits in self.variant.values() for lit in lits.values()])
         for variable in list(x1.values()) + list(x2.values()) + list(self.vias.values()):
             m.add_hint(variable, 0)
 
@@ -473,10 +446,6 @@ class Router:
                     column = [(gx, start + j) for j in range(height)]
                     if all(u in grid2 for u in column):
                         ways.append(self.both([x2[n, u] for u in column if u != (gx, k)]))
-                # an exit runs on past the top track into the other row
-                if gx in self.exit.get(n, {}):
-                    above = [x2[n, (gx, j)] for j in range(k + 1, self.ntracks)]
-                    ways.append(self.both([self.exit[n][gx]] + above))
                 if ways:
                     m.add_bool_or(ways).only_enforce_if(x2[n, (gx, k)])
                 else:
@@ -603,11 +572,6 @@ class Router:
                 for (cc, k), (_, literal) in self.contact.items():
                     if cc == c:
                         edges.append((("gate", c), ("1", (c, k)), (literal,)))
-            if n in self.exit:
-                used["exit", n] = True
-                fixed.append(("exit", n))
-                for gx, literal in self.exit[n].items():
-                    edges.append((("exit", n), ("2", (gx, self.ntracks - 1)), (literal,)))
             for (d, k), (owner, bridge) in self.bridge.items():
                 if owner != n:
                     continue
@@ -685,17 +649,6 @@ class Router:
             count = sum(p for _, p in points)
             least = self.min_access.get(port, 2) if isinstance(self.min_access, dict) else self.min_access
             m.add(count >= least)
-            # points in two columns at least, so that one join Via1 and its Metal2 leave two of them
-            if self.spread:
-                columns = {}
-                for (gx, _), point in points:
-                    columns.setdefault(gx, []).append(point)
-                used = []
-                for gx, group in sorted(columns.items()):
-                    column = m.new_bool_var("")
-                    m.add_bool_or(group).only_enforce_if(column)
-                    used.append(column)
-                m.add(sum(used) >= 2)
             capped = m.new_int_var(0, self.cap, f"acc_{port}")
             m.add(capped <= count)
             counts[port] = capped
@@ -774,12 +727,11 @@ class Router:
         gate_contacts = {c: net for c, (net, lit) in self.contact.items() if value(lit)}
         access = {port: [point for point, lit in points if value(lit)]
                   for port, points in self.access.items()}
-        exits = {n: next(gx for gx, lit in literals.items() if value(lit)) for n, literals in self.exit.items()}
         access_vias = {port: {point: [name for name, lit in self.access_ways[port][point].items() if value(lit)]
                               for point in points}
                        for port, points in access.items()}
         return Routing(self.width, self.origin, self.columns, variant, contacts, metal1, metal2, vias,
-                       bridges, gate_contacts, access, exits=exits, access_vias=access_vias)
+                       bridges, gate_contacts, access, access_vias=access_vias)
 
 
 def boundary(region, edges, used, value):
@@ -869,8 +821,8 @@ def cut_pieces(model, graphs, solver, dropped):
     return added
 
 
-def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS, exits=None, forbidden=(),
-          least_width=0, row="", metal2_tracks=None, min_access=2, spread=False, label=""):
+def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS, metal2_tracks=None, min_access=2,
+          label=""):
     """Route at the narrowest width and leftmost origin that a proof does not rule out.
 
     Returns None when every width and origin is proven unroutable.
@@ -878,7 +830,7 @@ def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS, exits
     t = frame.t
     device_span = frame.offset(frame.device_columns)
     first = t["first_column"]
-    minimum = max(first + device_span + t["act_half"] + t["edge_act"], least_width)
+    minimum = first + device_span + t["act_half"] + t["edge_act"]
     width = -(-minimum // frame.site_width) * frame.site_width
     for extra in range(extra_sites + 1):
         origin = first
@@ -886,7 +838,7 @@ def route(frame, cell, limit, log, access_cap, extra_sites, rounds=ROUNDS, exits
             # the span only narrows the search, so a width it rules out is proven without it
             for span in (True, False):
                 router = Router(frame, width + extra * frame.site_width, origin, access_cap, span,
-                                exits, forbidden, row, metal2_tracks, min_access, spread, label)
+                                metal2_tracks, min_access, label)
                 router.build()
                 if router.feasible(cell, limit, rounds, log):
                     return router.optimise(cell, limit, rounds, log)

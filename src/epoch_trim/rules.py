@@ -7,7 +7,7 @@ from pathlib import Path
 # copied into the project; they are read from PDK_ROOT at build time.
 USED = (
     "grid",
-    "Act_a", "Act_b", "Act_c",
+    "Act_a", "Act_b", "Act_c", "Act_d",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g2",
     "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr",

@@ -41,44 +41,59 @@ def slice_metal2_tracks(t, rule, tracks, height, site_width, track_grid):
     return tuple(k for k, y in enumerate(tracks) if y - t["m2_hy"] >= low and y + t["m2_hy"] <= high)
 
 
-def shifted(box, dx):
-    return Box(box.x1 + dx, box.y1, box.x2 + dx, box.y2)
+def placed(box, dx, mirror=None):
+    """A box moved right by dx and, for the top row of a double-height cell, mirrored about
+    y = mirror / 2 (mirror is the cell's height)."""
+    if mirror is None:
+        return Box(box.x1 + dx, box.y1, box.x2 + dx, box.y2)
+    return Box(box.x1 + dx, mirror - box.y2, box.x2 + dx, mirror - box.y1)
 
 
-def piece_of(name, frame, routing, drawing, offset, leaving):
-    """A routed slice as the join sees it, in cell coordinates."""
-    metal2 = [(net, shifted(box, offset)) for (layer, net), boxes in drawing.nets.items()
+def placed_point(point, dx, mirror=None):
+    x, y = point
+    return (x + dx, y if mirror is None else mirror - y)
+
+
+def piece_of(name, routing, drawing, offset, leaving, pins, row, mirror=None):
+    """A routed slice as the join sees it, in cell coordinates; row is its y range there."""
+    metal2 = [(net, placed(box, offset, mirror)) for (layer, net), boxes in drawing.nets.items()
               if layer == "Metal2" for box in boxes]
-    cuts = [shifted(box, offset) for box in drawing.shapes.get("Via1", [])]
+    cuts = [placed(box, offset, mirror) for box in drawing.shapes.get("Via1", [])]
     points = {}
     for port, found in routing.access_vias.items():
         if port in leaving:
-            points[port] = {(x + offset, y): names for (x, y), names in found.items() if names}
-    return Piece(name, offset, routing.width, set(leaving), metal2, cuts, points)
+            points[port] = {placed_point(point, offset, mirror): names for point, names in found.items() if names}
+    return Piece(name, offset, routing.width, set(leaving), metal2, cuts, points, (row,), frozenset(pins))
 
 
-def merge(name, drawings, offsets, width, height, join, vias, pins, supplies, rails):
-    """One drawing of the slices side by side and the join's Metal2 and Via1, with one label a pin."""
+def merge(name, parts, width, height, join, vias, pins, supplies):
+    """One drawing of the parts, each (drawing, x offset, mirror height or None), and the join's
+    Metal2 and Via1, with one label a pin and one for each supply (port, y). A shape drawn twice, such as the VDD rail of both rows,
+    is kept once."""
     d = Drawing(name, width, height)
-    for drawing, offset in zip(drawings, offsets):
+    seen = set()
+    for drawing, offset, mirror in parts:
         owner = {}
         for (layer, net), boxes in drawing.nets.items():
             for box in boxes:
                 owner.setdefault((layer, box), net)
         for layer, boxes in drawing.shapes.items():
             for box in boxes:
-                d.add(layer, shifted(box, offset), owner.get((layer, box)))
+                moved = placed(box, offset, mirror)
+                if (layer, moved) in seen:
+                    continue
+                seen.add((layer, moved))
+                d.add(layer, moved, owner.get((layer, box)))
     for net, wires in join.wires.items():
         for box in wires:
             d.add("Metal2", box, net)
-    for net, placed in join.vias.items():
-        for (x, y), via in placed:
+    for net, placed_vias in join.vias.items():
+        for (x, y), via in placed_vias:
             for layer in ("Metal1", "Via1", "Metal2"):
                 b = vias[via][layer]
                 d.add(layer, Box(x + b.x1, y + b.y1, x + b.x2, y + b.y2), None if layer == "Via1" else net)
-    for port in supplies:
-        rail = rails[port]
-        d.labels.append(("Metal1.text", port, width // 2, (rail.y1 + rail.y2) // 2))
+    for port, y in supplies:
+        d.labels.append(("Metal1.text", port, width // 2, y))
     for port in pins:
         points = join.free.get(port) or []
         if not points:

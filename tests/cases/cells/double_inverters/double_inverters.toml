@@ -1,4 +1,4 @@
-summary = "Two inverters in a double-height cell, one a row, so that their middle net crosses the VDD rail on Metal2."
+summary = "Two inverters in a double-height cell, one a row, so that their middle net crosses the VDD rail."
 nearest = "sg13g2_buf_1"
 supplies = ["VDD", "VSS"]
 
@@ -8,6 +8,7 @@ Y = "A"
 [solver]
 place_limit = 30.0
 route_limit = 120.0
+join_limit = 60.0
 access_cap = 4
 extra_sites = 3
 place_tries = 4
