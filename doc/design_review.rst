@@ -305,13 +305,13 @@ The double-height template and ep_pdly4_2h add a second row, crossings over the 
    * - 39
      - high
      - The platform's power grid joins the Metal1 rails to TopMetal1 stripes with a via stack. In an OpenROAD run with a stripe over the cell, pdngen put a Via1 and its Metal2 pad on the middle VDD rail across the cell's Metal2 crossing, with no complaint from placement. The crossing and the grid's Metal2 then short.
-     - Open. Either the rows cross the rail below Metal1 (GatPoly through a gap in the well tie), or the block flow keeps the grid's vias off the middle rail of a double-height cell.
-     - Listed in signoff/pending (brief:generator:rail_crossing); a block run with a stripe over the cell, then DRC and LVS, must cover the fix.
+     - The rows cross the rail on GatPoly through a gap in the well tie, in crossing slices of their own, and the build stops on any cell Metal2 within Mn_b of a rail's via-stack pad (y from 0.43 to 3.35 um in each row).
+     - tests/test_double.py::test_the_middle_net_crosses_the_vdd_rail_on_poly_only, tests/test_join.py::test_rail_band_just_inside_and_just_past and ::test_middle_rail_of_a_double_row; the trial of double_inverters and double_two_crossings through signoff's drc, lvs, lef and abutment (doc/generator.md); the block trial with a TopMetal1 stripe over the cell (doc/template.md).
    * - 40
      - high
      - Track 7 lies over the p Activ, so every VDD strap of a p device holds it in its column. The first row routed cannot see which columns the other row's straps hold, and forbidding only the exact set of crossings it chose lets the next try fail the same way.
-     - Open. Place both rows first and offer a crossing only the columns free in both, or route the rows in one model with shared crossing variables.
-     - Listed in signoff/pending (brief:generator:crossing_choice); a routing case where the first row's best crossing lands on a strap of the other row.
+     - Every slice of both rows is routed on its own and one join connects both rows. A crossing is a slice with no devices, so no strap of either row can stand on it, and no row chooses a crossing for the other.
+     - tests/test_double.py::test_both_rows_are_in_one_join; the double_two_crossings case, whose two crossings stand side by side (tests/test_cases.py::test_two_nets_cross_the_rail_side_by_side).
    * - 41
      - medium
      - With S0 and S1 swapped in the layout, the kit's LVS deck matches the netlists when top-level port names are ignored, because the swapped circuit has the same structure relabelled. After the swap S1, not S0, crosses the rows, so a build that names the crossing row of S0 stops before LVS runs.
@@ -336,7 +336,7 @@ The double-height template and ep_pdly4_2h add a second row, crossings over the 
 Review of the two-level routing plan
 ------------------------------------
 
-Cells of many devices are routed in two levels, each slice alone and then a join on Metal2, so one fresh reviewer read only the requirements and the plan, and routed ep_pdly4_2h's slices alone with the router of that time. The join did not exist then. Findings 45 (the crossing under the VDD rail) and 39 and 40 go with the double-height change. What each finding got in the built join:
+Cells of many devices are routed in two levels, each slice alone and then a join on Metal2, and the rows of a double-height cell meet under the VDD rail on GatPoly, so one fresh reviewer read only the requirements and the plan, routed ep_pdly4_2h's slices alone with the router of that time, and ran a drawn rail crossing through the kit's DRC decks. The join did not exist then. What each finding got in the built join and crossing:
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +347,11 @@ Cells of many devices are routed in two levels, each slice alone and then a join
      - failing case
      - fix
      - covered by
+   * - 45
+     - high
+     - A crossing in one empty slot passes 0.04 um from p Activ on each side (Gat_d 0.07), since every p device reaches y = 3.19 um; the kit's deck reported Gat.d, or Cnt.e and stray gates where the pad stood.
+     - A crossing takes two sites in both rows, its line under the middle site line. The well tie stops Gat_d from the line, tie contacts keep Cnt_c from the gap, and the piece of tie beyond the last crossing of a row is left out where it would be under Act_d.
+     - tests/test_crossing.py, each rule with a case just inside and just past it (the tie's gap against Gat_d, a tie contact against the gap's end, the last piece against Act_d); the double-height cases through the kit's DRC and LVS in a trial.
    * - 46
      - high
      - A slice that gives a net exactly two access points loses one to the join's Via1, and the Metal2 pad of a point 0.42 um above comes 0.13 um from it (Mn_b 0.21), so a pin held by one slice can keep a single free point.

@@ -70,7 +70,7 @@ This set-up was run end to end on 21 December 2026 at commit 2abe55e, with block
 
 A second run of the same block without PRE_FLOORPLAN_TCL lost u_dly and u_hold to remove_buffers in global placement, and the C-element was then fed straight from the flip-flops. LVS was not run on either block.
 
-Double-height cells stand on ep_DoubleSite, which lib/ep_sites.lef declares, so that file goes into ADDITIONAL_LEFS ahead of the cells' LEFs. No double-height cell is in the library yet (see Open items). Such a cell crosses its middle VDD rail on Metal2. The platform's power grid puts a Via1 and its Metal2 pad on the rails under every TopMetal1 stripe, and a stripe over the cell would short that crossing. This holds until the rows cross the rail on poly instead (brief:generator:rail_crossing in signoff/pending).
+Double-height cells stand on ep_DoubleSite, which lib/ep_sites.lef declares, so that file goes into ADDITIONAL_LEFS ahead of the cells' LEFs. No double-height cell is in the library yet (see Open items). The generator's double-height cells cross their middle VDD rail on GatPoly only and keep every Metal2 shape 0.43 um or more from each rail, because the platform's power grid puts a Via1 and its Metal2 pad on the rails under every TopMetal1 stripe.
 
 ## Open items
 

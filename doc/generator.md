@@ -88,10 +88,10 @@ klayout.db draws Activ, GatPoly, Cont, Metal1, Via1, Metal2, the ties, wells, im
 
 A cell whose slices each name a row (`row = "bottom"` or `row = "top"`) is drawn on ep_DoubleSite, 0.48 by 7.56 um, which lib/ep_sites.lef declares. The bottom row is the single-height template as it stands, VSS at y = 0 and VDD at 3.78. The top row is the same template mirrored about the VDD rail, so its p devices face the bottom row's across the rail and its VSS rail lies at 7.56. The two rows share one NWell, the VDD rail and its well tie, and the LEF gives VSS two ports, one for each outer rail.
 
-Each row is placed slice by slice and routed on its own, with the router and rules of a single-height cell. A net with devices in both rows leaves each row on Metal2, from a place on the track nearest VDD, and runs straight over the rail to the same place in the other row. In the row's model that place is a terminal of the net, and its Metal2 counts as running on out of the row, so it needs no run of three tracks of its own. The row with more devices is routed first and chooses the x of every such crossing. The other row is routed at that width or wider with the crossings held at those x. If it is proven unroutable at every width and origin tried, that choice of crossings is forbidden and the first row is routed again, three times at most. The cell takes the wider row's width, and the narrower row's rails, ties and wells are drawn to it.
+Every slice of both rows is routed on its own, as in a single-height cell of several slices. Each row's slices stand side by side from x = 0 in the order of the options file. A net with devices in both rows crosses the VDD rail on a crossing of its own, a slice two sites wide (0.96 um) at the same x in both rows, after the longer row; the shorter row is padded with whole sites of the template. A crossing has no Activ. Its GatPoly line stands on the middle site line and runs from a contact pad on each row's track nearest VDD (y = 3.04 and 4.52 um) through a gap in the well tie, so no cell Metal2 crosses a rail. One site is not enough, because every p device reaches y = 3.19 um and a line in a single empty slot passes 0.04 um from p Activ on each side (design review 45). The well tie stops Gat_d from the line, tie contacts keep Cnt_c from the gap's ends, and past the last crossing of a row the piece of tie beyond the line, which would be under Act_d, is left out. Metal1 from the pad down two tracks gives the join two access points in each row (y = 2.52 and 2.94 um, and their mirrors).
 
-A port whose net has devices in both rows names the row of its pin in `[pin_row]`. Its net crosses the rail like any other, and the pin's access points are counted in its own row.
+One join connects both rows. Its grid has the lines of both rows, each Mn_b clear of the via stacks on the three rails, so the rows meet only at the crossings, which the join takes as slices holding their net in both rows. A pin is drawn in the slices of its row; a port whose net has devices in both rows names that row in `[pin_row]`.
 
-Minimality is claimed per slice for placement and per row for routing, with the crossings as the first row chose them. A joint routing of both rows could find a narrower cell where the first row's choice suits the second row badly.
+Minimality is claimed per slice for placement and routing, and for the join with the slices and crossings as placed. The crossings stand after the longer row, so a narrower cell may exist with a crossing between slices, and a pin held by one slice does not yet stand beside its crossing or join it on Metal1 (brief:generator:metal1_join).
 
-The case tests/cases/cells/double_inverters, one inverter in each row, was built and run through `signoff run --only drc,abutment,lvs,lef,original` on a trial configuration that listed it with lib/ep_sites.lef and `library.abuts` naming sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dfrbpq_1. All five checks passed, with no DRC violation and 15 clean side-by-side junctions in rows of 7.56 um.
+The cases tests/cases/cells/double_inverters (one inverter in each row, one crossing) and double_two_crossings (two inverters below a NAND gate, two crossings side by side) were built at commit 8b57869 and run through `signoff run --only drc,lvs,lef,abutment` on a trial configuration that listed them with lib/ep_sites.lef and `library.abuts` naming sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dfrbpq_1. All four checks passed for both. That run is not part of CI.

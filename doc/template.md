@@ -52,5 +52,9 @@ Vertical Metal1 is drawn only on the columns. Two places of different nets in ne
 | devices | p devices on both sides of the middle VDD rail, n devices next to the VSS rails | |
 | VSS pin | two ports, one on each outer rail | |
 | placement | `initialize_floorplan -site CoreSite -additional_sites ep_DoubleSite` gives a double row on every second single row from the core's bottom, each starting at a VSS rail, so the cell is placed in both orientations without a row-parity option | trial recorded in the architecture |
+| crossing | two sites wide, no Activ, a GatPoly line of Gat_a on the middle site line from a pad on the track nearest VDD in each row | design review 45 |
+| well-tie gap | the tie stops Gat_a / 2 + Gat_d from the line's centre; a tie contact keeps Cnt_c from the gap's ends | Gat_d, Cnt_c |
+| tie beyond the last crossing | left out where it would be under Act_d (0.345 by 0.30 um is) | Act_d |
+| Metal2 | none within Mn_b of the Metal2 pad of the power grid's via stack on any rail, which is as tall as the rail: y from 0.43 to 3.35 um in each row | Mn_b, the platform's pdn.tcl |
 
-No double-height cell is built yet (see signoff/pending).
+No double-height cell is in the library yet. The cases double_inverters and double_two_crossings show the row (see doc/generator.md).
