@@ -68,17 +68,17 @@ Minimality is claimed per slice for placement and routing under the rules above,
 
 ### Growth
 
-The table is from one run of `python -m epoch_trim.growth --out /tmp/growth` at commit 02cdcd2, on two cores of this machine (taskset -c 6,7). It builds chains of stacked inverters, each inverter a slice, and adds up the deterministic time and solves of the slices' placement and routing and of the join (the bounds of each net alone and the three stages).
+The table is from one run of `python -m epoch_trim.growth --out /tmp/growth3` at commit 90a4b63, on two cores of this machine (taskset -c 4,5). It builds chains of stacked inverters, each inverter a slice, and adds up the deterministic time and solves of the slices' placement and routing and of the join (the bounds of each net alone and the three stages).
 
 | slices | width (um) | slices: deterministic time | slices: solves | join: deterministic time | join: solves | wall time (s) |
 |---|---|---|---|---|---|---|
-| 2 | 2.88 | 0.05 | 33 | 0.01 | 4 | 2 |
-| 4 | 5.76 | 0.09 | 63 | 0.32 | 6 | 4 |
-| 8 | 11.52 | 0.17 | 123 | 1.32 | 10 | 9 |
-| 16 | 23.04 | 0.33 | 246 | 2.48 | 18 | 17 |
-| 24 | 34.56 | 0.49 | 366 | 3.09 | 26 | 26 |
+| 2 | 2.88 | 0.05 | 33 | 0.00 | 4 | 1 |
+| 4 | 5.76 | 0.09 | 63 | 0.12 | 6 | 2 |
+| 8 | 11.52 | 0.17 | 123 | 0.45 | 10 | 4 |
+| 16 | 23.04 | 0.33 | 246 | 1.32 | 18 | 10 |
+| 24 | 34.56 | 0.49 | 366 | 2.28 | 26 | 15 |
 
-From 8 to 24 slices the join's time grows by a factor of 2.3 for three times the slices, and the wall time by 2.9. From 2 to 8 slices it grows faster, from 0.01 to 1.32 units. Before each net's own least Metal2 was added as a bound and hint, the join of 8 slices took 35 units and that of 16 slices 14 units with the bound alone (runs of the earlier working tree on this machine, not kept).
+The slices' work grows with their number. The join's does not meet that aim: from 8 to 24 slices it grows by a factor of 5.1 for three times the slices, and the build's wall time by 3.8, so it stands in signoff/pending (brief:generator:join_growth). Earlier forms of the join grew faster. With one flow of large capacity a net and no bound, the join of 8 slices took 35 units; with each net's own least Metal2 as bound and hint it took 1.32 units at 8 slices and 3.09 at 24, at commit 02cdcd2 (same command, taskset -c 6,7).
 
 ## Drawing and views
 
