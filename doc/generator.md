@@ -56,9 +56,9 @@ A slice differs from a cell in two ways:
 - its Metal2 stays on the tracks whose Via1 pads keep Mn_b from wires on the outermost join lines (y = 1.34 to 2.36 um), so that the lines y = 0.84 and 2.94 um pass every slice,
 - a pin that the join also reaches keeps at least three access points, since the join's Via1 takes one and its pad blocks the point 0.42 um above or below; every other net that leaves the slice keeps two.
 
-The join is a third CP-SAT model. Its grid is the block router's (x on the 0.48 um site lines, y on the 0.42 um lines from 0.84 to 2.94 um), and a net takes grid nodes, wires between neighbouring nodes in both directions, and Via1 at the slices' access points, each with the landing that the slice's routing held clear. The slices' own Metal2 and Via1 are fixed shapes. Other nets keep Mn_b, and two shapes of one net that come closer than Mn_b without touching must be bridged by a wire that touches both, so no notch is left. Cuts keep V1_b and landings M1_b. One wire between two pads 0.42 um apart is under Mn_d, so a net takes a horizontal wire or two wires. Each net is kept connected by a flow from its first slice and, where a solution still falls apart, by the router's connectivity cuts. A pin's access point is free where no join shape comes within Mn_b of its pad and no join Via1 within V1_b of its cut or M1_b of its landing, and every pin keeps two free points. The stages are a legal join, the least Metal2 (wires and Via1), then the most free points, capped at access_cap a pin.
+The join is a third CP-SAT model. Its grid is the block router's (x on the 0.48 um site lines, y on the 0.42 um lines from 0.84 to 2.94 um), and a net takes grid nodes, wires between neighbouring nodes in both directions, and Via1 at the slices' access points, each with the landing that the slice's routing held clear. The slices' own Metal2 and Via1 are fixed shapes. Other nets keep Mn_b, and two shapes of one net that come closer than Mn_b without touching must be bridged by a wire that touches both, so no notch is left. Cuts keep V1_b and landings M1_b. One wire between two pads 0.42 um apart is under Mn_d, so a net takes a horizontal wire or two wires. Each net is kept connected by one unit of flow from its first slice to each other slice that holds it, which may pass through a slice's own Metal1 between two of its points, and a piece that reaches no slice is cut away by the router's connectivity cuts. A pin's access point is free where no join shape comes within Mn_b of its pad and no join Via1 within V1_b of its cut or M1_b of its landing, and every pin keeps two free points. The stages are a legal join, the least Metal2 (wires and Via1), then the most free points, capped at access_cap a pin.
 
-Before the joint proof each net is joined alone among the slices' shapes, and the sum of those optima is added as a lower bound of the least Metal2. Without it the eight-slice chain ran its whole limit of 60 units in the least-Metal2 stage; with it the stage took 2.7 units. The join's solves use linearization level 2, because the default level left the flow's relaxation out and the same stage did not prove.
+Before the joint proof each net is joined alone among the slices' shapes, and the sum of the solvers' best bounds is added as a lower bound of the least Metal2, with those joins as the hint. The join's solves use linearization level 2, so that the flows' relaxation is kept. With a single flow of large capacity a net, the eight-slice chain's least Metal2 ran out of its limit of 60 units at the default level and took 2.7 units with level 2 and the bound, and one net of double_two_crossings, joined alone through its crossing, was still unproven after 30 units (runs of earlier working trees, not kept). With unit flows these take 0.13 and 0.08 units.
 
 Two checks run before the proof and stop in seconds: the nets that must pass a slice (those whose outermost slices lie on both sides of it and which it does not hold) against the join lines that its Metal2 leaves open, and each pin's access points against two. The slices' Metal2 and each pin's two free points stand behind assumption literals, so a join proven infeasible names the slices and pins that its proof needed. A named slice is routed again with no Metal2, and the slices of a named pin are routed again with one more access point for it; the join is tried at most three times. The join is first solved with each net kept within one site of its outermost slices, and where that has no legal join, again without the bound.
 
