@@ -3,11 +3,16 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from .geometry import Box
-from .route import ROUNDS, cut_pieces
+from .route import ROUNDS, solve_round
 from .solve import SolveError, StageRecord, progress, set_objective, single_solver
 
 PREFERRED_VIAS = ("Via1_XY", "Via1_YY")     # an XY landing keeps M1_b from one 0.42 um above it
 SPAN_MARGIN = 1                             # sites a net's join may run past its outermost slices
+
+
+def whole_relaxation(parameters):
+    # the flows' linear relaxation guides the search only when it is kept whole
+    parameters.linearization_level = 2
 
 
 class JoinError(SolveError):
@@ -444,23 +449,12 @@ class Joiner:
         set_objective(m, objective, sense)
         spent = 0.0
         for count in range(1, ROUNDS + 1):
-            solver = single_solver(max(float(limit) - spent, 1e-6))
-            # the flow's linear relaxation guides the search only when it is kept whole; with the
-            # default level a chain of eight slices missed its least Metal2 in 60 units
-            solver.parameters.linearization_level = 2
-            status = solver.solve(m)
-            spent += solver.response_proto.deterministic_time
+            # a legal join says nothing of the least Metal2, so the nets' own joins stay the hint
+            solver, status, spent, added = solve_round(m, self.graphs, self.decision, limit, spent, whole_relaxation,
+                                                       rehint=objective is not None)
             name = solver.status_name(status)
-            if status == cp_model.OPTIMAL:
-                dropped = set()
-                added = cut_pieces(m, self.graphs, solver, dropped)
-                # a legal join says nothing of the least Metal2, so the nets' own joins stay the hint
-                if added or objective is not None:
-                    m.clear_hints()
-                    for variable in self.decision:
-                        m.add_hint(variable, 0 if variable.index in dropped else solver.value(variable))
-                if added:
-                    continue
+            if added:
+                continue
             value = solver.objective_value if (objective is not None and status == cp_model.OPTIMAL) else 0.0
             record = StageRecord(self.cell, self.part, stage, name, value, spent, float(limit), count)
             log.add(record)
@@ -519,7 +513,7 @@ def alone(cell, pieces, nets, width, height, t, rule, vias, track_grid, cap, lim
         joiner.model.clear_assumptions()
         set_objective(joiner.model, joiner.metal2_total, "min")
         solver = single_solver(limit)
-        solver.parameters.linearization_level = 2
+        whole_relaxation(solver.parameters)
         status = solver.solve(joiner.model)
         spent += solver.response_proto.deterministic_time
         statuses.add(solver.status_name(status))

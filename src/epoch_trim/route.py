@@ -583,9 +583,6 @@ class Router:
                     edges.append((("bridge", (d, k)), ("1", (d, k)), (self.contact[d, k][1],)))
             self.graphs[n] = (used, edges, fixed)
 
-    def connectivity_cuts(self, solver, dropped):
-        return cut_pieces(self.model, self.graphs, solver, dropped)
-
     # PIN ACCESS on the block router's grid
     def pin_access(self, nodes1, boxes1, x1, nodes2, boxes2, x2):
         f, t, rule, m, nets = self.f, self.f.t, self.f.rule, self.model, self.nets
@@ -665,22 +662,11 @@ class Router:
         set_objective(m, objective, sense)
         spent = 0.0
         for count in range(1, rounds + 1):
-            solver = single_solver(max(float(limit) - spent, 1e-6))
-            # probing costs more wall time each round than it saves over many short rounds
-            solver.parameters.cp_model_probing_level = 0
-            status = solver.solve(m)
-            spent += solver.response_proto.deterministic_time
+            solver, status, spent, added = solve_round(m, self.graphs, self.decision, limit, spent, no_probing)
             name = solver.status_name(status)
             value = solver.objective_value if (objective is not None and status == cp_model.OPTIMAL) else 0.0
-            if status == cp_model.OPTIMAL:
-                dropped = set()
-                added = self.connectivity_cuts(solver, dropped)
-                # start the next round from this solution without its floating pieces
-                m.clear_hints()
-                for variable in self.decision:
-                    m.add_hint(variable, 0 if variable.index in dropped else solver.value(variable))
-                if added:
-                    continue
+            if added:
+                continue
             record = StageRecord(cell, self.part, stage, name, value, spent, float(limit), count)
             log.add(record)
             progress(record)
@@ -732,6 +718,30 @@ class Router:
                        for port, points in access.items()}
         return Routing(self.width, self.origin, self.columns, variant, contacts, metal1, metal2, vias,
                        bridges, gate_contacts, access, access_vias=access_vias)
+
+
+def no_probing(parameters):
+    # probing costs more wall time each round than it saves over many short rounds
+    parameters.cp_model_probing_level = 0
+
+
+def solve_round(model, graphs, decision, limit, spent, tune, rehint=True):
+    """One solve of a stage within what is left of its limit, and connectivity cuts on a solution
+    with a net in pieces; returns the solver, its status, the time spent so far and the cuts added.
+    With rehint, or after cuts, the next solve starts from this solution less its floating pieces."""
+    solver = single_solver(max(float(limit) - spent, 1e-6))
+    tune(solver.parameters)
+    status = solver.solve(model)
+    spent += solver.response_proto.deterministic_time
+    added = 0
+    if status == cp_model.OPTIMAL:
+        dropped = set()
+        added = cut_pieces(model, graphs, solver, dropped)
+        if rehint or added:
+            model.clear_hints()
+            for variable in decision:
+                model.add_hint(variable, 0 if variable.index in dropped else solver.value(variable))
+    return solver, status, spent, added
 
 
 def boundary(region, edges, used, value):

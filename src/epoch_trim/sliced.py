@@ -1,7 +1,7 @@
 import os
 from dataclasses import dataclass, field
 
-from .draw import Drawing
+from .draw import Drawing, polygon_boxes
 from .geometry import Box
 from .join import Piece, clear_of_rails, grid_lines
 
@@ -92,6 +92,11 @@ def merge(name, parts, width, height, join, vias, pins, supplies):
             for layer in ("Metal1", "Via1", "Metal2"):
                 b = vias[via][layer]
                 d.add(layer, Box(x + b.x1, y + b.y1, x + b.x2, y + b.y2), None if layer == "Via1" else net)
+    # crossings and padding draw rails too, and the supply pins run the whole width
+    for port in sorted({port for port, _ in supplies}):
+        for polygon in d.region("Metal1", port).each():
+            for box in polygon_boxes(polygon):
+                d.add("Metal1.pin", box, port)
     for port, y in supplies:
         d.labels.append(("Metal1.text", port, width // 2, y))
     for port in pins:

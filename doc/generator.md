@@ -62,7 +62,7 @@ Before the joint proof each net is joined alone among the slices' shapes, and th
 
 Two checks run before the proof and stop in seconds: the nets that must pass a slice (those whose outermost slices lie on both sides of it and which it does not hold) against the join lines that its Metal2 leaves open, and each pin's access points against two. The slices' Metal2 and each pin's two free points stand behind assumption literals, so a join proven infeasible names the slices and pins that its proof needed. A named slice is routed again with no Metal2, and the slices of a named pin are routed again with one more access point for it; the join is tried at most three times. The join is first solved with each net kept within one site of its outermost slices, and where that has no legal join, again without the bound.
 
-The rails carry the power grid's via stacks under every TopMetal1 stripe, whose Metal2 pad is as tall as the rail. The build stops if any cell Metal2 comes within Mn_b of such a pad, that is below y = 0.43 um or above 3.35 um in a row. A double-height cell still crosses its VDD rail on Metal2, and its report lists those boxes instead (brief:generator:rail_crossing).
+The rails carry the power grid's via stacks under every TopMetal1 stripe, whose Metal2 pad is taken as tall as the rail. The build stops if any cell Metal2 comes within Mn_b of such a pad, that is below y = 0.43 um or above 3.35 um in a row, in single- and double-height cells alike.
 
 Minimality is claimed per slice for placement and routing under the rules above, and for the join with the slices as placed (and, where the bounded join succeeded, with each net within one site of its slices). The cell's width is the sum of the slices', so a narrower cell could exist where slices share diffusion or where a net joins on Metal1 at a facing edge, which is not built.
 
