@@ -233,7 +233,7 @@ class Joiner:
         for key in keys:
             box = shapes[key][0]
             buckets.setdefault((box.x1 // reach, box.y1 // reach), []).append(key)
-        for i, key in enumerate(keys):
+        for key in keys:
             box, literals = shapes[key]
             bx, by = box.x1 // reach, box.y1 // reach
             near = [other for dx in (-1, 0, 1) for dy in (-1, 0, 1)
