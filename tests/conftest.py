@@ -24,23 +24,32 @@ class Built:
     vias: dict                  # net -> Via1
 
 
-def inputs(name):
-    """The files that make's rule for a cell's GDS reads."""
+def made_sources():
+    """The generator's files that make's rules for cells and cases read."""
     sources = [p for p in (SOURCE / "epoch_trim").glob("*.py") if p.name not in LEFT_OUT]
-    sources += list((ROOT / "templates").glob("cell.*.j2")) + [ROOT / "block" / "flow" / "make_tracks.tcl"]
-    return [ROOT / "cells" / name / f"{name}.cdl", ROOT / "cells" / name / f"{name}.toml", *sources]
+    return sources + list((ROOT / "templates").glob("cell.*.j2")) + [ROOT / "block" / "flow" / "make_tracks.tcl"]
+
+
+def inputs(name):
+    return [ROOT / "cells" / name / f"{name}.cdl", ROOT / "cells" / name / f"{name}.toml", *made_sources()]
+
+
+def fresh(path, inputs, target):
+    """Stop a test that would read a file make has not built, or built before one of its inputs
+    changed."""
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; the tests read what make builds (make {target})")
+    newer = [p for p in inputs if p.stat().st_mtime > path.stat().st_mtime]
+    if newer:
+        pytest.fail(f"{path} is older than {newer[0]}; run make {target}")
 
 
 def read_made(name):
     from epoch_trim.solve import Log, StageRecord
 
     gds, record = MADE / "gds" / f"{name}.gds", MADE / "solve" / f"{name}.json"
-    for path in (gds, record):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing; the tests read the cells that make builds (make cells)")
-    newer = [p for p in inputs(name) if p.stat().st_mtime > gds.stat().st_mtime]
-    if newer:
-        pytest.fail(f"{gds} is older than {newer[0]}; run make cells")
+    fresh(record, [], "cells")
+    fresh(gds, inputs(name), "cells")
     solved = json.loads(record.read_text())
     if solved.get("cell") != name or solved.get("metal2_places") is None:
         pytest.fail(f"{record} is not the record of single-height cell {name}")
@@ -53,3 +62,13 @@ def read_made(name):
 def clean_build():
     """Every cell as make built it from the tree as it is, with each solver log."""
     return MADE, {name: read_made(name) for name in CELLS}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    """The template, and the rules, values, track grid and vias in nm."""
+    from epoch_trim.build import in_nm
+    from epoch_trim.template import Template
+
+    template = Template.load()
+    return (template, *in_nm(template))

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import fresh, made_sources
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
 NAMES = ("maj3_mirror", "aoi_mux2", "long_channel_pair", "stack2_inverter", "three_gate_stack", "tgate_mux2",
@@ -22,19 +24,9 @@ def inputs_of(name):
     return [folder / f"{name}.cdl", folder / f"{name}.toml", *made_sources()]
 
 
-def made_sources():
-    left_out = {"characterise.py", "logic.py", "liberty.py", "datasheet.py", "readme.py"}
-    sources = [p for p in (ROOT / "src" / "epoch_trim").glob("*.py") if p.name not in left_out]
-    return sources + list((ROOT / "templates").glob("cell.*.j2")) + [ROOT / "block" / "flow" / "make_tracks.tcl"]
-
-
 def read_report(name):
     path = REPORTS / f"{name}.json"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; make builds the cases (make cases)")
-    newer = [p for p in inputs_of(name) if p.stat().st_mtime > path.stat().st_mtime]
-    if newer:
-        pytest.fail(f"{path} is older than {newer[0]}; run make cases")
+    fresh(path, inputs_of(name), "cases")
     report = json.loads(path.read_text())
     if report.get("case") != name or "built" not in report:
         pytest.fail(f"{path} is not a case report of {name}")

@@ -1,21 +1,11 @@
 import pytest
 
-from epoch_trim.build import in_nm
 from epoch_trim.crossing import SITES, crossing_row, tie_gap
 from epoch_trim.draw import Drawing, band
 from epoch_trim.geometry import Box
-from epoch_trim.template import Template
 
 HEIGHT = 3780
 SITE = 480
-
-
-@pytest.fixture(scope="module")
-def kit():
-    template = Template.load()
-    t, rule, track_grid, vias = in_nm(template)
-    tracks = [round(y * 1000) for y in template.tracks_y]
-    return t, rule, tracks, vias
 
 
 def rails(t, width):
@@ -24,7 +14,8 @@ def rails(t, width):
 
 
 def half_crossing(kit, last=False):
-    t, rule, tracks, vias = kit
+    template, t, rule, _, vias = kit
+    tracks = [round(y * 1000) for y in template.tracks_y]
     width = SITES * SITE
     return crossing_row("case", "mid", t, rule, SITE, HEIGHT, tracks, rails(t, width),
                         [840, 1260, 1680, 2100, 2520, 2940], vias["Via1_XY"]["Metal1"].y2, last)
@@ -37,7 +28,7 @@ def well_tie(drawing):
 # GAT_D FROM THE LINE
 
 def test_well_tie_keeps_gat_d_from_the_line(kit):
-    _, rule, _, _ = kit
+    _, _, rule, _, _ = kit
     drawing, _ = half_crossing(kit)
     line = next(box for box in drawing.shapes["GatPoly"] if box.y2 == HEIGHT)
     gaps = [line.distance(piece) for piece in well_tie(drawing)]
@@ -45,14 +36,14 @@ def test_well_tie_keeps_gat_d_from_the_line(kit):
 
 
 def test_tie_gap_moves_with_gat_d(kit):
-    t, rule, _, _ = kit
+    _, t, rule, _, _ = kit
     for grow in (0, 5):
         low, high = tie_gap(480, t, dict(rule, Gat_d=rule["Gat_d"] + grow), 960, last=False)
         assert 480 - low == high - 480 == rule["Gat_a"] // 2 + rule["Gat_d"] + grow
 
 
 def test_line_keeps_gat_d_from_a_neighbour_s_activ(kit):
-    t, rule, _, _ = kit
+    _, t, rule, _, _ = kit
     line = SITES * SITE // 2
     # a neighbouring slice's Activ keeps edge_act from its side, on either side of the crossing
     nearest = SITES * SITE + t["edge_act"]
@@ -62,7 +53,7 @@ def test_line_keeps_gat_d_from_a_neighbour_s_activ(kit):
 # TIE CONTACTS
 
 def test_no_tie_contact_near_the_gap(kit):
-    _, rule, _, _ = kit
+    _, _, rule, _, _ = kit
     drawing, _ = half_crossing(kit)
     tie = well_tie(drawing)
     poly = drawing.shapes["GatPoly"]
@@ -75,7 +66,7 @@ def test_no_tie_contact_near_the_gap(kit):
 
 @pytest.mark.parametrize("offset, kept", [(0, True), (5, False)])
 def test_contact_just_clear_of_the_gap_and_just_inside_it(kit, offset, kept):
-    t, rule, _, _ = kit
+    _, t, rule, _, _ = kit
     width = 960
     size, enclosure = rule["Cnt_a"], rule["Cnt_c"]
     contact_right = SITE // 2 + size // 2
@@ -90,7 +81,7 @@ def test_contact_just_clear_of_the_gap_and_just_inside_it(kit, offset, kept):
 
 @pytest.mark.parametrize("short, opened", [(0, False), (5, True)])
 def test_last_piece_just_at_and_just_under_act_d(kit, short, opened):
-    t, rule, _, _ = kit
+    _, t, rule, _, _ = kit
     reach = rule["Gat_a"] // 2 + rule["Gat_d"]
     length = -(-int(rule["Act_d"] * 1000) // (2 * t["tie_half"]))
     width = 480 + reach + length - short
@@ -99,7 +90,7 @@ def test_last_piece_just_at_and_just_under_act_d(kit, short, opened):
 
 
 def test_every_tie_piece_of_a_last_crossing_meets_act_d(kit):
-    t, rule, _, _ = kit
+    _, t, rule, _, _ = kit
     drawing, _ = half_crossing(kit, last=True)
     pieces = well_tie(drawing)
     assert len(pieces) == 1

@@ -1,22 +1,13 @@
 import pytest
 
-from epoch_trim.build import in_nm
 from epoch_trim.geometry import Box
 from epoch_trim.join import (JoinError, Joiner, Piece, check_counts, clear_of_rails, grid_lines, join,
                              open_lines, passing)
 from epoch_trim.sliced import slice_metal2_tracks, workers
 from epoch_trim.solve import Log, SolveError
-from epoch_trim.template import Template
 
 HEIGHT = 3780
 SITE = 480
-
-
-@pytest.fixture(scope="module")
-def kit():
-    template = Template.load()
-    t, rule, track_grid, vias = in_nm(template)
-    return template, t, rule, track_grid, vias
 
 
 def piece(name, offset, width, points, metal2=(), cuts=()):
