@@ -194,15 +194,20 @@ def lay_row(name, template, slices, ports, supplies, solver, pitch, log, unequal
     return frame, routing, slice_rows, attempts
 
 
-def check_pin_rows(name, options, slices, schematic, supplies, row_of):
+def slice_nets(slices, supplies):
+    """{slice name: the signal nets its devices touch}."""
+    return {slice_name: {n for d in group for n in (d.drain, d.gate, d.source)} - set(supplies)
+            for slice_name, group in slices}
+
+
+def check_pin_rows(name, options, nets_of, schematic, supplies, row_of):
     """The row of each port whose net has devices in both rows, from [pin_row]."""
     if not row_of:
         return {}
     pin_row = options.get("pin_row", {})
     nets = {row: set() for row in ROWS}
-    for slice_name, group in slices:
-        for device in group:
-            nets[row_of[slice_name]].update((device.drain, device.gate, device.source))
+    for slice_name, held in nets_of.items():
+        nets[row_of[slice_name]].update(held)
     for port in schematic.ports:
         if port not in supplies and port in nets["bottom"] and port in nets["top"] and pin_row.get(port) not in ROWS:
             raise BuildError(f"{name}: port {port} has devices in both rows; [pin_row] must name "
@@ -251,8 +256,7 @@ def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, uneq
     double = set(row_of.values()) == set(ROWS)
     height = 2 * row_height if double else row_height
     supply = set(supplies)
-    nets = {slice_name: {n for d in group for n in (d.drain, d.gate, d.source)} - supply
-            for slice_name, group in slices}
+    nets = slice_nets(slices, supplies)
     count = Counter(n for held in nets.values() for n in held)
     in_row = {row: set().union(*[nets[s] for s, _ in slices if row_of[s] == row]) for row in ROWS}
     crossing = sorted(in_row["bottom"] & in_row["top"]) if double else []
@@ -303,8 +307,9 @@ def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, uneq
                     parts.append((filler, ends[row], height if row == "top" else None))
         grid_y = grid_lines(site, row_height, t, rule, track_grid)[1]
         landing = vias["Via1_XY"]["Metal1"].y2
+        crossing_at = {net: start + number * CROSSING_SITES * site for number, net in enumerate(crossing)}
         for number, net in enumerate(crossing):
-            x = start + number * CROSSING_SITES * site
+            x = crossing_at[net]
             last = number == len(crossing) - 1
             half, points = crossing_row(name, net, t, rule, site, row_height, track_y,
                                         frame.rails(CROSSING_SITES * site), grid_y, landing, last)
@@ -354,8 +359,8 @@ def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, uneq
                      "metal2": sum(len(v) for v in routing.metal2.values()),
                      "vias": sum(len(v) for v in routing.vias.values()),
                      "routed": routed[slice_name], "metal2_allowed": bool(allowed[slice_name])})
-    for number, net in enumerate(crossing):
-        rows.append({"name": f"crossing {net}", "row": "both", "offset": start + number * CROSSING_SITES * site,
+    for net in crossing:
+        rows.append({"name": f"crossing {net}", "row": "both", "offset": crossing_at[net],
                      "width": CROSSING_SITES * site, "attempts": 0, "leaving": [net], "metal2": 0, "vias": 0,
                      "routed": 0, "metal2_allowed": False})
     for net, wires in joining.wires.items():
@@ -388,11 +393,10 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
     row_of = {entry["name"]: entry["row"] for entry in options["slice"] if "row" in entry}
     sliced = None
     if row_of or len(slices) > 1:
-        pin_row = check_pin_rows(name, options, slices, schematic, supplies, row_of)
-        crossing = [n for n, number in Counter(n for _, group in slices
-                                              for n in {n for d in group for n in (d.drain, d.gate, d.source)})
-                    .items() if number > 1]
-        pitch = pitch_of(template, devices, supplies, list(schematic.ports) + crossing)
+        nets = slice_nets(slices, supplies)
+        pin_row = check_pin_rows(name, options, nets, schematic, supplies, row_of)
+        shared = [n for n, number in Counter(n for held in nets.values() for n in held).items() if number > 1]
+        pitch = pitch_of(template, devices, supplies, list(schematic.ports) + shared)
         drawing, sliced, slice_rows, attempts = lay_sliced(
             name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal,
             Path(out) / "solve" / f"{name}.slices", row_of or None, pin_row)

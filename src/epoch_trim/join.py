@@ -35,7 +35,7 @@ class Piece:
     metal2: list                # (net, Box) in cell coordinates, wires and via pads
     cuts: list                  # Box of each in-slice Via1 cut
     points: dict                # net -> {(x, y): [via names whose landing the slice holds clear]}
-    rows: tuple = ((0, 3780),)  # y ranges of the rows it stands in
+    rows: tuple                 # y ranges of the rows it stands in
     pins: frozenset = frozenset()   # cell pins drawn in it, whose points count as the pin's
 
 

@@ -68,8 +68,8 @@ def piece_of(name, routing, drawing, offset, leaving, pins, row, mirror=None):
 
 def merge(name, parts, width, height, join, vias, pins, supplies):
     """One drawing of the parts, each (drawing, x offset, mirror height or None), and the join's
-    Metal2 and Via1, with one label a pin and one for each supply (port, y). A shape drawn twice, such as the VDD rail of both rows,
-    is kept once."""
+    Metal2 and Via1, with one label a pin and one for each supply (port, y). A shape drawn twice,
+    such as the VDD rail of both rows, is kept once."""
     d = Drawing(name, width, height)
     seen = set()
     for drawing, offset, mirror in parts:
