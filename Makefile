@@ -8,19 +8,19 @@ export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONPATH := $(CURDIR)/src
 TIMED := $(PYTHON) -m epoch_trim.timed
 
-CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
+CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1 ep_maj3_1 ep_xor3_1
 # generator cases of our own in tests/cases/cells, built here so that the tests read their reports
 CASES := maj3_mirror aoi_mux2 long_channel_pair stack2_inverter three_gate_stack tgate_mux2 tight_unequal \
     long_columns_a stack2_stack3_one_input notch_beside_tight landing_notch mirror_sum stacked_chain8 nand_mux2 \
     pin_beside_join metal2_passed_twice metal2_passed_thrice double_two_crossings
 # cells with Liberty, specify delays and a datasheet
-MODELLED := ep_holdbuf_1 ep_dly4_1 ep_celem2_1
+MODELLED := ep_holdbuf_1 ep_dly4_1 ep_celem2_1 ep_maj3_1 ep_xor3_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 # what the layout generator reads; the characteriser and the Liberty and datasheet writers are left out
 SOURCES := $(filter-out $(addprefix src/epoch_trim/,characterise.py logic.py liberty.py datasheet.py readme.py), \
     $(wildcard src/epoch_trim/*.py)) $(wildcard templates/cell.*.j2) block/flow/make_tracks.tcl
 CHARACTERISER := src/epoch_trim/characterise.py src/epoch_trim/logic.py signoff/epoch_trim.limits.toml \
-    $(foreach cell,$(MODELLED),cells/$(cell)/$(cell).toml) cells/ep_celem2_1/kit_celem2.spice
+    $(foreach cell,$(MODELLED),cells/$(cell)/$(cell).toml) $(wildcard cells/*/kit_*.spice)
 
 .PHONY: all cells cases extract characterise liberty views readme check test signoff clean
 .DELETE_ON_ERROR:
@@ -74,7 +74,7 @@ build/lib/epoch_trim_%.lib: build/char/.done src/epoch_trim/liberty.py templates
 build/views/%.v: build/char/.done src/epoch_trim/views.py templates/cell.v.j2 | $(SETUP)
 	$(PYTHON) -m epoch_trim.views $(notdir $*) --out build/views
 
-build/views/.datasheets: build/char/.done src/epoch_trim/datasheet.py templates/datasheet.md.j2 | $(SETUP)
+build/views/.datasheets: build/char/.done src/epoch_trim/datasheet.py templates/datasheet.md.j2 doc/tracking.csv | $(SETUP)
 	$(TIMED) datasheets -- $(PYTHON) -m epoch_trim.datasheet $(MODELLED)
 	touch $@
 

@@ -6,6 +6,9 @@ from pathlib import Path
 
 from conftest import CELLS
 
+# the sliced ep_xor3_1 takes minutes to route; the single-slice cells are rebuilt here, and signoff's
+# solver_spacing fault rebuilds every cell
+REBUILT = tuple(name for name in CELLS if name != "ep_xor3_1")
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 
@@ -28,10 +31,10 @@ def test_solver_spacing_changes_a_solution(tmp_path, clean_build):
                        cwd=copy, check=True, capture_output=True,
                        env={"PYTHONPATH": str(copy / "src"), **_environment()})
 
-    with ThreadPoolExecutor(len(CELLS)) as pool:
-        list(pool.map(rebuild, CELLS))
+    with ThreadPoolExecutor(len(REBUILT)) as pool:
+        list(pool.map(rebuild, REBUILT))
 
-    changed = [name for name in CELLS
+    changed = [name for name in REBUILT
                if (copy / "build" / "gds" / f"{name}.gds").read_bytes()
                != (clean / "gds" / f"{name}.gds").read_bytes()]
     assert changed, "the patched router gave the same layouts"

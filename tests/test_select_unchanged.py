@@ -1,4 +1,5 @@
 import json
+import shutil
 import tomllib
 from dataclasses import asdict
 from pathlib import Path
@@ -10,7 +11,7 @@ from epoch_trim import characterise, datasheet, liberty, logic, netlist
 from epoch_trim.views import TYPICAL, specify_delays, write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("ep_holdbuf_1", "ep_dly4_1", "ep_celem2_1")
+CELLS = ("ep_holdbuf_1", "ep_dly4_1", "ep_celem2_1", "ep_maj3_1", "ep_xor3_1")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 SOURCE = "the records in build/char"
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -82,7 +83,7 @@ def committed():
 def test_read_back_has_every_cell(committed):
     for corner in CORNERS:
         records, _ = committed[corner]
-        assert list(records) == ["ep_holdbuf_1", "ep_dly4_1", "ep_celem2_1"]
+        assert list(records) == list(CELLS)
         assert all(record["arcs"] for record in records.values())
 
 
@@ -126,3 +127,16 @@ def test_datasheet_is_unchanged(committed, cell, tmp_path):
 
     assert path.read_text() == kept
     assert sorted(item.name for item in path.parent.iterdir()) == [f"{cell}.md"]
+
+
+def test_a_reference_without_its_reason_stops_the_datasheet(tmp_path):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells" / "ep_maj3_1", cells / "ep_maj3_1")
+    path = cells / "ep_maj3_1" / "ep_maj3_1.toml"
+    text = path.read_text()
+    assert 'reason = "The kit has no majority gate"\n' in text
+    path.write_text(text.replace('reason = "The kit has no majority gate"\n', ""))
+    (tmp_path / "solve").mkdir()
+    (tmp_path / "solve" / "ep_maj3_1.md").write_text("layout report\n")
+    with pytest.raises(datasheet.DatasheetError, match="needs a reason"):
+        datasheet.write("ep_maj3_1", tmp_path / "char", tmp_path / "solve", tmp_path / "out", cells)

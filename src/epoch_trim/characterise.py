@@ -42,8 +42,12 @@ SETTLED = 0.01
 # The rising edge's energy is what remains of the supply charge after the load's
 # C*VDD^2, up to a hundred times larger at 0.3 pF; a step of at most 20 ps keeps
 # it within about 1% of a run with ten times tighter tolerances.
+# The step was also held to a twentieth of the input ramp, for the whole run. The ramps' corners
+# are breakpoints and the truncation error sets the step on the edges, so that bound only slowed
+# the settling: ep_maj3_1 at the typical corner took 117 s of runs without it against 203 s with
+# it, and its delays moved by at most 0.03%, its slews by 0.11% and its energies by 1.05%
+# (both characterisations on 0e13ce3 with ep_maj3_1 added).
 OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15 abstol=1e-10"
-STEPS_PER_RAMP = 20
 LARGEST_STEP = 20e-12
 
 STATE_NAMES = ("supply_current", "output_level")
@@ -367,7 +371,7 @@ def stimulus_lines(point, model, steps, vdd, vector=None):
                 level = new
         corners += [point.end, level]
         lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(f'{value:.9g}' for value in corners)} ]")
-    largest = min(point.ramp / STEPS_PER_RAMP, LARGEST_STEP)
+    largest = LARGEST_STEP
     return [f"alter cload = {point.load * 1e-12:.6g}", *lines,
             f"tran {largest / 10:.6g} {point.end + LEAD:.9g} 0 {largest:.6g}"]
 

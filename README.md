@@ -13,6 +13,8 @@ The cells sit in the kit's CoreSite rows (3.78 um high) beside its own cells, wi
 | [ep_holdbuf_1](cells/ep_holdbuf_1/ep_holdbuf_1.md) | Hold-fix buffer, Y = A. | 2.4 × 3.78 | 9.07 | nothing pending |
 | [ep_dly4_1](cells/ep_dly4_1/ep_dly4_1.md) | Delay cell, Y = A, four inverting stages. | 4.32 × 3.78 | 16.33 | nothing pending |
 | [ep_celem2_1](cells/ep_celem2_1/ep_celem2_1.md) | Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x. | 3.84 × 3.78 | 14.52 | nothing pending |
+| [ep_maj3_1](cells/ep_maj3_1/ep_maj3_1.md) | Majority of three, Y = B·C + A·(B + C): the mirror carry gate of the adder stage and its output inverter. | 3.84 × 3.78 | 14.52 | nothing pending |
+| [ep_xor3_1](cells/ep_xor3_1/ep_xor3_1.md) | Sum of three, Y = A ^ B ^ C: two XOR stages, each an AOI21 whose third input is the NOR of the other two. | 8.64 × 3.78 | 32.66 | nothing pending |
 
 <!-- End of the table from epoch_trim.readme. -->
 

@@ -19,7 +19,7 @@ Liberty gets a statetable on the inputs and an internal node IQ, with `state_fun
 
 ## Stimulus
 
-A group's transient starts just before its first edge, with the inputs held at that state. For a cell that holds state, the output is set there by an initial condition (`.ic`), which ngspice holds while it solves the operating point and then releases. For the C-element's A-falls group this is A high and B low with Y high, and then A falls. Where a group has both edges, as in the delay cells, the second follows the first in the same transient, and any input changes needed between them are found by a shortest walk of single input changes. Each measured change is a straight ramp at the grid point's slew, followed by twice the ramp, 5 ns and 40 ns/pF of the load to settle. After the start and after every change, the output must lie within 1% of VDD of the rail that the function gives, or the run fails with the cell, group, corner and grid point named.
+A group's transient starts just before its first edge, with the inputs held at that state. For a cell that holds state, the output is set there by an initial condition (`.ic`), which ngspice holds while it solves the operating point and then releases. For the C-element's A-falls group this is A high and B low with Y high, and then A falls. Where a group has both edges, as in the delay cells, the second follows the first in the same transient, and any input changes needed between them are found by a shortest walk of single input changes. Each measured change is a straight ramp at the grid point's slew, followed by twice the ramp, 5 ns and 40 ns/pF of the load to settle. After the start and after every change, the output must lie within 1% of VDD of the rail that the function gives, or the run fails with the cell, group, corner and grid point named. ngspice's step is at most 20 ps over the whole transient; the ramps' corners are breakpoints, and its truncation error sets the step on the edges. It was also held to a twentieth of the ramp until ep_maj3_1 came in: on ep_maj3_1 at the typical corner that bound took 203 s of runs against 117 s without it, for delays that moved by at most 0.03%, slews by 0.11% and energies by 1.05% (two characterisations of the same extracted netlist, on 0e13ce3 with ep_maj3_1 added).
 
 One ngspice process runs the 49 grid points of one group at one corner, with `alter` between transients, in its own folder and with one thread. All runs of all cells and corners share one pool with a worker for each core that the process may use.
 

@@ -95,3 +95,15 @@ One join connects both rows. Its grid has the lines of both rows, each Mn_b clea
 Minimality is claimed per slice for placement and routing, and for the join with the slices and crossings as placed. The crossings stand after the longer row, so a narrower cell may exist with a crossing between slices, and a pin held by one slice does not yet stand beside its crossing or join it on Metal1 (brief:generator:metal1_join).
 
 The cases tests/cases/cells/double_inverters (one inverter in each row, one crossing) and double_two_crossings (two inverters below a NAND gate, two crossings side by side) were built at commit 8b57869 and run through `signoff run --only drc,lvs,lef,abutment` on a trial configuration that listed them with lib/ep_sites.lef and `library.abuts` naming sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dfrbpq_1. All four checks passed for both. That run is not part of CI.
+
+### Why ep_pdly4_2h does not build yet
+
+The trials below ran on 0e13ce3 with debug scripts that are not kept: each slice's routing was cached, so that only the join ran again for a new order, and the join's input was saved for smaller solves. Crossings placed between slices, at one x in both rows, were written for them and stand on the branch trial/inline-crossings; no committed cell uses them.
+
+- Slicings: each stacked inverter a slice (1.44 um) or each pair of them (2.40 to 2.88 um); each NAND gate a slice (1.92 um); each select inverter alone (1.92 um) or with the NAND gate that it feeds (2.88 to 3.36 um). Every slice routed, with no Metal2 of its own.
+- With the crossings after the longer row (the committed generator), every net that crosses runs the length of both rows, and the earlier trials recorded in signoff/pending failed so.
+- Six orders in those slicings set the crossings of A, t1, S0 and m1 (in one, of A, t1, t2 and t3, with the whole mux in the top row) beside the slices that use them. In each, the bounded join was proven infeasible in 9 to 37 deterministic units. The unbounded join was proven infeasible in four, twice with no slice or pin in the proof, and ran out of its limit of 60 in the other two.
+- In one order, the join of S0 with the t0/t1 mux's nets A, ua, va, m0 and t1 alone is infeasible, while each of those nets joins with S0 on its own. S0 has to reach both first-level muxes, and on the join's one layer it cannot pass the nets of the mux or crossing between them.
+- A pin whose slice offers three access points in a line 0.42 um apart keeps at most one free point once the join's Via1 lands on one, because the pad of the Via1 comes within Mn_b of the next point. Pin A failed so in two orders until its slice was routed again with four points.
+
+A second conducting layer under the join, such as a GatPoly underpass for a static net like S0, or joining neighbouring slices on Metal1 (brief:generator:metal1_join), would give the join the crossings it lacks; neither is built.

@@ -92,8 +92,8 @@ At the kit's grid point: input transition 96.6 ps (20% to 80%), load 23.4 fF, de
 | typ_1p20V_25C | ep_celem2_1 | 208.1 | 220.9 | 116.8 | 98.1 | 19.10 | 139.0 | 3.69 |
 | | kit_celem2 | 236.5 | 293.1 | 112.8 | 92.5 | 39.76 | 384.3 | 5.06 |
 | slow_1p08V_125C | ep_celem2_1 | 317.2 | 336.7 | 182.0 | 160.1 | 15.46 | 602.0 | 3.57 |
-| | kit_celem2 | 359.1 | 449.6 | 173.7 | 150.6 | 31.36 | 1887.5 | 4.78 |
+| | kit_celem2 | 359.1 | 449.6 | 173.7 | 150.6 | 31.35 | 1887.5 | 4.78 |
 | fast_1p32V_m40C | ep_celem2_1 | 147.5 | 152.5 | 75.8 | 66.1 | 23.23 | 321.9 | 3.82 |
 | | kit_celem2 | 162.5 | 196.2 | 73.1 | 63.2 | 49.96 | 817.7 | 5.37 |
 
-Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit has no C-element, so kit_celem2 is one built from its gates (sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21o_1; cells/ep_celem2_1/kit_celem2.spice), characterised by the same `make characterise` run on the kit's schematic netlists (sg13g2_stdcell.spice, with no wiring parasitics). Its area is the sum of the three cells' LEF sizes: 30.84 um².
+Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit has no C-element, so kit_celem2 is one built from its gates (sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21o_1; cells/ep_celem2_1/kit_celem2.spice), characterised by the same `make characterise` run on the kit's schematic netlists (sg13g2_stdcell.spice, with no wiring parasitics). Its area is the sum of the cells' LEF sizes: 30.84 um².
