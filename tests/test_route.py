@@ -25,13 +25,23 @@ def test_every_stage_proven(clean_build):
 
 
 def test_last_legal_stage_is_the_one_drawn(clean_build):
+    """In each routed part (the cell, or each slice and the join of a cell of several slices) the
+    last legal stage is the one drawn, and every one before it was proven infeasible."""
     _, results = clean_build
     for name in CELLS:
         routing, log = results[name]
-        legal = [r for r in log.records if r.stage == "legal"]
-        assert legal[-1].status == "OPTIMAL"
-        assert all(r.status == "INFEASIBLE" for r in legal[:-1])
-        assert f"w={routing.width / 1000:.2f}" in legal[-1].part
+        parts = {}
+        for record in log.records:
+            if record.stage == "legal":
+                part = record.part.split(" route ")[0] if record.part.startswith("slice ") else \
+                    "join" if record.part.startswith("join") else "cell"
+                parts.setdefault(part, []).append(record)
+        assert parts
+        for part, legal in parts.items():
+            assert legal[-1].status == "OPTIMAL", (name, part)
+            assert all(r.status == "INFEASIBLE" for r in legal[:-1]), (name, part)
+        if list(parts) == ["cell"]:
+            assert f"w={routing.width / 1000:.2f}" in parts["cell"][-1].part
 
 
 def test_two_access_points_a_pin(clean_build):

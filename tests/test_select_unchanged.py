@@ -50,7 +50,10 @@ def records_of(corner_name):
         arcs = []
         for timing in out.get_groups("timing"):
             related, when = text(timing["related_pin"]), text(timing.get("when", ""))
-            edges = [edge for edge, (delay, _) in EDGE_TABLES.items() if timing.get_groups(delay)]
+            # in the order the tables stand: a negative-unate arc's output falls first
+            names = [group.group_name for group in timing.groups]
+            edges = sorted((edge for edge, (delay, _) in EDGE_TABLES.items() if delay in names),
+                           key=lambda edge: names.index(EDGE_TABLES[edge][0]))
             arc = {"related": related, "pin": output, "when": when, "sense": str(timing["timing_sense"]),
                    "edges": edges}
             for edge in edges:
