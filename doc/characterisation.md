@@ -66,6 +66,14 @@ The Liberty, Verilog and datasheet writers stop when a record of a select cell l
 
 ngspice folds the case of names, so two nets whose names differ only in case are one net in every run. The characteriser refuses such a netlist. An inverted select named `s1` beside the port `S1` is the likely case, and in ep_pdly4_2h it would hold Y low while S1 is low.
 
-## Kit reference for the C-element
+## Kit references for the C-element and the adder's gates
 
-The kit has no C-element. Its datasheet sets ours beside one built from kit gates: sg13g2_and2_1 and sg13g2_or2_1 into sg13g2_a21o_1, with Y fed back to A2 (cells/ep_celem2_1/kit_celem2.spice). This circuit is characterised in the same run, at the kit's grid point only, on the kit's schematic netlists (sg13g2_stdcell.spice), which carry device junctions but no wiring parasitics.
+The kit has no C-element. Its datasheet sets ours beside one built from kit gates: sg13g2_and2_1 and sg13g2_or2_1 into sg13g2_a21o_1, with Y fed back to A2 (cells/ep_celem2_1/kit_celem2.spice). ep_maj3_1 stands beside the same three gates with the carry in A on A2 (cells/ep_maj3_1/kit_maj3.spice), and ep_xor3_1 beside two sg13g2_xor2_1, the carry in A on the second (cells/ep_xor3_1/kit_xor3.spice). Each [reference] table gives the sentence that the datasheet opens with (`reason`). These circuits are characterised in the same run, at the kit's grid point only, on the kit's schematic netlists (sg13g2_stdcell.spice), which carry device junctions but no wiring parasitics.
+
+## Tracking study
+
+benches/tracking.sp drives ep_maj3_1 (the adder's carry gate, A to Y with B high and C low, so that the carry in decides), ep_holdbuf_1, ep_dly4_1 and the kit's sg13g2_buf_1, sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd3_1 from one ramp at the kit's grid point (0.0966 ns, 23.4 fF each), at -40, 27 and 125 C in one ngspice run; signoff runs it on the extracted netlists at each of the three corners. benches/tracking_ratios.py turns the delays (the mean of rise and fall) into each cell's ratio to the carry gate, the spread of that ratio over temperature (largest less least, over the mean) and the gains of the locked rows: sg13g2_buf_1's spread over ep_holdbuf_1's, and sg13g2_dlygate4sd3_1's over ep_dly4_1's. benches/tracking_table.py collects them from a signoff run into doc/tracking.csv, which the two datasheets quote with the run that made it.
+
+In the signoff run on ac7ba4f, dly4_gain was 28.5, 79.9 and 14.4 at the typical, slow and fast corners (the stretch row asks for 10), and holdbuf_gain 4.50, 1.92 and 1.57 (it asks for 3), so holdbuf_tracking is met only at the typical corner and stands in signoff/pending. At the fast corner ep_holdbuf_1's ratio falls from 0.958 to 0.947 over temperature while the carry gate slows more than it does.
+
+tests/test_tracking_bench.py runs the bench deck and a second deck of its own (tests/cases/tracking_second.sp: a source for each cell, pulses, .temp rather than the control loop, and delays from crossing times) and requires ep_holdbuf_1's ratio to the carry gate at 27 C to agree within 1.5% for each edge; the two edges' ratios differ by more than that, so a swapped edge fails it.
