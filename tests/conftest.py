@@ -44,6 +44,12 @@ def fresh(path, inputs, target):
         pytest.fail(f"{path} is older than {newer[0]}; run make {target}")
 
 
+def listed_miss(name):
+    """Whether signoff/pending lists the case as a miss (brief:case:NAME)."""
+    pending = (ROOT / "signoff" / "pending").read_text()
+    return any(line.split()[0] == f"brief:case:{name}" for line in pending.splitlines() if line.strip())
+
+
 def read_made(name):
     from epoch_trim.solve import Log, StageRecord
 

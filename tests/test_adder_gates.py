@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import fresh
+from conftest import fresh, listed_miss
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "build" / "char"
@@ -45,11 +45,6 @@ def test_sum_is_ready_no_later_than_the_carry():
     carry = slowest(record("ep_maj3_1"), "A")
     total = slowest(record("ep_xor3_1"), "A")
     message = f"sum {total * 1000:.1f} ps after the carry in, carry {carry * 1000:.1f} ps"
-    if total > carry and listed_miss("brief:case:sum_before_carry"):
+    if total > carry and listed_miss("sum_before_carry"):
         pytest.xfail(f"listed in signoff/pending: {message}")
     assert total <= carry, message
-
-
-def listed_miss(key):
-    pending = (ROOT / "signoff" / "pending").read_text()
-    return any(line.split()[0] == key for line in pending.splitlines() if line.strip())

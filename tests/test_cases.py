@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import fresh, made_sources
+from conftest import fresh, listed_miss, made_sources
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
@@ -58,11 +58,6 @@ def test_make_builds_exactly_these_cases():
     assert match, "no CASES in the Makefile"
     listed = match.group(1).replace("\\\n", " ").split()
     assert sorted(listed) == sorted(NAMES)
-
-
-def listed_miss(name):
-    pending = (ROOT / "signoff" / "pending").read_text()
-    return any(line.split()[0] == f"brief:case:{name}" for line in pending.splitlines() if line.strip())
 
 
 @pytest.mark.parametrize("name", NAMES)

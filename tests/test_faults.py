@@ -6,8 +6,8 @@ from pathlib import Path
 
 from conftest import CELLS
 
-# the sliced ep_xor3_1 takes minutes to route; the single-slice cells are rebuilt here, and signoff's
-# solver_spacing fault rebuilds every cell
+# as in signoff's solver_spacing fault: under the planted bug the sliced ep_xor3_1 runs out of its
+# limit without a routing (signoff/pending, brief:fault:solver_spacing_xor3), so the other four are rebuilt
 REBUILT = tuple(name for name in CELLS if name != "ep_xor3_1")
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
