@@ -89,6 +89,27 @@ def test_last_piece_just_at_and_just_under_act_d(kit, short, opened):
     assert (right == width) is opened
 
 
+@pytest.mark.parametrize("short, opened", [(0, False), (5, True)])
+def test_first_piece_just_at_and_just_under_act_d(kit, short, opened):
+    # a crossing at the cell's left edge: the piece left of its line stands alone
+    _, t, rule, _, _ = kit
+    reach = rule["Gat_a"] // 2 + rule["Gat_d"]
+    length = -(-int(rule["Act_d"] * 1000) // (2 * t["tie_half"]))
+    line = reach + length - short
+    left, _ = tie_gap(line, t, rule, 2 * line, last=False, first=True)
+    assert (left == 0) is opened
+
+
+def test_the_half_crossing_of_a_first_crossing_keeps_no_short_piece(kit):
+    template, t, rule, _, vias = kit
+    tracks = [round(y * 1000) for y in template.tracks_y]
+    drawing, _ = crossing_row("case", "mid", t, rule, SITE, HEIGHT, tracks, rails(t, SITES * SITE),
+                              [840, 1260, 1680, 2100, 2520, 2940], vias["Via1_XY"]["Metal1"].y2, False, first=True)
+    pieces = well_tie(drawing)
+    assert len(pieces) == 1
+    assert pieces[0].x1 == SITES * SITE // 2 + rule["Gat_a"] // 2 + rule["Gat_d"]
+
+
 def test_every_tie_piece_of_a_last_crossing_meets_act_d(kit):
     _, t, rule, _, _ = kit
     drawing, _ = half_crossing(kit, last=True)

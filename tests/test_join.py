@@ -1,7 +1,7 @@
 import pytest
 
 from epoch_trim.geometry import Box
-from epoch_trim.join import (JoinError, Joiner, Piece, check_counts, clear_of_rails, grid_lines, join,
+from epoch_trim.join import (JOIN_VIAS, JoinError, Joiner, Piece, check_counts, clear_of_rails, grid_lines, join,
                              open_lines, passing)
 from epoch_trim.sliced import slice_metal2_tracks, workers
 from epoch_trim.solve import Log, SolveError
@@ -136,8 +136,9 @@ def test_pins_keep_two_free_points(kit):
 def test_smallest_piece_just_at_and_just_under_mn_d(kit):
     template, t, rule, track_grid, vias = kit
     pieces = [piece("a", 0, 960, {"n": [(480, 1680)]}), piece("b", 960, 960, {"n": [(1440, 1680)]})]
-    # a horizontal wire of one site with its two pads is the smaller of the two smallest pieces
-    smallest = (SITE + 200) * 200 + 2 * 90 * 200
+    # a horizontal wire of one site between the join's two flat pads (0.29 by 0.20 um) is the
+    # smaller of the two smallest pieces
+    smallest = (SITE + 290) * 200
     for mn_d, fails in ((smallest / 1000, False), (smallest / 1000 + 1, True)):
         joiner = Joiner("case", pieces, ["n"], [], 1920, HEIGHT, t, dict(rule, Mn_d=mn_d), vias, track_grid, 4)
         if fails:
@@ -153,3 +154,31 @@ def test_worker_count_from_the_environment(monkeypatch):
     monkeypatch.setenv("EPOCH_TRIM_JOBS", "two")
     with pytest.raises(ValueError, match="EPOCH_TRIM_JOBS"):
         workers(8)
+
+
+def test_join_vias_have_flat_metal2_pads_over_the_slice_landing(kit):
+    # a join Via1 keeps the Metal1 landing that the slice holds clear and a pad that leaves the
+    # lines 0.42 um above and below it free
+    template, t, rule, track_grid, vias = kit
+    for landing, drawn in JOIN_VIAS.items():
+        assert vias[drawn]["Metal1"] == vias[landing]["Metal1"]
+        pad = vias[drawn]["Metal2"]
+        assert pad.y2 - pad.y1 == rule["Mn_a"]
+        assert track_grid["Metal2"][3] - (pad.y2 - pad.y1) // 2 - rule["Mn_a"] // 2 >= rule["Mn_b"]
+    pieces = [piece("a", 0, 960, {"n": [(480, 1680)]}), piece("b", 960, 960, {"n": [(1440, 1680)]})]
+    result = run(kit, pieces, ["n"], [], 1920)
+    assert sorted(name for _, name in result.vias["n"]) == ["Via1_XX", "Via1_XX"]
+
+
+@pytest.mark.parametrize("cap, solved", [(2, False), (3, True)])
+def test_access_stage_at_a_cap_of_two_is_met_by_the_legal_join(kit, cap, solved):
+    _, t, rule, track_grid, vias = kit
+    pieces = [piece("a", 0, 1920, {"n": [(480, 1680)], "A": [(960, 840), (960, 1680), (1440, 2520)]}, ),
+              piece("b", 1920, 1920, {"n": [(2400, 1680)], "Y": [(2880, 840), (3360, 1680), (3360, 2520)]})]
+    pieces[0].pins, pieces[1].pins = frozenset({"A"}), frozenset({"Y"})
+    log = Log()
+    result = join("case", pieces, ["n"], ["A", "Y"], 3840, HEIGHT, t, rule, vias, track_grid, cap, 20.0, log)
+    access = [record for record in log.records if record.stage == "access"]
+    assert [record.status for record in access] == ["OPTIMAL"]
+    assert (access[0].rounds > 0) is solved
+    assert all(len(result.free[pin]) >= 2 for pin in ("A", "Y"))

@@ -21,6 +21,10 @@ def test_every_stage_proven(clean_build):
             assert record.deterministic <= record.limit
             if record.stage == "legal" and record.status == "INFEASIBLE":
                 continue
+            # the join's stage alone only bounds the least Metal2, from each net's best bound
+            if record.stage == "alone":
+                assert record.status in ("OPTIMAL", "FEASIBLE"), (name, record)
+                continue
             assert record.status == "OPTIMAL", (name, record)
 
 

@@ -10,9 +10,9 @@ module ep_xor3_1 (A, B, C, Y);
   assign Y = A ^ B ^ C;
 
   specify
-    (A => Y) = (0.2335, 0.1696);
-    (B => Y) = (0.4268, 0.3605);
-    (C => Y) = (0.4191, 0.3529);
+    (A => Y) = (0.2336, 0.1696);
+    (B => Y) = (0.4268, 0.3606);
+    (C => Y) = (0.4192, 0.3530);
   endspecify
 endmodule
 `endcelldefine

@@ -239,11 +239,12 @@ def in_nm(template):
 
 
 def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, unequal, runs, row_of=None,
-               pin_row=None):
+               pin_row=None, order=None):
     """Route each slice on its own, in parallel, set them side by side on whole sites and join them
     on Metal2. In a double-height cell (row_of names each slice's row) every net with devices in
-    both rows crosses the VDD rail on a crossing slice of its own, at the same x in both rows after
-    the longer row, and the join reaches the crossing's pads in each row. The slices whose Metal2 or
+    both rows crosses the VDD rail on a crossing slice of its own, at the same x in both rows: where
+    order (the options' slices and crossings) places it, or else after the longer row. The join
+    reaches the crossing's pads in each row. The slices whose Metal2 or
     pins a join's proof needs are routed again, twice at most, and each slice logs its stages in its
     own folder under runs."""
     if "join_limit" not in solver:
@@ -267,6 +268,14 @@ def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, uneq
     joined = sorted(n for n, number in count.items() if number > 1 or n in crossing)
     # a pin that the join reaches loses a point to its Via1, so it keeps three
     least = {n: SLICE_ACCESS if n in pins and n in joined else 2 for n in count}
+    order = order or [("slice", slice_name) for slice_name, _ in slices]
+    placed_crossings = [net for kind, net in order if kind == "crossing"]
+    stray = sorted(set(placed_crossings) - set(crossing))
+    if stray:
+        raise BuildError(f"{name}: crossing entries for {', '.join(stray)}, which have no devices in both rows")
+    if placed_crossings and set(placed_crossings) != set(crossing):
+        missing = sorted(set(crossing) - set(placed_crossings))
+        raise BuildError(f"{name}: the order places some crossings but not those of {', '.join(missing)}")
     rails = [row * row_height for row in range(height // row_height + 1)]
     spans = {"bottom": (0, row_height), "top": (row_height, 2 * row_height)}
 
@@ -282,49 +291,71 @@ def lay_sliced(name, template, slices, ports, supplies, solver, pitch, log, uneq
                 routed[job[2]] += 1
                 records[job[2]] = records.get(job[2], []) + result[4]
 
-        # SLICES SIDE BY SIDE, the top row mirrored about the shared VDD rail
+        # SLICES SIDE BY SIDE, the top row mirrored about the shared VDD rail; a crossing stands at one
+        # x in both rows, the shorter row padded with whole sites up to it
         parts, pieces, offsets, ends = [], [], {}, {row: 0 for row in ROWS}
-        for slice_name, _ in slices:
-            frame, routing, _, _ = laid[slice_name]
+        frame = laid[slices[0][0]][0]
+        crossing_at = {}
+
+        def pad(row, to):
+            if ends[row] < to:
+                filler = Drawing(name, to - ends[row], row_height)
+                band(filler, t, rule, site, to - ends[row], row_height, frame.rails(to - ends[row]))
+                parts.append((filler, ends[row], height if row == "top" else None))
+                ends[row] = to
+
+        for kind, item in order:
+            if kind == "crossing":
+                start = max(ends.values())
+                for row in ROWS:
+                    pad(row, start)
+                crossing_at[item] = start
+                for row in ROWS:
+                    ends[row] = start + CROSSING_SITES * site
+                continue
+            slice_name = item
+            frame_s, routing, _, _ = laid[slice_name]
             row = row_of[slice_name]
             mirror = height if row == "top" else None
             slice_pins = [p for p in pins if p in nets[slice_name] and home[p] == row]
-            drawing = draw(frame, routing, name, slice_pins + list(supplies))
+            drawing = draw(frame_s, routing, name, slice_pins + list(supplies))
             offsets[slice_name] = ends[row]
             parts.append((drawing, ends[row], mirror))
             pieces.append(piece_of(slice_name, routing, drawing, ends[row], leaving[slice_name], slice_pins,
                                    spans[row], mirror))
             ends[row] += routing.width
 
-        # CROSSINGS after the longer row, the shorter padded with whole sites
+        # CROSSINGS NOT PLACED IN THE ORDER stand after the longer row
         start = max(ends.values())
-        frame = laid[slices[0][0]][0]
         if double:
             for row in ROWS:
-                if ends[row] < start:
-                    filler = Drawing(name, start - ends[row], row_height)
-                    band(filler, t, rule, site, start - ends[row], row_height, frame.rails(start - ends[row]))
-                    parts.append((filler, ends[row], height if row == "top" else None))
+                pad(row, start)
+        for net in crossing:
+            if net not in crossing_at:
+                crossing_at[net] = start
+                start += CROSSING_SITES * site
+        width = start
+        if double:
+            for row in ROWS:
+                pad(row, width)
         grid_y = grid_lines(site, row_height, t, rule, track_grid)[1]
         landing = vias["Via1_XY"]["Metal1"].y2
-        crossing_at = {net: start + number * CROSSING_SITES * site for number, net in enumerate(crossing)}
-        for number, net in enumerate(crossing):
+        for net in crossing:
             x = crossing_at[net]
-            last = number == len(crossing) - 1
             half, points = crossing_row(name, net, t, rule, site, row_height, track_y,
-                                        frame.rails(CROSSING_SITES * site), grid_y, landing, last)
+                                        frame.rails(CROSSING_SITES * site), grid_y, landing,
+                                        last=x + CROSSING_SITES * site == width, first=x == 0)
             parts += [(half, x, None), (half, x, height)]
             both = {placed_point(point, x): ["Via1_XY"] for point in points}
             both.update({placed_point(point, x, height): ["Via1_XY"] for point in points})
             pieces.append(Piece(f"crossing {net}", x, CROSSING_SITES * site, {net}, [], [], {net: both},
                                 (spans["bottom"], spans["top"])))
-        width = start + len(crossing) * CROSSING_SITES * site
 
         for slice_name, _ in slices:
             log.records.extend(records.pop(slice_name, []))
         try:
             joining = join(name, pieces, joined, pins, width, height, t, rule, vias, track_grid,
-                           solver["access_cap"], solver["join_limit"], log, rails)
+                           solver.get("join_access_cap", solver["access_cap"]), solver["join_limit"], log, rails)
             break
         except JoinError as error:
             # a slice whose Metal2 the proof needed is routed without it, and the slices of a pin
@@ -399,7 +430,7 @@ def build_cell(name, out, template=None, cells=ROOT / "cells"):
         pitch = pitch_of(template, devices, supplies, list(schematic.ports) + shared)
         drawing, sliced, slice_rows, attempts = lay_sliced(
             name, template, slices, schematic.ports, supplies, solver, pitch, log, unequal,
-            Path(out) / "solve" / f"{name}.slices", row_of or None, pin_row)
+            Path(out) / "solve" / f"{name}.slices", row_of or None, pin_row, options.get("order"))
         routing = sliced
         height, access = drawing.height, sliced.access
         site = DOUBLE_SITE if row_of else "CoreSite"

@@ -7,6 +7,10 @@ from .route import ROUNDS, solve_round
 from .solve import SolveError, StageRecord, progress, set_objective, single_solver
 
 PREFERRED_VIAS = ("Via1_XY", "Via1_YY")     # an XY landing keeps M1_b from one 0.42 um above it
+# The join draws the kit's via of the same Metal1 landing with a flat Metal2 pad (0.29 by 0.20 um),
+# which keeps Mn_b from wires on the lines 0.42 um above and below, where a tall pad would not.
+JOIN_VIAS = {"Via1_XY": "Via1_XX", "Via1_YY": "Via1_YX"}
+JOIN_PAD = "Via1_XX"
 SPAN_MARGIN = 1                             # sites a net's join may run past its outermost slices
 
 
@@ -194,7 +198,7 @@ class Joiner:
         # shapes: node stubs, wires and via pads, each with a literal per net
         stub = {v: Box.around(v[0], v[1], half, half) for v in nodes}
         wire = {e: Box(e[0][0] - half, e[0][1] - half, e[1][0] + half, e[1][1] + half) for e in edges}
-        pad = {v: self.via_shape("Via1_XY", "Metal2", v[0], v[1]) for v in nodes}
+        pad = {v: self.via_shape(JOIN_PAD, "Metal2", v[0], v[1]) for v in nodes}
         shapes = {}                 # shape key -> (Box, {net: literal})
         for (n, v), literal in self.node.items():
             shapes.setdefault(("node", v), (stub[v], {}))[1][n] = literal
@@ -318,10 +322,10 @@ class Joiner:
         """The smallest pieces the model allows must meet Mn_d: one horizontal wire with its two
         pads, or two vertical wires."""
         half, rule = self.rule["Mn_a"] // 2, self.rule
-        pad = self.via["Via1_XY"]["Metal2"]
-        pad_h = pad.y2 - pad.y1
-        horizontal = (self.site + 2 * half) * 2 * half + 2 * (pad_h - 2 * half) * 2 * half
-        vertical = 2 * half * (2 * self.line_pitch + pad_h)
+        pad = self.via[JOIN_PAD]["Metal2"]
+        pad_w, pad_h = pad.x2 - pad.x1, pad.y2 - pad.y1
+        horizontal = (self.site + max(pad_w, 2 * half)) * 2 * half + 2 * max(pad_h - 2 * half, 0) * pad_w
+        vertical = (2 * self.line_pitch + max(pad_h, 2 * half)) * 2 * half + 2 * max(pad_w - 2 * half, 0) * pad_h
         if min(horizontal, vertical) < rule["Mn_d"] * 1000:
             raise SolveError(f"{self.cell}: the smallest join piece is under Mn_d")
 
@@ -482,6 +486,14 @@ class Joiner:
         for stage, objective, sense in (("metal2", self.metal2_total, "min"), ("access", self.free_total, "max")):
             if isinstance(objective, int):
                 continue
+            if stage == "access" and self.cap <= 2:
+                # every pin already keeps two free points, which is also the cap, so the least-Metal2
+                # join is at the greatest count and a further solve would prove nothing new
+                record = StageRecord(self.cell, self.part, stage, "OPTIMAL", float(2 * len(self.pins)), 0.0,
+                                     float(limit), 0)
+                log.add(record)
+                progress(record)
+                continue
             solver, _ = self.stage(stage, limit, log, objective, sense)
             self.model.add(objective == int(round(solver.objective_value)))
         return self.result(solver), []
@@ -495,7 +507,7 @@ class Joiner:
                 wires.setdefault(n, []).append(Box(e[0][0] - half, e[0][1] - half, e[1][0] + half, e[1][1] + half))
         for (n, v), literal in self.vias.items():
             if value(literal):
-                vias.setdefault(n, []).append((v, self.points[n, v][1]))
+                vias.setdefault(n, []).append((v, JOIN_VIAS[self.points[n, v][1]]))
         free = {pin: [point for point, lit in points if value(lit)] for pin, points in self.free.items()}
         return Join(self.width, wires, vias, free, len(self.xs) * len(self.ys), len(self.edges_all), self.bounded)
 

@@ -27,7 +27,7 @@ CELL_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 TECH_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 ROOT = Path(__file__).resolve().parents[2]
 TRACKS_FILE = ROOT / "block" / "flow" / "make_tracks.tcl"
-VIAS = ("Via1_XY", "Via1_YY")     # Metal2 runs vertically, so its landing is long in y
+VIAS = ("Via1_XY", "Via1_YY", "Via1_XX", "Via1_YX")     # XY and YY: Metal2 long in y; XX and YX: flat Metal2 pads for the join
 
 
 class TemplateError(Exception):

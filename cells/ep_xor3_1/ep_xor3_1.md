@@ -111,9 +111,9 @@ Every stage ran with one worker and a fixed seed, and had to end OPTIMAL. A rout
 | slice xor_xa route w=4.32 x0=0.770 unbounded | contacts | OPTIMAL | 7 | 0.483 | 120 | 1 |
 | slice xor_xa route w=4.32 x0=0.770 unbounded | metal1 | OPTIMAL | 79 | 0.600 | 120 | 1 |
 | join | alone | OPTIMAL | 12 | 0.018 | 6 | 1 |
-| join | legal | OPTIMAL | 0 | 0.020 | 60 | 2 |
-| join | metal2 | OPTIMAL | 12 | 0.012 | 60 | 1 |
-| join | access | OPTIMAL | 8 | 0.016 | 60 | 1 |
+| join | legal | OPTIMAL | 0 | 0.010 | 60 | 1 |
+| join | metal2 | OPTIMAL | 12 | 0.016 | 60 | 1 |
+| join | access | OPTIMAL | 8 | 0.000 | 60 | 0 |
 
 ## Pin access
 
@@ -143,11 +143,11 @@ At the kit's grid point: input transition 96.6 ps (20% to 80%), load 23.4 fF, de
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy (fJ) | leakage (pW) | input cap (fF) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | ep_xor3_1 | 426.8 | 360.5 | 227.3 | 156.1 | 129.79 | 278.5 | 4.26 |
+| typ_1p20V_25C | ep_xor3_1 | 426.8 | 360.6 | 227.3 | 156.2 | 129.81 | 278.5 | 4.26 |
 | | kit_xor3 | 360.8 | 295.7 | 220.6 | 154.1 | 135.53 | 350.0 | 5.80 |
-| slow_1p08V_125C | ep_xor3_1 | 661.8 | 562.6 | 353.1 | 255.4 | 105.03 | 1482.2 | 4.14 |
+| slow_1p08V_125C | ep_xor3_1 | 661.9 | 562.7 | 353.2 | 255.4 | 105.04 | 1482.2 | 4.14 |
 | | kit_xor3 | 551.9 | 457.8 | 342.1 | 253.0 | 108.61 | 1707.9 | 5.47 |
-| fast_1p32V_m40C | ep_xor3_1 | 277.2 | 241.1 | 146.6 | 108.4 | 159.16 | 611.1 | 4.39 |
+| fast_1p32V_m40C | ep_xor3_1 | 277.2 | 241.1 | 146.6 | 108.4 | 159.18 | 611.1 | 4.39 |
 | | kit_xor3 | 241.4 | 205.1 | 141.5 | 108.3 | 168.71 | 791.8 | 6.17 |
 
 Our figures come from `make characterise` (epoch_trim.characterise, ngspice on the netlist that `signoff extract` writes) and stand in lib/epoch_trim_CORNER.lib. The kit has no three-input XOR gate, so kit_xor3 is one built from its gates (sg13g2_xor2_1, sg13g2_xor2_1; cells/ep_xor3_1/kit_xor3.spice), characterised by the same `make characterise` run on the kit's schematic netlists (sg13g2_stdcell.spice, with no wiring parasitics). Its area is the sum of the cells' LEF sizes: 29.03 um².
