@@ -8,7 +8,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONPATH := $(CURDIR)/src
 TIMED := $(PYTHON) -m epoch_trim.timed
 
-CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1 ep_maj3_1 ep_xor3_1
+CELLS := ep_holdbuf_1 ep_dly4_1 ep_celem2_1 ep_maj3_1 ep_xor3_1 ep_pdly4_2h
 # generator cases of our own in tests/cases/cells, built here so that the tests read their reports
 CASES := maj3_mirror aoi_mux2 long_channel_pair stack2_inverter three_gate_stack tgate_mux2 tight_unequal \
     long_columns_a stack2_stack3_one_input notch_beside_tight landing_notch mirror_sum stacked_chain8 nand_mux2 \
@@ -54,8 +54,8 @@ build/cases/reports/%.json: tests/cases/cells/$$*/$$*.cdl tests/cases/cells/$$*/
 
 # Characterise the netlist that signoff extracts, as signoff simulates it.
 extract: build/extracted/.done
-build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | $(SETUP)
-	$(TIMED) extract -- $(SIGNOFF) extract signoff/epoch_trim.toml $(CELLS)
+build/extracted/.done: $(MODELLED:%=build/gds/%.gds) $(foreach cell,$(MODELLED),cells/$(cell)/$(cell).cdl) | $(SETUP)
+	$(TIMED) extract -- $(SIGNOFF) extract signoff/epoch_trim.toml $(MODELLED)
 	touch $@
 
 characterise: build/char/.done

@@ -373,6 +373,43 @@ Cells of many devices are routed in two levels, each slice alone and then a join
      - A cell of several slices needs join_limit in its options. Each net is first joined alone and the sum of those optima bounds the least Metal2, which took the eight-slice chain's join from 35 units to under 2.
      - build/times.txt per cell in CI; the growth table in doc/generator.md, from 2 to 24 slices.
 
+Review of the bypass plan for ep_pdly4_2h
+-----------------------------------------
+
+The four-tap chain with its tree mux did not build: S0 has to reach both first-level muxes, and the join, on one Metal2 layer, could not pass the nets between them (doc/generator.md). The plan changed ep_pdly4_2h to two bypass stages in cascade, one pair of stacked inverters under S0 and two under S1, so that each select pin drives one mux and only one net crosses the VDD rail. That changes the architecture's row for the cell, so one fresh reviewer read only the requirements of the double-height issue and the plan, and hunted faults with ngspice on the plan's schematic at the three corners (no parasitics), with netgen on a netlist with S0 and S1 swapped. Its decks reproduced the tap tree's glitch widths of findings 42 and 44 before it ran the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 50
+     - high
+     - Codes 0 and 2 entered through the mux NAND and codes 1 and 3 through pair_1, whose delay grows with the input slew about twice as fast. At 2.5074 ns on A the fall step from code 1 to code 2 was -28 to -39 ps at the typical and fast corners at every load, so the characteriser's check that each code is slower than the one below would stop the cell.
+     - An input buffer of two inverters at the chain's widths drives pair_1 and the mux NAND, so every code starts from one edge. The reviewer's grid with the buffer gave a least step of 139.0, 218.4 and 93.5 ps over four slews and three loads.
+     - benches/pdly4.sp at the grid point in signoff. The characteriser's check of every code at every grid point (characterise.check_codes) has not run on the cell, which is not characterised yet (signoff/pending, brief:liberty:ep_pdly4_2h).
+   * - 51
+     - medium
+     - Y pulls down through two 0.74 um devices and up through one, so at 23.4 fF its slew was 157 to 164 ps rising and 143 ps falling against sg13g2_buf_1's 104 and 80 ps, and at 0.3 pF and the slow corner 2.70 to 2.81 ns, past the 2.5074 ns that the library allows on an input.
+     - Not taken: a wider output NAND (1.48 um n, 1.12 um p) met the transition but deepened the S1 hazard of finding 53 (31.9 to 60.3 ps past VDD/2 at 1 fF, typical).
+     - signoff/pending, brief:case:pdly4_drive.
+   * - 52
+     - medium
+     - With A low but its fall still in the chain, raising S1 (code 0 to 2) 150 to 550 ps after A fell put a full pulse on Y (for example 1274 mV, 279 ps past VDD/2 at 1 fF, typical). A rule that the code changes only while A is low does not prevent it.
+     - The datasheet asks that the code change only after A has been low for longer than the slowest fall delay of code 3 at the slow corner. The bench does not yet change the code that soon after A falls.
+     - signoff/pending, brief:case:pdly4_code_in_flight.
+   * - 53
+     - low
+     - Every fall of S1 with A high is a static-1 hazard of the NAND mux that reaches Y (25 to 32 ps past VDD/2 at 1 fF, typical), not only code 3 to 0. Changes of S0 alone moved Y by at most 1.1 mV, and with A low Y stayed within 2.2 mV of ground.
+     - No consensus term is built; the datasheet names any fall of S1 while A is high.
+     - benches/pdly4.sp prints Y at 1 fF for all twelve changes; signoff/pending, brief:case:pdly4_select_glitch.
+
+The reviewer found no fault in the swap faults: with S0 and S1 swapped, min_step was -169, -271 and -110 ps on the schematic, and netgen matched the swapped netlist's devices and failed only on the pins, so the swap is visible to LVS through the port names alone. Over temperature the plan's steps tracked the carry gate slightly less well than the tap tree's (worst spread 5.50% against 4.27% at the fast corner), which no row bounds. No layout, extraction or Monte Carlo was run in the review.
+
 Cases from a second review of the plan
 --------------------------------------
 

@@ -10,7 +10,7 @@ if str(SOURCE) not in sys.path:
 
 import pytest
 
-CELLS = ("ep_holdbuf_1", "ep_dly4_1", "ep_celem2_1", "ep_maj3_1", "ep_xor3_1")
+CELLS = ("ep_holdbuf_1", "ep_dly4_1", "ep_celem2_1", "ep_maj3_1", "ep_xor3_1", "ep_pdly4_2h")
 MADE = ROOT / "build"
 LEFT_OUT = {"characterise.py", "logic.py", "liberty.py", "datasheet.py", "readme.py"}
 

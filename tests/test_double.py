@@ -124,3 +124,72 @@ def test_a_port_in_both_rows_needs_its_pin_row(tmp_path, template):
     cells = copy_case(tmp_path, split_output)
     with pytest.raises(BuildError, match=r"port Y has devices in both rows; \[pin_row\]"):
         build.build_cell(CASE, tmp_path / "out", template, cells=cells)
+
+
+# CROSSINGS PLACED IN THE ORDER
+
+def crossing_first(text):
+    return text.replace('[[slice]]\nname = "first"', '[[slice]]\ncrossing = "mid"\n\n[[slice]]\nname = "first"', 1)
+
+
+def test_a_crossing_placed_first_stands_at_the_left_edge_in_both_rows(tmp_path, template):
+    cells = copy_case(tmp_path, crossing_first)
+    build.build_cell(CASE, tmp_path / "out", template, cells=cells)
+    record = json.loads((tmp_path / "out" / "solve" / f"{CASE}.json").read_text())
+    at = {s["name"]: (s["offset"], s["width"]) for s in record["sliced"]}
+    assert at["crossing mid"] == (0, 960)
+    assert at["first"][0] == 960 and at["second"][0] == 960
+    assert record["width_nm"] == 960 + max(at["first"][1], at["second"][1])
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "out" / "gds" / f"{CASE}.gds"))
+    cell = layout.top_cell()
+    activ = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
+    # the well tie is open around the line, and no piece of it is left at the cell's edge
+    tie = [p.bbox() for p in activ.each() if p.bbox().bottom < HEIGHT // 2 < p.bbox().top]
+    assert len(tie) == 1 and tie[0].left > 480
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda text: text.replace('[[slice]]\nname = "first"', '[[slice]]\ncrossing = "A"\n\n[[slice]]\nname = "first"', 1),
+     "crossing entries for A, which have no devices in both rows"),
+    (lambda text: crossing_first(text).replace('crossing = "mid"', 'crossing = "mid"\nrow = "top"'),
+     "holds only crossing"),
+    (lambda text: crossing_first(crossing_first(text)), "a net has two crossing entries"),
+    (lambda text: crossing_first(text).replace('row = "bottom"\n', "").replace('row = "top"\n', ""),
+     "crossing entries belong to a double-height cell"),
+    (lambda text: crossing_first(text).replace('crossing = "mid"', "crossing = 3"), "holds only crossing"),
+])
+def test_a_wrong_crossing_entry_fails(tmp_path, template, edit, match):
+    cells = copy_case(tmp_path, edit)
+    with pytest.raises(BuildError, match=match):
+        build.build_cell(CASE, tmp_path / "out", template, cells=cells)
+
+
+def test_an_order_that_places_some_crossings_must_place_all(tmp_path, template):
+    folder = tmp_path / "cells" / "double_two_crossings"
+    shutil.copytree(CASES / "double_two_crossings", folder)
+    options = folder / "double_two_crossings.toml"
+    options.write_text(options.read_text().replace('[[slice]]\nname = "nand"', '[[slice]]\ncrossing = "m"\n\n[[slice]]\nname = "nand"', 1))
+    with pytest.raises(BuildError, match="places some crossings but not those of n"):
+        build.build_cell("double_two_crossings", tmp_path / "out", template, cells=tmp_path / "cells")
+
+
+@pytest.mark.parametrize("value", ["1", "2.5", '"two"', "true"])
+def test_join_access_cap_below_two_or_not_whole_fails(tmp_path, template, value):
+    cells = copy_case(tmp_path, lambda text: text.replace("access_cap = 4", f"access_cap = 4\njoin_access_cap = {value}"))
+    with pytest.raises(BuildError, match="join_access_cap"):
+        build.build_cell(CASE, tmp_path / "out", template, cells=cells)
+
+
+def test_ep_pdly4_2h_stands_in_its_order_with_b_crossing_at_the_right(clean_build):
+    made, _ = clean_build
+    record = json.loads((made / "solve" / "ep_pdly4_2h.json").read_text())
+    rows = {}
+    for entry in sorted(record["sliced"], key=lambda entry: entry["offset"]):
+        rows.setdefault(entry["row"], []).append(entry["name"])
+    assert rows["bottom"] == ["input", "pair_1", "nand_v_0", "select_0", "nand_u_0", "nand_m_0"]
+    assert rows["top"] == ["nand_m_1", "nand_u_1", "select_1", "nand_v_1", "pair_3", "pair_2"]
+    assert rows["both"] == ["crossing b"]
+    crossing = next(entry for entry in record["sliced"] if entry["row"] == "both")
+    assert crossing["offset"] + crossing["width"] == record["width_nm"]
+    assert record["height_um"] == HEIGHT / 1000

@@ -39,7 +39,14 @@ def test_nets_that_differ_only_in_case(tmp_path):
 def test_the_programmable_delay_keeps_its_select_nets_apart():
     schematic = netlist.read(CELLS / "ep_pdly4_2h" / "ep_pdly4_2h.cdl", "ep_pdly4_2h")
     assert schematic.ports == ["A", "S0", "S1", "Y", "VDD", "VSS"]
-    assert len(schematic.devices) == 66
+    assert len(schematic.devices) == 56
+    # each select pin drives its own mux: a select inverter and one input NAND
+    for pin, mux in (("S0", "A"), ("S1", "B")):
+        gated = sorted(d.name for d in schematic.devices if d.gate == pin)
+        assert gated == [f"MN{mux}0", f"MN{mux}4", f"MP{mux}0", f"MP{mux}4"]
+    # SPICE and the kit's LVS read names without case, so no two nets may differ in case alone
+    nets = schematic.nets()
+    assert len({net.lower() for net in nets}) == len(nets)
 
 @pytest.mark.parametrize("cell, count", [("ep_holdbuf_1", 6), ("ep_dly4_1", 12)])
 def test_real_cell(cell, count):

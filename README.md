@@ -15,6 +15,7 @@ The cells sit in the kit's CoreSite rows (3.78 um high) beside its own cells, wi
 | [ep_celem2_1](cells/ep_celem2_1/ep_celem2_1.md) | Static two-input C-element in majority form: x = !(A·B + Y·(A + B)) and Y = !x. | 3.84 × 3.78 | 14.52 | nothing pending |
 | [ep_maj3_1](cells/ep_maj3_1/ep_maj3_1.md) | Majority of three, Y = B·C + A·(B + C): the mirror carry gate of the adder stage and its output inverter. | 3.84 × 3.78 | 14.52 | nothing pending |
 | [ep_xor3_1](cells/ep_xor3_1/ep_xor3_1.md) | Sum of three, Y = A ^ B ^ C: two XOR stages, each an AOI21 whose third input is the NOR of the other two. | 8.64 × 3.78 | 32.66 | nothing pending |
+| [ep_pdly4_2h](cells/ep_pdly4_2h/ep_pdly4_2h.md) | Programmable delay, Y = A after a delay set by S1 and S0. | 13.44 × 7.56 | 101.61 | 7 open in signoff/pending |
 
 <!-- End of the table from epoch_trim.readme. -->
 
@@ -80,7 +81,7 @@ signoff/pending lists everything that is not done or not signed off, each with i
 
 ## Building the library
 
-Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. The characteriser runs ngspice on the netlist that `signoff extract` writes, at the three locked corners, and the Liberty in lib/ and the Verilog's specify delays come from it. See doc/template.md for the row template, doc/generator.md for the solver models and doc/characterisation.md for the timing groups, stimulus and measurements. The specification's own benches are ngspice decks in benches/, which signoff runs on the extracted netlists; benches/pdly4.sp waits for ep_pdly4_2h's layout.
+Every cell starts as a hand-written schematic (cells/NAME/NAME.cdl) with a short options file (NAME.toml). The generator in src/epoch_trim/ places the devices with a CP-SAT model, routes them on the row template's tracks with a second one, draws the layout with klayout.db and writes the LEF, the Verilog model and a report. The characteriser runs ngspice on the netlist that `signoff extract` writes, at the three locked corners, and the Liberty in lib/ and the Verilog's specify delays come from it. See doc/template.md for the row template, doc/generator.md for the solver models and doc/characterisation.md for the timing groups, stimulus and measurements. The specification's own benches are ngspice decks in benches/, which signoff runs on the extracted netlists; benches/pdly4.sp gives ep_pdly4_2h's delay for each code and the least step between codes.
 
 ```
 make cells    # build every cell's layout alone (GDS in build/gds, views in build/views)

@@ -56,7 +56,7 @@ A slice differs from a cell in two ways:
 - its Metal2 stays on the tracks whose Via1 pads keep Mn_b from wires on the outermost join lines (y = 1.34 to 2.36 um), so that the lines y = 0.84 and 2.94 um pass every slice,
 - a pin that the join also reaches keeps at least three access points, since the join's Via1 takes one and its pad blocks the point 0.42 um above or below; every other net that leaves the slice keeps two.
 
-The join is a third CP-SAT model. Its grid is the block router's (x on the 0.48 um site lines, y on the 0.42 um lines from 0.84 to 2.94 um), and a net takes grid nodes, wires between neighbouring nodes in both directions, and Via1 at the slices' access points, each with the landing that the slice's routing held clear. The slices' own Metal2 and Via1 are fixed shapes. Other nets keep Mn_b, and two shapes of one net that come closer than Mn_b without touching must be bridged by a wire that touches both, so no notch is left. Cuts keep V1_b and landings M1_b. One wire between two pads 0.42 um apart is under Mn_d, so a net takes a horizontal wire or two wires. Each net is kept connected by one unit of flow from its first slice to each other slice that holds it, which may pass through a slice's own Metal1 between two of its points, and a piece that reaches no slice is cut away by the router's connectivity cuts. A pin's access point is free where no join shape comes within Mn_b of its pad and no join Via1 within V1_b of its cut or M1_b of its landing, and every pin keeps two free points. The stages are a legal join, the least Metal2 (wires and Via1), then the most free points, capped at access_cap a pin.
+The join is a third CP-SAT model. Its grid is the block router's (x on the 0.48 um site lines, y on the 0.42 um lines from 0.84 to 2.94 um), and a net takes grid nodes, wires between neighbouring nodes in both directions, and Via1 at the slices' access points, each with the landing that the slice's routing held clear. The join draws the kit's Via1_XX there (Via1_YX over a tall landing), whose Metal2 pad is 0.20 um high, so a join via leaves the lines 0.42 um above and below it free. The slices' own Metal2 and Via1 are fixed shapes. Other nets keep Mn_b, and two shapes of one net that come closer than Mn_b without touching must be bridged by a wire that touches both, so no notch is left. Cuts keep V1_b and landings M1_b. One wire between two pads 0.42 um apart is under Mn_d, so a net takes a horizontal wire or two wires. Each net is kept connected by one unit of flow from its first slice to each other slice that holds it, which may pass through a slice's own Metal1 between two of its points, and a piece that reaches no slice is cut away by the router's connectivity cuts. A pin's access point is free where no join shape comes within Mn_b of its pad and no join Via1 within V1_b of its cut or M1_b of its landing, and every pin keeps two free points. The stages are a legal join, the least Metal2 (wires and Via1), then the most free points, capped at join_access_cap a pin (access_cap where the options give none). At a cap of two the legal join already meets it, so that stage is recorded without a solve.
 
 Before the joint proof each net is joined alone among the slices' shapes, and the sum of the solvers' best bounds is added as a lower bound of the least Metal2, with those joins as the hint. The join's solves use linearization level 2, so that the flows' relaxation is kept. With a single flow of large capacity a net, the eight-slice chain's least Metal2 ran out of its limit of 60 units at the default level and took 2.7 units with level 2 and the bound, and one net of double_two_crossings, joined alone through its crossing, was still unproven after 30 units (runs of earlier working trees, not kept). With unit flows these take 0.13 and 0.08 units.
 
@@ -88,22 +88,23 @@ klayout.db draws Activ, GatPoly, Cont, Metal1, Via1, Metal2, the ties, wells, im
 
 A cell whose slices each name a row (`row = "bottom"` or `row = "top"`) is drawn on ep_DoubleSite, 0.48 by 7.56 um, which lib/ep_sites.lef declares. The bottom row is the single-height template as it stands, VSS at y = 0 and VDD at 3.78. The top row is the same template mirrored about the VDD rail, so its p devices face the bottom row's across the rail and its VSS rail lies at 7.56. The two rows share one NWell, the VDD rail and its well tie, and the LEF gives VSS two ports, one for each outer rail.
 
-Every slice of both rows is routed on its own, as in a single-height cell of several slices. Each row's slices stand side by side from x = 0 in the order of the options file. A net with devices in both rows crosses the VDD rail on a crossing of its own, a slice two sites wide (0.96 um) at the same x in both rows, after the longer row; the shorter row is padded with whole sites of the template. A crossing has no Activ. Its GatPoly line stands on the middle site line and runs from a contact pad on each row's track nearest VDD (y = 3.04 and 4.52 um) through a gap in the well tie, so no cell Metal2 crosses a rail. One site is not enough, because every p device reaches y = 3.19 um and a line in a single empty slot passes 0.04 um from p Activ on each side (design review 45). The well tie stops Gat_d from the line, tie contacts keep Cnt_c from the gap's ends, and past the last crossing of a row the piece of tie beyond the line, which would be under Act_d, is left out. Metal1 from the pad down two tracks gives the join two access points in each row (y = 2.52 and 2.94 um, and their mirrors).
+Every slice of both rows is routed on its own, as in a single-height cell of several slices. Each row's slices stand side by side from x = 0 in the order of the options file. A net with devices in both rows crosses the VDD rail on a crossing of its own, a slice two sites wide (0.96 um) at the same x in both rows. An entry `crossing = "NET"` in the slice list sets the crossing at that place in both rows, after whatever either row holds before it; a crossing with no entry stands after the longer row. The shorter row is padded with whole sites of the template up to each crossing and to the cell's end. The options name either every crossing or none. A crossing has no Activ. Its GatPoly line stands on the middle site line and runs from a contact pad on each row's track nearest VDD (y = 3.04 and 4.52 um) through a gap in the well tie, so no cell Metal2 crosses a rail. One site is not enough, because every p device reaches y = 3.19 um and a line in a single empty slot passes 0.04 um from p Activ on each side (design review 45). The well tie stops Gat_d from the line, tie contacts keep Cnt_c from the gap's ends, and where a crossing ends the cell (the last at its right edge, or the first at its left) the piece of tie beyond the line, which would be under Act_d, is left out. Metal1 from the pad down two tracks gives the join two access points in each row (y = 2.52 and 2.94 um, and their mirrors).
 
 One join connects both rows. Its grid has the lines of both rows, each Mn_b clear of the via stacks on the three rails, so the rows meet only at the crossings, which the join takes as slices holding their net in both rows. A pin is drawn in the slices of its row; a port whose net has devices in both rows names that row in `[pin_row]`.
 
-Minimality is claimed per slice for placement and routing, and for the join with the slices and crossings as placed. The crossings stand after the longer row, so a narrower cell may exist with a crossing between slices, and a pin held by one slice does not yet stand beside its crossing or join it on Metal1 (brief:generator:metal1_join).
+Minimality is claimed per slice for placement and routing, and for the join with the slices and crossings as placed. The order of slices and crossings is the options file's, so a narrower cell may exist in another order, and a pin held by one slice does not yet stand beside its crossing or join it on Metal1 (brief:generator:metal1_join).
 
 The cases tests/cases/cells/double_inverters (one inverter in each row, one crossing) and double_two_crossings (two inverters below a NAND gate, two crossings side by side) were built at commit 8b57869 and run through `signoff run --only drc,lvs,lef,abutment` on a trial configuration that listed them with lib/ep_sites.lef and `library.abuts` naming sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dfrbpq_1. All four checks passed for both. That run is not part of CI.
 
-### Why ep_pdly4_2h does not build yet
+### ep_pdly4_2h
 
-The trials below ran on 0e13ce3 with debug scripts that are not kept: each slice's routing was cached, so that only the join ran again for a new order, and the join's input was saved for smaller solves. Crossings placed between slices, at one x in both rows, were written for them and stand on the branch trial/inline-crossings; no committed cell uses them.
+ep_pdly4_2h is an input buffer and two bypass stages in cascade: one pair of stacked inverters under S0 and two under S1, each stage with its NAND mux. The first stage stands in the bottom row and the second in the top row, so only the first mux's output b crosses the VDD rail, on a crossing placed at the right end of both rows by a `crossing = "b"` entry in the slice order. Each gate of a mux is a slice of its own, and so are the input buffer and each pair. The cell is 13.44 by 7.56 um.
 
-- Slicings: each stacked inverter a slice (1.44 um) or each pair of them (2.40 to 2.88 um); each NAND gate a slice (1.92 um); each select inverter alone (1.92 um) or with the NAND gate that it feeds (2.88 to 3.36 um). Every slice routed, with no Metal2 of its own.
-- With the crossings after the longer row (the committed generator), every net that crosses runs the length of both rows, and the earlier trials recorded in signoff/pending failed so.
-- Six orders in those slicings set the crossings of A, t1, S0 and m1 (in one, of A, t1, t2 and t3, with the whole mux in the top row) beside the slices that use them. In each, the bounded join was proven infeasible in 9 to 37 deterministic units. The unbounded join was proven infeasible in four, twice with no slice or pin in the proof, and ran out of its limit of 60 in the other two.
-- In one order, the join of S0 with the t0/t1 mux's nets A, ua, va, m0 and t1 alone is infeasible, while each of those nets joins with S0 on its own. S0 has to reach both first-level muxes, and on the join's one layer it cannot pass the nets of the mux or crossing between them.
-- A pin whose slice offers three access points in a line 0.42 um apart keeps at most one free point once the join's Via1 lands on one, because the pad of the Via1 comes within Mn_b of the next point. Pin A failed so in two orders until its slice was routed again with four points.
+The four-tap chain with a tree mux, which the architecture first named, did not build. S0 has to reach both first-level muxes, and in every order tried the join could not pass the nets between them. Two changes made the join feasible:
 
-A second conducting layer under the join, such as a GatPoly underpass for a static net like S0, or joining neighbouring slices on Metal1 (brief:generator:metal1_join), would give the join the crossings it lacks; neither is built.
+- The join's Via1 is the kit's Via1_XX, or Via1_YX where the slice holds a tall landing, in place of Via1_XY and Via1_YY. The landing on Metal1 is the same, so the slice's clearance holds, but the Metal2 pad is 0.20 um high instead of 0.29 um and keeps Mn_b from wires on the join lines 0.42 um above and below it. With the tall pad each join via closed three lines of a row at its x, so no more than one net could pass a slice with two joined nets. In trial builds of this change (each slice's routing cached, only the join run again, scripts not kept), the cascade without the input buffer had no legal join in any of eight orders with the tall pad; with the flat pad a legal join was found in four of five orders, and one ran out of its limit. With the input buffer, two of three orders joined and the third ran out of its limit in the legal stage.
+- The cascade gives each select pin one mux, so no net must reach two places across a mux. The design review (doc/design_review.rst, review of the bypass plan) added the input buffer, because without it codes 1 and 3 start at a stacked inverter and codes 0 and 2 at a NAND gate, and at the slowest input slew code 2 came out faster than code 1.
+
+The slices route with up to four access points a net, but the join keeps two free points a pin (join_access_cap 2). With four, the join's access stage on the cascade without the input buffer was not proven within 60 units. Where the join's cap is two, the legal join already keeps two free points for every pin, so the access stage is taken as met without a further solve and its record shows no rounds.
+
+In the build of the committed cell the join's legal stage took 21.6 units and its least-Metal2 stage 56.1 (of a join_limit of 120). The slices and the join together take most of the cell's generation time in CI (build/times.txt).
